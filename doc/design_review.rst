@@ -1,0 +1,156 @@
+Design review
+=============
+
+The first plan went through one round of design review in which the reviewers had only the requirements and
+the plan, and each looked for one kind of failure (normal operation, limits and mode changes, budgets). We checked
+every finding against the kit before the plan was fixed, for instance by running the ladder study again at 0 and
+70 C, and no requirement was eased to close a finding. The status column reflects what is built so far, which is
+the crate, the unit nfet, the substrate guard ring and the Bult dividers of 8, 10 and 12 stages.
+
+First plan
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 16 16
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - DR-1
+     - serious
+     - With the met5 shield grounded above the met4 top plate, ``out`` carries about 3.1 pF (43 units of
+       900 µm² at 68 aF/µm², plus fringe). The passband gain drops to 0.963, a sine at fc leaves at 0.680 of
+       its input, 3.7 % short of 0.707, and the ECG peak error climbs to 4.9 % in the ff, cap low, 0 C
+       corner.
+     - Tie the shield to ``in`` so that its capacitance adds to ``Cc``, and budget ``Cp`` on ``out`` at 1 % of
+       ``Cc``.
+     - Locked rows ``passband`` (-0.1 dB or better) and ``sine_at_fc`` on the extracted netlist, and the
+       ``ecg`` stretch row.
+     - open: MiM array with its shield and hpf cell not built
+   * - DR-2
+     - serious
+     - The toggle stage halves the ramp rate. With ``Ct·Vth`` = 1 pC at 10 nA a ramp takes 100 µs, and ``clk``
+       comes out at 4.9 kHz at tt and 4.0 kHz at cap high and 1.98 V, under the 5 kHz floor.
+     - Take the period as ``2·(Ct·Vth/I + t_delay + t_discharge)`` and set ``Ct·Vth`` near 0.45 pC for 10 kHz.
+     - ``freq`` stretch row at every corner and every V and T extreme.
+     - open: relaxation oscillator not built
+   * - DR-3
+     - serious
+     - A plain inverter after the current-starved comparator gets edges of 0.5 to 1.5 µs and pulls 10 to
+       20 pC of crowbar charge each cycle, which comes to 100 to 250 nA (ff, 1.98 V and 70 C) against the
+       100 nA row. The PMOS diode branch was left out of the budget.
+     - Every gate that sees a slow node is current-starved or regenerative as far as a latch. Switching charge
+       stays under 1 pC a cycle and the PMOS diode is counted, about 70 nA in all.
+     - ``current`` stretch row at ff, 1.98 V, 70 C, and a bench that prints the charge per period.
+     - open: relaxation oscillator not built
+   * - DR-4
+     - serious
+     - The ratio of the ten-stage ladder is 824 at 0 C, 797 at 27 C and 762 at 70 C. A model fitted at 27 C that
+       scales fc as 1/T lands +3.9 % and -5.4 % away from the schematic, so at 70 C it fails its own 5 % test.
+     - Calibrate the division and ``κ`` at every process corner for 0, 27, 70 and 100 C, and interpolate
+       between those points.
+     - Sizing model fc held to an ngspice ``.ac`` of the schematic at tt for 0, 27 and 70 C.
+     - open: sizing model and its calibration not built
+   * - DR-5
+     - serious
+     - On a two-core CI machine the first table meant 940 ngspice runs, each paying 4 to 6 s of model load.
+       That is about 76 CPU-min of simulation and more than 60 min of wall time once the rest is added.
+     - Binding rows only at the four corners of the V and T range (20 runs a row), offset with 20 samples at
+       the typical and both extreme corners (240 runs) and stretch rows at each corner, all inside
+       100 CPU-min timed on two cores.
+     - CI time measured with ``taskset -c 0,1``, in the CI time table of the README.
+     - met: CI time table of the README, timed again as the hpf rows land
+   * - DR-6
+     - serious
+     - Extracting ``rc`` everywhere takes in the MiM array, the serpentine, the pnp array and lone rings. Magic's
+       resistance extraction can fail on cells without MOS, and pex would then fail because of the tool.
+     - ``parasitics = "c"`` on those cells and ``rc`` on cells with MOS, stated in the configuration.
+     - ``signoff run signoff/primitives.toml``
+     - partly met: ``rc`` on the cells with MOS in signoff/primitives.toml, while the MiM array, serpentine and
+       pnp array that take ``c`` are not built
+   * - DR-7
+     - serious
+     - ``make`` used to write the views and also run sign-off. A fault built with ``make`` would then start a
+       nested sign-off inside every fault copy.
+     - ``make views`` only writes views and is the ``build`` of every fault, and ``make`` and ``make test`` run
+       sign-off once for each configuration.
+     - The Makefile, and the ``[[fault]]`` entries with ``build = "make views"``.
+     - met by the Makefile
+   * - DR-8
+     - minor
+     - Because 43 is prime the array could only be one row of 43 units, 1,326 µm long. The area was also a sum of
+       parts, whereas the row measures the bounding box.
+     - The sizing chooses the array's rows and columns (42 units as 6 × 7, 76.4 pF), and the area is budgeted
+       as a bounding box of about 50,000 µm².
+     - ``area`` row.
+     - open: MiM array and hpf layout not built
+   * - DR-9
+     - minor
+     - ``set rndseed`` inside an ngspice loop does not pin the draw (reruns gave σ from 0.57 to 0.72 mV), and
+       ``.option seed`` with ``reset`` gives the same sample every time.
+     - Our Monte Carlo starts one process per sample with ``.option seed=K``. A test runs one seed twice and
+       checks that σ is above zero for the set, and the 0.6 mV of the study is given as an estimate.
+     - Own mismatch test.
+     - open: Monte Carlo runner and its test not built
+   * - DR-10
+     - minor
+     - Under the kit's ``.option scale=1.0u``, ``ad=0.58p`` means no junction at all, and the studies had none.
+       With minimum junctions fc_ratio falls to 1.92 at 70 C and hits 1.8 once about 3 pA leaks onto ``out``.
+     - Junction areas and perimeters in plain µm² and µm, small diffusions on ``out`` and the deep ladder nodes,
+       and fc_ratio at 70 C with fc_hot in the crossings study.
+     - ``fc_ratio`` row, crossings study.
+     - partly met: the generated SPICE of the unit nfet gives junctions in µm² and µm, while the fc_ratio row
+       and the crossings study are not built
+   * - DR-11
+     - minor
+     - An ABBA pair leaves two end diffusions on ``out`` and one shared diffusion on ``ref``. At 70 C that is
+       0.33 pA more leakage on ``out`` and a systematic -0.76 mV, and the sink share of the offset is 0.71 mV
+       instead of 0.55 mV.
+     - Both followers get the same source diffusion geometry, and the offset budget becomes 3.7 mV.
+     - ``offset`` row.
+     - open: common-centroid pair and hpf cell not built
+   * - DR-12
+     - minor
+     - The studies took ``κ`` from W/L 2/10 devices and the offset from W/L 4/10, so they did not describe the
+       same follower.
+     - Followers are W/L 4/10 units, and the sizing calibrates at the drawn size.
+     - Sizing model held to ngspice at the drawn size.
+     - open: common-centroid pair and sizing model not built
+
+Second review of the plan
+-------------------------
+
+A second review of the plan found two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 26 16 16
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - R2-1
+     - The next stage uses ``out`` minus ``ref``, and ``ref`` has no filter, so it passes the full-band noise
+       of MF4 and sink B. At 12.55 pA, gms = I/(κ·φt) ≈ 0.44 nS turns the shot noise of MF4 alone,
+       sqrt(2qI) ≈ 2.0 fA/√Hz, into ≈ 4.6 µV/√Hz, or ≈ 56 µVrms from 0.5 to 150 Hz against the 20 µVrms
+       stretch limit, while the planned noise bench probes ``out`` alone (≈ 7 µVrms).
+     - A MiM capacitor of about 25 pF from ``ref`` to ``vss`` (about 14 units, 13,300 µm², which the
+       80,000 µm² area row still holds), and the noise row measured on ``out`` minus ``ref``.
+     - ``noise`` stretch row on ``out`` minus ``ref``. The study ``studies/ref_noise.sp``, run with
+       ``studies/run studies/ref_noise.sp``, simulates the case at tt 27 C, with figures in
+       studies/ref_noise.rst.
+     - open: hpf cell not built
+   * - R2-2
+     - Deleting the n-well ring that surrounds the whole high-pass core (tied to ``vdd``) passes every check. The
+       planned own layout rule asks for an n-well ring only around PMOS gates, of which the high-pass has none,
+       and the ring is not a device, so DRC, LVS and extraction never see it.
+     - ``furl rules`` also requires a closed n-well ring tied to ``vdd`` around the core of ``furl_hpf``, and a
+       second planted fault deletes that ring.
+     - ``furl rules`` on ``furl_hpf``, and the planted fault that deletes the n-well ring.
+     - open: ``furl rules`` and the high-pass layout not built

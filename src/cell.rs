@@ -1,0 +1,99 @@
+//! A flat cell: drawn shapes, pins and the device netlist that the shapes implement.
+
+use crate::geom::Rect;
+use crate::tech::Layer;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Shape {
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum PinUse {
+    Signal,
+    Ground,
+    Power,
+}
+
+/// A port of the cell: its label and LEF pin shape.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pin {
+    pub name: String,
+    pub layer: Layer,
+    pub rect: Rect,
+    pub use_: PinUse,
+}
+
+/// One device line of the subcircuit. Sizes in nm, junctions in nm² and nm.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub model: &'static str,
+    pub terminals: Vec<String>,
+    pub w: i64,
+    pub l: i64,
+    pub area_drain: i64,
+    pub area_source: i64,
+    pub perimeter_drain: i64,
+    pub perimeter_source: i64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub shapes: Vec<Shape>,
+    pub pins: Vec<Pin>,
+    pub devices: Vec<Device>,
+}
+
+impl Cell {
+    pub fn new(name: impl Into<String>) -> Cell {
+        Cell { name: name.into(), shapes: Vec::new(), pins: Vec::new(), devices: Vec::new() }
+    }
+
+    pub fn add(&mut self, layer: Layer, rect: Rect) {
+        self.shapes.push(Shape { layer, rect });
+    }
+
+    /// Marks drawn metal as a port. The rectangle must be one that is drawn on that layer.
+    pub fn pin(&mut self, name: &str, layer: Layer, rect: Rect, use_: PinUse) {
+        debug_assert!(self.shapes.iter().any(|s| s.layer == layer && s.rect == rect));
+        self.pins.push(Pin { name: name.to_string(), layer, rect, use_ });
+    }
+
+    /// Port order of the subcircuit: first appearance among the pins.
+    pub fn ports(&self) -> Vec<String> {
+        let mut ports: Vec<String> = Vec::new();
+        for pin in &self.pins {
+            if !ports.contains(&pin.name) {
+                ports.push(pin.name.clone());
+            }
+        }
+        ports
+    }
+
+    pub fn bbox(&self) -> Option<Rect> {
+        self.shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
+    }
+
+    pub fn translate(&mut self, dx: i64, dy: i64) {
+        for shape in &mut self.shapes {
+            shape.rect = shape.rect.translate(dx, dy);
+        }
+        for pin in &mut self.pins {
+            pin.rect = pin.rect.translate(dx, dy);
+        }
+    }
+
+    /// Moves the cell so that its bounding box starts at the origin, as the LEF assumes.
+    pub fn normalise(&mut self) {
+        if let Some(b) = self.bbox() {
+            self.translate(-b.x0, -b.y0);
+        }
+    }
+
+    pub fn layer_shapes(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
+        self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
+    }
+}

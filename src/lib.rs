@@ -1,0 +1,12 @@
+//! furl: typed layout primitives for SKY130. Each primitive writes a SPICE subcircuit, GDS and LEF
+//! from one description.
+
+pub mod cell;
+pub mod design;
+pub mod error;
+pub mod geom;
+pub mod prim;
+pub mod tech;
+pub mod write;
+
+pub use error::{Error, Result};

@@ -1,0 +1,87 @@
+//! Channel below a row of units: one met2 track a net, shared by nets whose spans don't overlap, and
+//! each met1 strap carried straight down to its net's track through a via1.
+
+use crate::cell::Cell;
+use crate::geom::{Rect, GRID};
+use crate::tech::sky130::*;
+use crate::tech::Layer;
+use std::collections::BTreeMap;
+
+/// A met1 strap to bring down to the track of `net`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Drop {
+    pub net: String,
+    pub strap: Rect,
+}
+
+/// Side of the square met1 and met2 pads around a via1.
+pub fn via_pad() -> i64 {
+    VIA1.value + 2 * MET1_ENCLOSE_VIA1_ONE_WAY.value.max(MET2_ENCLOSE_VIA1_ONE_WAY.value)
+}
+
+pub fn track_pitch() -> i64 {
+    via_pad() + MET2_SPACE.value + 2 * GRID
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Channel {
+    /// met2 track of each net
+    pub tracks: BTreeMap<String, Rect>,
+    pub bottom: i64,
+}
+
+/// A via1 with its met1 and met2 pads centred on (x, y).
+pub fn via1(cell: &mut Cell, x: i64, y: i64) {
+    let pad = via_pad();
+    cell.add(Layer::Via1, Rect::centred(x, y, VIA1.value, VIA1.value));
+    cell.add(Layer::Met1, Rect::centred(x, y, pad, pad));
+    cell.add(Layer::Met2, Rect::centred(x, y, pad, pad));
+}
+
+/// Routes the drops in a channel whose top edge is at `top`.
+pub fn channel(cell: &mut Cell, drops: &[Drop], top: i64) -> Channel {
+    let pad = via_pad();
+
+    // net spans, then first-fit tracks in order of left edge
+    let mut spans: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
+    for d in drops {
+        let x = d.strap.centre().x;
+        let span = spans.entry(&d.net).or_insert((x, x));
+        span.0 = span.0.min(x);
+        span.1 = span.1.max(x);
+    }
+    let mut order: Vec<(&str, (i64, i64))> = spans.into_iter().collect();
+    order.sort_by_key(|(net, (x0, _))| (*x0, net.to_string()));
+    let gap = 2 * MET2_SPACE.value;
+    let mut track_ends: Vec<i64> = Vec::new();
+    let mut assigned: BTreeMap<String, (usize, i64, i64)> = BTreeMap::new();
+    for (net, (x0, x1)) in order {
+        let (left, right) = (x0 - pad / 2, x1 + pad / 2);
+        let track = match track_ends.iter().position(|&end| end + gap <= left) {
+            Some(t) => t,
+            None => {
+                track_ends.push(i64::MIN);
+                track_ends.len() - 1
+            }
+        };
+        track_ends[track] = right;
+        assigned.insert(net.to_string(), (track, left, right));
+    }
+
+    let centre = |t: usize| top - pad / 2 - t as i64 * track_pitch();
+    let mut tracks = BTreeMap::new();
+    for (net, &(t, left, right)) in &assigned {
+        let y = centre(t);
+        let rect = Rect::at(left, y - pad / 2, right, y + pad / 2);
+        cell.add(Layer::Met2, rect);
+        tracks.insert(net.clone(), rect);
+    }
+    for d in drops {
+        let y = centre(assigned[&d.net].0);
+        let x = d.strap.centre().x;
+        cell.add(Layer::Met1, Rect::at(d.strap.x0, y, d.strap.x1, d.strap.y0 + MET1_WIDTH.value));
+        via1(cell, x, y);
+    }
+    let bottom = centre(track_ends.len().saturating_sub(1)) - pad / 2;
+    Channel { tracks, bottom }
+}

@@ -1,0 +1,3 @@
+pub mod sky130;
+
+pub use sky130::{Kit, Layer};

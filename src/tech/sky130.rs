@@ -1,0 +1,458 @@
+//! SKY130 layers, the rule values the generators draw to, and the model names. Every rule carries the
+//! kit's own rule name and the deck it comes from; `Kit::open` reads both decks and refuses to go on if
+//! a value here differs from the kit's.
+
+use crate::error::{Error, Result};
+use std::path::{Path, PathBuf};
+
+/// GDS layer and datatype of each drawn layer.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Nwell,
+    Diff,
+    Tap,
+    Poly,
+    Licon,
+    Li,
+    Mcon,
+    Met1,
+    Via1,
+    Met2,
+    Via2,
+    Met3,
+    Via3,
+    Met4,
+    Via4,
+    Met5,
+    Nsdm,
+    Psdm,
+    Npc,
+    Capm,
+}
+
+pub const LAYERS: [Layer; 20] = [
+    Layer::Nwell,
+    Layer::Diff,
+    Layer::Tap,
+    Layer::Poly,
+    Layer::Licon,
+    Layer::Li,
+    Layer::Mcon,
+    Layer::Met1,
+    Layer::Via1,
+    Layer::Met2,
+    Layer::Via2,
+    Layer::Met3,
+    Layer::Via3,
+    Layer::Met4,
+    Layer::Via4,
+    Layer::Met5,
+    Layer::Nsdm,
+    Layer::Psdm,
+    Layer::Npc,
+    Layer::Capm,
+];
+
+impl Layer {
+    pub fn gds(self) -> (i16, i16) {
+        match self {
+            Layer::Nwell => (64, 20),
+            Layer::Diff => (65, 20),
+            Layer::Tap => (65, 44),
+            Layer::Poly => (66, 20),
+            Layer::Licon => (66, 44),
+            Layer::Li => (67, 20),
+            Layer::Mcon => (67, 44),
+            Layer::Met1 => (68, 20),
+            Layer::Via1 => (68, 44),
+            Layer::Met2 => (69, 20),
+            Layer::Via2 => (69, 44),
+            Layer::Met3 => (70, 20),
+            Layer::Via3 => (70, 44),
+            Layer::Met4 => (71, 20),
+            Layer::Via4 => (71, 44),
+            Layer::Met5 => (72, 20),
+            Layer::Nsdm => (93, 44),
+            Layer::Psdm => (94, 20),
+            Layer::Npc => (95, 20),
+            Layer::Capm => (89, 44),
+        }
+    }
+
+    pub fn from_gds(layer: i16, datatype: i16) -> Option<Layer> {
+        LAYERS.iter().copied().find(|l| l.gds() == (layer, datatype))
+    }
+
+    /// The label datatype, for the layers that carry pins.
+    pub fn label_datatype(self) -> Option<i16> {
+        self.lef_name().map(|_| 5)
+    }
+
+    /// The routing layers, by their names in the kit's technology LEF.
+    pub fn lef_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Li => Some("li1"),
+            Layer::Met1 => Some("met1"),
+            Layer::Met2 => Some("met2"),
+            Layer::Met3 => Some("met3"),
+            Layer::Met4 => Some("met4"),
+            Layer::Met5 => Some("met5"),
+            _ => None,
+        }
+    }
+
+    pub fn is_metal(self) -> bool {
+        self.lef_name().is_some()
+    }
+}
+
+/// Which of the kit's decks states a rule.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Deck {
+    /// `libs.tech/klayout/drc/sky130A_mr.drc`, values in um or um².
+    Klayout,
+    /// The drc section of `libs.tech/magic/sky130A.tech`, values in nm or nm².
+    Magic,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Rule {
+    pub name: &'static str,
+    /// nm, or nm² for an area
+    pub value: i64,
+    pub deck: Deck,
+}
+
+const fn klayout(name: &'static str, value: i64) -> Rule {
+    Rule { name, value, deck: Deck::Klayout }
+}
+
+const fn magic(name: &'static str, value: i64) -> Rule {
+    Rule { name, value, deck: Deck::Magic }
+}
+
+// diffusion and tap
+pub const DIFF_WIDTH: Rule = klayout("difftap.1", 150);
+pub const DIFF_SPACE: Rule = klayout("difftap.3", 270);
+pub const IMPLANT_ENCLOSE_N: Rule = magic("nsd.5a", 125);
+pub const IMPLANT_ENCLOSE_P: Rule = magic("psd.5a", 125);
+pub const NSDM_WIDTH: Rule = klayout("nsdm.2", 380);
+pub const PSDM_WIDTH: Rule = klayout("psdm.2", 380);
+pub const TAP_AREA: Rule = magic("psd.10b", 70110);
+
+// poly
+pub const POLY_WIDTH: Rule = klayout("poly.1a", 150);
+pub const POLY_SPACE: Rule = klayout("poly.2", 210);
+pub const POLY_DIFF_SPACE: Rule = magic("poly.4", 75);
+pub const DIFF_PAST_GATE: Rule = magic("poly.7", 250);
+pub const POLY_ENDCAP: Rule = magic("poly.8", 130);
+pub const NPC_WIDTH: Rule = klayout("npc.1", 270);
+
+// local interconnect contact
+pub const LICON: Rule = klayout("licon.3", 170);
+pub const LICON_SPACE: Rule = klayout("licon.2", 170);
+pub const LICON_DIFF_NPC_SPACE: Rule = klayout("licon.4", 90);
+pub const DIFF_ENCLOSE_LICON: Rule = magic("licon.5a", 40);
+pub const DIFF_ENCLOSE_LICON_ONE_WAY: Rule = magic("licon.5c", 60);
+pub const TAP_ENCLOSE_LICON_ONE_WAY: Rule = magic("licon.7", 120);
+pub const POLY_ENCLOSE_LICON: Rule = magic("licon.8", 50);
+pub const POLY_ENCLOSE_LICON_ONE_WAY: Rule = magic("licon.8a", 80);
+pub const LICON_GATE_SPACE: Rule = magic("licon.11", 55);
+pub const POLY_LICON_DIFF_SPACE: Rule = magic("licon.14", 190);
+
+// li1
+pub const LI_WIDTH: Rule = klayout("li.1", 170);
+pub const LI_SPACE: Rule = klayout("li.3", 170);
+pub const LI_ENCLOSE_LICON: Rule = klayout("li.5", 80);
+pub const LI_AREA: Rule = klayout("li.6", 56100);
+
+// mcon and met1
+pub const MCON: Rule = klayout("ct.1_a", 170);
+pub const MCON_SPACE: Rule = klayout("ct.2", 190);
+pub const MET1_ENCLOSE_MCON: Rule = klayout("791_m1.4", 30);
+pub const MET1_ENCLOSE_MCON_ONE_WAY: Rule = klayout("m1.5", 60);
+pub const MET1_WIDTH: Rule = klayout("m1.1", 140);
+pub const MET1_SPACE: Rule = klayout("m1.2", 140);
+pub const MET1_AREA: Rule = klayout("m1.6", 83000);
+
+// via1 and met2
+pub const VIA1: Rule = klayout("via.1a_a", 150);
+pub const VIA1_SPACE: Rule = klayout("via.2", 170);
+pub const MET1_ENCLOSE_VIA1: Rule = klayout("via.4a", 55);
+pub const MET1_ENCLOSE_VIA1_ONE_WAY: Rule = klayout("via.5a", 85);
+pub const MET2_ENCLOSE_VIA1: Rule = klayout("m2.4", 55);
+pub const MET2_ENCLOSE_VIA1_ONE_WAY: Rule = klayout("m2.5", 85);
+pub const MET2_WIDTH: Rule = klayout("m2.1", 140);
+pub const MET2_SPACE: Rule = klayout("m2.2", 140);
+pub const MET2_AREA: Rule = klayout("m2.6", 67600);
+
+pub const RULES: &[Rule] = &[
+    DIFF_WIDTH,
+    DIFF_SPACE,
+    IMPLANT_ENCLOSE_N,
+    IMPLANT_ENCLOSE_P,
+    NSDM_WIDTH,
+    PSDM_WIDTH,
+    TAP_AREA,
+    POLY_WIDTH,
+    POLY_SPACE,
+    POLY_DIFF_SPACE,
+    DIFF_PAST_GATE,
+    POLY_ENDCAP,
+    NPC_WIDTH,
+    LICON,
+    LICON_SPACE,
+    LICON_DIFF_NPC_SPACE,
+    DIFF_ENCLOSE_LICON,
+    DIFF_ENCLOSE_LICON_ONE_WAY,
+    TAP_ENCLOSE_LICON_ONE_WAY,
+    POLY_ENCLOSE_LICON,
+    POLY_ENCLOSE_LICON_ONE_WAY,
+    LICON_GATE_SPACE,
+    POLY_LICON_DIFF_SPACE,
+    LI_WIDTH,
+    LI_SPACE,
+    LI_ENCLOSE_LICON,
+    LI_AREA,
+    MCON,
+    MCON_SPACE,
+    MET1_ENCLOSE_MCON,
+    MET1_ENCLOSE_MCON_ONE_WAY,
+    MET1_WIDTH,
+    MET1_SPACE,
+    MET1_AREA,
+    VIA1,
+    VIA1_SPACE,
+    MET1_ENCLOSE_VIA1,
+    MET1_ENCLOSE_VIA1_ONE_WAY,
+    MET2_ENCLOSE_VIA1,
+    MET2_ENCLOSE_VIA1_ONE_WAY,
+    MET2_WIDTH,
+    MET2_SPACE,
+    MET2_AREA,
+];
+
+pub const NFET_01V8: &str = "sky130_fd_pr__nfet_01v8";
+
+/// The kits furl can draw for; each is a folder under `$PDK_ROOT`.
+pub const KITS: &[&str] = &["sky130A"];
+
+/// A model bin, in nm: a size is modelled where lmin <= l < lmax and wmin <= w < wmax.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Bin {
+    pub lmin: i64,
+    pub lmax: i64,
+    pub wmin: i64,
+    pub wmax: i64,
+}
+
+impl Bin {
+    pub fn holds(&self, w: i64, l: i64) -> bool {
+        self.lmin <= l && l < self.lmax && self.wmin <= w && w < self.wmax
+    }
+}
+
+/// An opened kit: its folder, with rule values checked against its decks.
+#[derive(Debug, Clone)]
+pub struct Kit {
+    pub name: String,
+    pub root: PathBuf,
+}
+
+impl Kit {
+    /// Opens `name` under `$PDK_ROOT`.
+    pub fn open(name: &str) -> Result<Kit> {
+        if !KITS.contains(&name) {
+            return Err(Error::new("kit", format!("unknown kit '{name}' (furl draws for {})", KITS.join(", "))));
+        }
+        let pdk_root = std::env::var("PDK_ROOT")
+            .map_err(|_| Error::new("kit", "PDK_ROOT is not set, so the kit's decks and models can't be read"))?;
+        Kit::open_at(name, Path::new(&pdk_root))
+    }
+
+    pub fn open_at(name: &str, pdk_root: &Path) -> Result<Kit> {
+        if !KITS.contains(&name) {
+            return Err(Error::new("kit", format!("unknown kit '{name}' (furl draws for {})", KITS.join(", "))));
+        }
+        let kit = Kit { name: name.to_string(), root: pdk_root.join(name) };
+        let klayout_text = read(&kit.klayout_deck())?;
+        let magic_text = read(&kit.magic_tech())?;
+        check_rules(RULES, &klayout_text, &magic_text)?;
+        Ok(kit)
+    }
+
+    pub fn klayout_deck(&self) -> PathBuf {
+        self.root.join(format!("libs.tech/klayout/drc/{}_mr.drc", self.name))
+    }
+
+    pub fn magic_tech(&self) -> PathBuf {
+        self.root.join(format!("libs.tech/magic/{}.tech", self.name))
+    }
+
+    pub fn model_file(&self, model: &str) -> PathBuf {
+        self.root.join(format!("libs.ref/sky130_fd_pr/spice/{model}__tt.pm3.spice"))
+    }
+
+    /// The model bins of a MOS device, from the kit's typical model file.
+    pub fn bins(&self, model: &str) -> Result<Vec<Bin>> {
+        let path = self.model_file(model);
+        let text = read(&path)?;
+        let bins = parse_bins(&text);
+        if bins.is_empty() {
+            return Err(Error::new("kit", format!("no model bins found in {}", path.display())));
+        }
+        Ok(bins)
+    }
+}
+
+fn read(path: &Path) -> Result<String> {
+    std::fs::read_to_string(path).map_err(|e| Error::new("kit", format!("can't read {}: {e}", path.display())))
+}
+
+/// Checks every rule against the value its deck states under the same name.
+pub fn check_rules(rules: &[Rule], klayout_text: &str, magic_text: &str) -> Result<()> {
+    let magic_statements = magic_drc_statements(magic_text);
+    for rule in rules {
+        let found = match rule.deck {
+            Deck::Klayout => klayout_values(klayout_text, rule.name),
+            Deck::Magic => magic_values(&magic_statements, rule.name),
+        };
+        if found.is_empty() {
+            return Err(Error::new("kit", format!("rule {} is not in the kit's {:?} deck", rule.name, rule.deck)));
+        }
+        if !found.contains(&rule.value) {
+            return Err(Error::new(
+                "kit",
+                format!("rule {} is {:?} in the kit's {:?} deck, furl draws to {}", rule.name, found, rule.deck, rule.value),
+            ));
+        }
+    }
+    Ok(())
+}
+
+/// Values of `output("NAME", "... : 0.17um")` lines, in nm (nm² for um²).
+fn klayout_values(text: &str, name: &str) -> Vec<i64> {
+    let key = format!("output(\"{name}\", \"");
+    let mut values = Vec::new();
+    for line in text.lines().filter(|l| !l.trim_start().starts_with('#')) {
+        let Some(start) = line.find(&key) else { continue };
+        let rest = &line[start + key.len()..];
+        let Some(end) = rest.find('"') else { continue };
+        let message = &rest[..end];
+        let Some(value_text) = message.rsplit(':').next() else { continue };
+        let value_text = value_text.trim();
+        let (number, scale) = if let Some(n) = value_text.strip_suffix("um²") {
+            (n, 1e6)
+        } else if let Some(n) = value_text.strip_suffix("um") {
+            (n, 1e3)
+        } else {
+            continue;
+        };
+        if let Ok(v) = number.trim().parse::<f64>() {
+            values.push((v * scale).round() as i64);
+        }
+    }
+    values
+}
+
+/// The drc section of a Magic technology file, one statement a line with continuations joined.
+fn magic_drc_statements(text: &str) -> Vec<String> {
+    let mut statements = Vec::new();
+    let mut in_drc = false;
+    let mut current = String::new();
+    for line in text.lines() {
+        let trimmed = line.trim();
+        if !in_drc {
+            in_drc = trimmed == "drc";
+            continue;
+        }
+        if trimmed == "end" {
+            break;
+        }
+        if let Some(head) = trimmed.strip_suffix('\\') {
+            current.push_str(head);
+            current.push(' ');
+            continue;
+        }
+        current.push_str(trimmed);
+        statements.push(std::mem::take(&mut current));
+    }
+    statements
+}
+
+/// Numbers of the Magic statements whose message ends in "(NAME)". An area statement holds two
+/// (area and width), so every number before the message counts.
+fn magic_values(statements: &[String], name: &str) -> Vec<i64> {
+    let tag = format!("({name})\"");
+    let mut values = Vec::new();
+    for statement in statements.iter().filter(|s| s.contains(&tag)) {
+        let head = &statement[..statement.find('"').unwrap_or(statement.len())];
+        values.extend(head.split_whitespace().filter_map(|t| t.parse::<i64>().ok()));
+    }
+    values
+}
+
+/// Bins from `+ lmin = 1.5e-07 lmax = ... wmin = ... wmax = ...` lines, in nm.
+pub fn parse_bins(text: &str) -> Vec<Bin> {
+    let mut bins = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let get = |key: &str| -> Option<i64> {
+            let at = words.iter().position(|w| *w == key)?;
+            if words.get(at + 1) != Some(&"=") {
+                return None;
+            }
+            let metres: f64 = words.get(at + 2)?.parse().ok()?;
+            Some((metres * 1e9).round() as i64)
+        };
+        if let (Some(lmin), Some(lmax), Some(wmin), Some(wmax)) = (get("lmin"), get("lmax"), get("wmin"), get("wmax")) {
+            bins.push(Bin { lmin, lmax, wmin, wmax });
+        }
+    }
+    bins
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const KLAYOUT: &str = r#"
+poly.width(0.15, euclidian).output("poly.1a", "poly.1a : min. poly width : 0.15um")
+li.output("li.6", "li.6 : min. li area : 0.0561um²")
+"#;
+    const MAGIC: &str = "drc\n overhang *poly allfetsstd,allfetsspecial 130 \"poly overhang of transistor < %d (poly.8)\"\n spacing a b 190 touching_illegal \\\n\t\"poly contact spacing to diffusion < %d (licon.14)\"\nend\n";
+
+    #[test]
+    fn reads_both_decks() {
+        assert_eq!(klayout_values(KLAYOUT, "poly.1a"), vec![150]);
+        assert_eq!(klayout_values(KLAYOUT, "li.6"), vec![56100]);
+        let statements = magic_drc_statements(MAGIC);
+        assert_eq!(magic_values(&statements, "poly.8"), vec![130]);
+        assert_eq!(magic_values(&statements, "licon.14"), vec![190]);
+    }
+
+    #[test]
+    fn a_changed_rule_is_refused() {
+        let rules = [klayout("poly.1a", 150), magic("poly.8", 130)];
+        assert!(check_rules(&rules, KLAYOUT, MAGIC).is_ok());
+        let wrong = [klayout("poly.1a", 155)];
+        assert!(check_rules(&wrong, KLAYOUT, MAGIC).is_err());
+        let missing = [magic("poly.99", 1)];
+        assert!(check_rules(&missing, KLAYOUT, MAGIC).is_err());
+    }
+
+    #[test]
+    fn unknown_kit_refused() {
+        let err = Kit::open_at("nokit", Path::new("/nonexistent")).unwrap_err();
+        assert_eq!(err.field, "kit");
+        assert!(err.message.contains("nokit"));
+    }
+
+    #[test]
+    fn bins_parsed() {
+        let bins = parse_bins("+ lmin = 1.5e-07 lmax = 1.8e-07 wmin = 3.6e-07 wmax = 3.9e-07\n");
+        assert_eq!(bins, vec![Bin { lmin: 150, lmax: 180, wmin: 360, wmax: 390 }]);
+        assert!(bins[0].holds(360, 150));
+        assert!(!bins[0].holds(390, 150));
+    }
+}

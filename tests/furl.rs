@@ -1,0 +1,334 @@
+mod harness;
+
+use furl::cell::Cell;
+use furl::design;
+use furl::geom::Rect;
+use furl::prim::bult::Bult;
+use furl::prim::mos::MosUnit;
+use furl::tech::sky130::{Kit, Layer};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const CASES: &[harness::Case] = &[
+    ("grid_off_refused", grid_off_refused),
+    ("kit_rules_match_decks", kit_rules_match_decks),
+    ("bult_devices_2", || bult_devices(2)),
+    ("bult_devices_8", || bult_devices(8)),
+    ("bult_devices_16", || bult_devices(16)),
+    ("gds_read_back", gds_read_back),
+    ("lef_read_back", lef_read_back),
+    ("ring_closed", ring_closed),
+    ("bad_garbled", || bad_description("garbled", "kit = \"sky130A\"\n[[cell]\nname = ", "bad.toml:2")),
+    ("bad_kit", || bad_description("kit", &catalogue_with("kit = \"sky130A\"", "kit = \"nokit\""), "kit")),
+    ("bad_stages_zero", || bad_description("stages0", &bult_text(0, "2.0", "8.0"), "stages")),
+    ("bad_stages_under", || bad_description("stages1", &bult_text(1, "2.0", "8.0"), "stages")),
+    ("bad_stages_over", || bad_description("stages17", &bult_text(17, "2.0", "8.0"), "stages")),
+    ("bad_width_under", || bad_description("w0355", &bult_text(8, "0.355", "8.0"), "unit.w")),
+    ("bad_length_under", || bad_description("l0145", &bult_text(8, "2.0", "0.145"), "unit.l")),
+    ("bad_width_off_grid", || bad_description("w2003", &bult_text(8, "2.003", "8.0"), "unit.w")),
+    ("bad_unknown_field", || bad_description("field", &bult_text(8, "2.0", "8.0").replace("stages", "stage"), "stage")),
+    ("edges_accepted", edges_accepted),
+    ("bult10_ngspice", bult10_ngspice),
+    ("divider_check_limits", divider_check_limits),
+    ("read_values_refuses_garble", read_values_refuses_garble),
+    ("harness_judges", harness_judges),
+];
+
+fn main() {
+    harness::main(CASES);
+}
+
+fn ensure(condition: bool, message: impl FnOnce() -> String) -> Result<(), String> {
+    if condition {
+        Ok(())
+    } else {
+        Err(message())
+    }
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).expect("scratch folder");
+    dir
+}
+
+fn catalogue_path() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/primitives.toml")
+}
+
+fn catalogue() -> Result<Vec<Cell>, String> {
+    let design = design::load(&catalogue_path()).map_err(|e| e.to_string())?;
+    Ok(design.cells.iter().map(|s| s.build()).collect())
+}
+
+fn catalogue_with(from: &str, to: &str) -> String {
+    std::fs::read_to_string(catalogue_path()).expect("catalogue").replace(from, to)
+}
+
+fn bult_text(stages: i64, w: &str, l: &str) -> String {
+    format!("kit = \"sky130A\"\n\n[[cell]]\nname = \"furl_bult_case\"\nprimitive = \"bult\"\nstages = {stages}\nunit = {{ w = {w}, l = {l} }}\n")
+}
+
+fn unit_2_8() -> MosUnit {
+    MosUnit { w: 2000, l: 8000, fingers: 1 }
+}
+
+// geometry and kit
+
+fn grid_off_refused() -> Result<(), String> {
+    ensure(Rect::new(0, 0, 1002, 500).is_err(), || "an off-grid rectangle was accepted".into())?;
+    ensure(Rect::new(0, 0, 1005, 500).is_ok(), || "an on-grid rectangle was refused".into())
+}
+
+fn kit_rules_match_decks() -> Result<(), String> {
+    Kit::open("sky130A").map(|_| ()).map_err(|e| e.to_string())
+}
+
+// the divider's netlist
+
+fn bult_devices(stages: u32) -> Result<(), String> {
+    let cell = Bult { unit: unit_2_8(), stages }.build(&format!("furl_bult{stages}"));
+    let n = stages as usize;
+    let active = cell.devices.iter().filter(|d| d.terminals[0] != "vss" || d.terminals[2] != "vss").count();
+    ensure(active == 3 * n + 1, || format!("{active} active units, the topology gives {}", 3 * n + 1))?;
+    ensure(cell.devices.len() == 3 * n + 3, || format!("{} units with dummies, expected {}", cell.devices.len(), 3 * n + 3))?;
+
+    let spice = furl::write::spice::subcircuit(&cell);
+    let lines = spice.lines().filter(|l| l.starts_with('X')).count();
+    ensure(lines == cell.devices.len(), || format!("{lines} device lines for {} devices", cell.devices.len()))?;
+    ensure(!spice.contains(" m="), || "a device line carries m=".into())?;
+    ensure(spice.lines().nth(1) == Some(&*format!(".subckt furl_bult{stages} ibias outa outb vss")), || "ports".into())?;
+
+    // each last branch: out <- mid <- a_N, both built alike
+    let branch = |out: &str| -> Result<Vec<(i64, i64, i64, i64)>, String> {
+        let top = cell.devices.iter().find(|d| d.terminals[0] == out).ok_or(format!("no device drives {out}"))?;
+        let mid = &top.terminals[2];
+        let bottom = cell.devices.iter().find(|d| &d.terminals[0] == mid).ok_or(format!("no device drives {mid}"))?;
+        ensure(bottom.terminals[2] == format!("a{stages}"), || format!("{out} branch starts at {}", bottom.terminals[2]))?;
+        Ok([top, bottom].iter().map(|d| (d.w, d.l, d.area_drain, d.area_source)).collect())
+    };
+    let a = branch("outa")?;
+    let b = branch("outb")?;
+    ensure(a == b, || format!("last branches differ: {a:?} and {b:?}"))
+}
+
+// views read back
+
+fn gds_read_back() -> Result<(), String> {
+    let dir = scratch("gds");
+    for cell in catalogue()? {
+        let path = dir.join(format!("{}.gds", cell.name));
+        furl::write::gds::write(&cell, &path).map_err(|e| e.to_string())?;
+        let lib = gds21::GdsLibrary::open(&path).map_err(|e| format!("{e:?}"))?;
+        ensure(lib.structs.len() == 1 && lib.structs[0].name == cell.name, || format!("{}: structure", cell.name))?;
+        let mut boundaries: Vec<(i16, i16, Rect)> = Vec::new();
+        let mut labels = Vec::new();
+        for elem in &lib.structs[0].elems {
+            match elem {
+                gds21::GdsElement::GdsBoundary(b) => {
+                    let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
+                    let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
+                    let r = Rect::at(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap());
+                    let known = Layer::from_gds(b.layer, b.datatype).is_some()
+                        || (b.datatype == 16 && Layer::from_gds(b.layer, 20).is_some_and(|l| l.is_metal()));
+                    ensure(known, || format!("{}: unknown layer {}/{}", cell.name, b.layer, b.datatype))?;
+                    boundaries.push((b.layer, b.datatype, r));
+                }
+                gds21::GdsElement::GdsTextElem(t) => labels.push(t.clone()),
+                other => return Err(format!("{}: unexpected element {other:?}", cell.name)),
+            }
+        }
+        let mut names: Vec<String> = labels.iter().map(|t| t.string.clone()).collect();
+        names.dedup();
+        ensure(names == cell.ports(), || format!("{}: labels {names:?}, ports {:?}", cell.name, cell.ports()))?;
+        for t in &labels {
+            let on_metal = boundaries.iter().any(|(layer, datatype, r)| {
+                *layer == t.layer && *datatype == 20 && r.x0 <= t.xy.x as i64 && (t.xy.x as i64) <= r.x1 && r.y0 <= t.xy.y as i64 && (t.xy.y as i64) <= r.y1
+            });
+            ensure(t.texttype == 16 && on_metal, || format!("{}: label {} is not on its metal", cell.name, t.string))?;
+        }
+    }
+    Ok(())
+}
+
+fn lef_read_back() -> Result<(), String> {
+    let dir = scratch("lef");
+    for cell in catalogue()? {
+        let path = dir.join(format!("{}.lef", cell.name));
+        furl::write::lef::write(&cell, &path).map_err(|e| e.to_string())?;
+        let lib = lef21::LefLibrary::open(&path).map_err(|e| format!("{e:?}"))?;
+        let mac = lib.macros.iter().find(|m| m.name == cell.name).ok_or(format!("{}: no macro", cell.name))?;
+        let pins: Vec<String> = mac.pins.iter().map(|p| p.name.clone()).collect();
+        ensure(pins == cell.ports(), || format!("{}: pins {pins:?}", cell.name))?;
+        for pin in &mac.pins {
+            let metal = pin.ports.iter().flat_map(|p| &p.layers).any(|l| l.layer_name.starts_with("met") && !l.geometries.is_empty());
+            ensure(metal, || format!("{}: pin {} has no metal rectangle", cell.name, pin.name))?;
+        }
+        ensure(!mac.obs.is_empty(), || format!("{}: no OBS", cell.name))?;
+        ensure(mac.size.is_some(), || format!("{}: no SIZE", cell.name))?;
+    }
+    Ok(())
+}
+
+fn ring_closed() -> Result<(), String> {
+    let cell = furl::prim::nfet_cell("furl_nfet_case", &unit_2_8());
+    let taps: Vec<Rect> = cell.layer_shapes(Layer::Tap).copied().collect();
+    ensure(taps.len() == 4, || format!("{} tap pieces", taps.len()))?;
+    for (i, a) in taps.iter().enumerate() {
+        let touching = taps.iter().enumerate().filter(|(j, b)| *j != i && a.touches(b)).count();
+        ensure(touching == 2, || format!("tap piece {i} touches {touching} others"))?;
+    }
+    let diff = cell.layer_shapes(Layer::Diff).copied().reduce(|a, b| a.union(&b)).ok_or("no diffusion")?;
+    let hull = taps.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+    ensure(hull.contains(&diff) && !taps.iter().any(|t| t.overlaps(&diff)), || "ring does not surround the device".into())
+}
+
+// bad descriptions through the command
+
+fn run_furl(description: &Path, out: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_furl"))
+        .arg("build")
+        .arg(description)
+        .arg("--out")
+        .arg(out)
+        .output()
+        .expect("furl runs")
+}
+
+fn bad_description(name: &str, text: &str, field: &str) -> Result<(), String> {
+    let dir = scratch(&format!("bad-{name}"));
+    let description = dir.join("bad.toml");
+    std::fs::write(&description, text).map_err(|e| e.to_string())?;
+    let out = dir.join("out");
+    std::fs::create_dir_all(&out).map_err(|e| e.to_string())?;
+    let result = run_furl(&description, &out);
+    let stderr = String::from_utf8_lossy(&result.stderr).to_string();
+    ensure(!result.status.success(), || format!("accepted: {text}"))?;
+    ensure(stderr.lines().count() == 1, || format!("not one line: {stderr}"))?;
+    ensure(stderr.contains(field), || format!("the error does not name {field}: {stderr}"))?;
+    let left = std::fs::read_dir(&out).map_err(|e| e.to_string())?.count();
+    ensure(left == 0, || format!("{left} entries written to the output folder"))
+}
+
+fn edges_accepted() -> Result<(), String> {
+    for (stages, w, l) in [(2, "2.0", "8.0"), (16, "2.0", "8.0"), (8, "0.36", "8.0"), (8, "2.0", "0.15")] {
+        let text = bult_text(stages, w, l);
+        design::parse("edge.toml", &text).map_err(|e| format!("refused stages {stages}, w {w}, l {l}: {e}"))?;
+    }
+    Ok(())
+}
+
+// the ten-stage divider in ngspice
+
+/// Reads `name = value` lines that ngspice prints; a missing or unreadable value is an error.
+fn read_values(log: &str, names: &[&str]) -> Result<BTreeMap<String, f64>, String> {
+    let mut values = BTreeMap::new();
+    for name in names {
+        let line = log
+            .lines()
+            .find(|l| l.split('=').next().map(str::trim) == Some(name))
+            .ok_or(format!("ngspice printed no {name}"))?;
+        let text = line.split('=').nth(1).unwrap_or_default().trim();
+        let value: f64 = text.parse().map_err(|_| format!("{name} = '{text}' is not a number"))?;
+        ensure(value.is_finite(), || format!("{name} is {value}"))?;
+        values.insert(name.to_string(), value);
+    }
+    Ok(values)
+}
+
+/// The two outputs agree within 0.5 %, and the current returned to vss is the bias plus both outputs
+/// within 0.1 %, so nothing leaks through gmin or the solver's tolerance.
+fn check_divider(ia: f64, ib: f64, ivss: f64, ibias: f64) -> Result<(), String> {
+    ensure(ia > 0.0 && ib > 0.0, || format!("outputs {ia:e} and {ib:e} are not positive"))?;
+    let split = (ia - ib).abs() / (0.5 * (ia + ib));
+    ensure(split <= 0.005, || format!("outa {ia:e} and outb {ib:e} differ by {:.3} %", split * 100.0))?;
+    let total = ibias + ia + ib;
+    let error = (ivss - total).abs() / total;
+    ensure(error <= 0.001, || format!("vss returns {ivss:e}, bias plus outputs is {total:e} ({:.3} %)", error * 100.0))
+}
+
+fn bult10_ngspice() -> Result<(), String> {
+    let dir = scratch("bult10");
+    let cell = Bult { unit: unit_2_8(), stages: 10 }.build("furl_bult10");
+    std::fs::write(dir.join("furl_bult10.spice"), furl::write::spice::subcircuit(&cell)).map_err(|e| e.to_string())?;
+    let pdk = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    let deck = format!(
+        "* furl_bult10 schematic, 10 nA into the dump node\n\
+         .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n\
+         .include furl_bult10.spice\n\
+         .option abstol=1e-16 gmin=1e-16 reltol=1e-5\n\
+         xdut ibias outa outb vssx furl_bult10\n\
+         ibias 0 ibias 10n\n\
+         vouta outa 0 0.5\n\
+         voutb outb 0 0.5\n\
+         vvss vssx 0 0\n\
+         .control\n\
+         set num_threads=1\n\
+         op\n\
+         let ia = -i(vouta)\n\
+         let ib = -i(voutb)\n\
+         let ivss = i(vvss)\n\
+         print ia ib ivss\n\
+         .endc\n\
+         .end\n"
+    );
+    std::fs::write(dir.join("deck.sp"), deck).map_err(|e| e.to_string())?;
+    let run = Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&dir).output().map_err(|e| format!("ngspice: {e}"))?;
+    let log = String::from_utf8_lossy(&run.stdout).to_string();
+    ensure(run.status.success(), || format!("ngspice failed: {}", String::from_utf8_lossy(&run.stderr)))?;
+    let v = read_values(&log, &["ia", "ib", "ivss"])?;
+    check_divider(v["ia"], v["ib"], v["ivss"], 10e-9)?;
+
+    // the kit's models divide a ten-stage ladder by about 800 at tt 27 C, not by 2^N - 2
+    let ratio = 10e-9 / v["ia"];
+    ensure((760.0..=840.0).contains(&ratio), || format!("division {ratio:.1}"))
+}
+
+fn divider_check_limits() -> Result<(), String> {
+    let base = 12.5e-12;
+    // just inside and just past 0.5 %, in both orders
+    for (a, b) in [(base * 1.0049, base), (base, base * 1.0049)] {
+        check_divider(a, b, 10e-9 + a + b, 10e-9).map_err(|e| format!("inside the split limit: {e}"))?;
+    }
+    for (a, b) in [(base * 1.0051, base), (base, base * 1.0051)] {
+        ensure(check_divider(a, b, 10e-9 + a + b, 10e-9).is_err(), || "a split past 0.5 % passed".into())?;
+    }
+    // the sum, just inside and just past 0.1 %, high and low
+    let total = 10e-9 + 2.0 * base;
+    for factor in [1.00099, 0.99901] {
+        check_divider(base, base, total * factor, 10e-9).map_err(|e| format!("inside the sum limit: {e}"))?;
+    }
+    for factor in [1.00101, 0.99899] {
+        ensure(check_divider(base, base, total * factor, 10e-9).is_err(), || "a sum past 0.1 % passed".into())?;
+    }
+    ensure(check_divider(-base, base, total, 10e-9).is_err(), || "a negative output passed".into())
+}
+
+fn read_values_refuses_garble() -> Result<(), String> {
+    ensure(read_values("ia = 1.0e-11\n", &["ia", "ib"]).is_err(), || "a missing value passed".into())?;
+    ensure(read_values("ia = abc\nib = 1\n", &["ia", "ib"]).is_err(), || "a garbled value passed".into())?;
+    ensure(read_values("ia = nan\nib = 1\n", &["ia", "ib"]).is_err(), || "nan passed".into())?;
+    let v = read_values("ia = 1.0e-11\nib = 2.0e-11\n", &["ia", "ib"])?;
+    ensure(v["ib"] == 2.0e-11, || "value read wrong".into())
+}
+
+fn harness_judges() -> Result<(), String> {
+    use harness::{is_bad, judge, parse_misses, Verdict};
+    let misses = parse_misses("# comment\nknown_miss  fails because of x\nnow_passes  used to fail\nghost  no such case\n")?;
+    let results: Vec<(&str, Result<(), String>)> = vec![
+        ("passing", Ok(())),
+        ("known_miss", Err("boom".into())),
+        ("now_passes", Ok(())),
+        ("new_failure", Err("bang".into())),
+    ];
+    let verdicts: BTreeMap<String, Verdict> = judge(&results, &misses).into_iter().collect();
+    ensure(verdicts["passing"] == Verdict::Pass, || "a pass".into())?;
+    ensure(!is_bad(&verdicts["known_miss"]), || "a listed miss failed the run".into())?;
+    ensure(is_bad(&verdicts["now_passes"]), || "a listed miss that passes went unnoticed".into())?;
+    ensure(is_bad(&verdicts["new_failure"]), || "an unlisted failure passed".into())?;
+    ensure(is_bad(&verdicts["ghost"]), || "a miss naming no case passed".into())?;
+    ensure(parse_misses("lonely_name\n").is_err(), || "a miss without a reason was read".into())?;
+    ensure(parse_misses("a  x\na  y\n").is_err(), || "a miss listed twice was read".into())
+}

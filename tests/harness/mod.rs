@@ -1,0 +1,108 @@
+//! Runs named cases and judges them against `tests/misses`: a listed miss that fails is reported and
+//! passes, an unlisted failure fails, and a listed miss that now passes fails so that the list stays true.
+
+use std::collections::BTreeMap;
+use std::panic::{catch_unwind, AssertUnwindSafe};
+
+pub type Case = (&'static str, fn() -> Result<(), String>);
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Verdict {
+    Pass,
+    ListedMiss(String),
+    Failure(String),
+    MissNowPasses,
+    UnknownMiss,
+}
+
+/// `name  reason` lines; blank lines and # comments are skipped. A line without a reason is an error.
+pub fn parse_misses(text: &str) -> Result<BTreeMap<String, String>, String> {
+    let mut misses = BTreeMap::new();
+    for (i, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let mut parts = line.splitn(2, char::is_whitespace);
+        let name = parts.next().unwrap_or_default();
+        let reason = parts.next().unwrap_or_default().trim();
+        if reason.is_empty() {
+            return Err(format!("tests/misses line {}: '{name}' has no reason", i + 1));
+        }
+        if misses.insert(name.to_string(), reason.to_string()).is_some() {
+            return Err(format!("tests/misses line {}: '{name}' is listed twice", i + 1));
+        }
+    }
+    Ok(misses)
+}
+
+/// Verdicts for every case, then for every listed miss that names no case.
+pub fn judge(results: &[(&str, Result<(), String>)], misses: &BTreeMap<String, String>) -> Vec<(String, Verdict)> {
+    let mut verdicts = Vec::new();
+    for (name, result) in results {
+        let verdict = match (result, misses.contains_key(*name)) {
+            (Ok(()), false) => Verdict::Pass,
+            (Ok(()), true) => Verdict::MissNowPasses,
+            (Err(e), true) => Verdict::ListedMiss(e.clone()),
+            (Err(e), false) => Verdict::Failure(e.clone()),
+        };
+        verdicts.push((name.to_string(), verdict));
+    }
+    for name in misses.keys() {
+        if !results.iter().any(|(n, _)| n == name) {
+            verdicts.push((name.clone(), Verdict::UnknownMiss));
+        }
+    }
+    verdicts
+}
+
+pub fn is_bad(verdict: &Verdict) -> bool {
+    matches!(verdict, Verdict::Failure(_) | Verdict::MissNowPasses | Verdict::UnknownMiss)
+}
+
+fn run_case(f: fn() -> Result<(), String>) -> Result<(), String> {
+    match catch_unwind(AssertUnwindSafe(f)) {
+        Ok(result) => result,
+        Err(panic) => Err(format!(
+            "panicked: {}",
+            panic.downcast_ref::<String>().cloned().or_else(|| panic.downcast_ref::<&str>().map(|s| s.to_string())).unwrap_or_default()
+        )),
+    }
+}
+
+/// The test binary's main: runs the cases whose names contain the first argument, if one is given.
+pub fn main(cases: &[Case]) {
+    let filter = std::env::args().skip(1).find(|a| !a.starts_with('-'));
+    let misses_path = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/misses");
+    let misses = match std::fs::read_to_string(misses_path).map_err(|e| format!("can't read {misses_path}: {e}")).and_then(|t| parse_misses(&t)) {
+        Ok(m) => m,
+        Err(e) => {
+            eprintln!("error: {e}");
+            std::process::exit(1);
+        }
+    };
+    let chosen: Vec<&Case> = cases.iter().filter(|(n, _)| filter.as_deref().map_or(true, |f| n.contains(f))).collect();
+    let results: Vec<(&str, Result<(), String>)> = chosen.iter().map(|(name, f)| (*name, run_case(*f))).collect();
+    let misses: BTreeMap<String, String> = if filter.is_some() {
+        misses.into_iter().filter(|(n, _)| results.iter().any(|(r, _)| r == n)).collect()
+    } else {
+        misses
+    };
+    let verdicts = judge(&results, &misses);
+    let mut bad = 0;
+    for (name, verdict) in &verdicts {
+        let line = match verdict {
+            Verdict::Pass => format!("ok      {name}"),
+            Verdict::ListedMiss(e) => format!("miss    {name}: {e} (listed: {})", misses[name]),
+            Verdict::Failure(e) => format!("FAILED  {name}: {e}"),
+            Verdict::MissNowPasses => format!("FAILED  {name}: passes but is listed in tests/misses; take it off the list"),
+            Verdict::UnknownMiss => format!("FAILED  {name}: listed in tests/misses but no case has that name"),
+        };
+        println!("{line}");
+        bad += is_bad(verdict) as usize;
+    }
+    println!("{} cases, {} failed", verdicts.len(), bad);
+    if bad > 0 {
+        std::process::exit(1);
+    }
+}

@@ -1,0 +1,56 @@
+# furl
+
+furl is a Rust library of typed layout primitives for the SKY130 process (sky130A under `$PDK_ROOT`). Each
+primitive is one parameter struct that writes a SPICE subcircuit, GDS and LEF from the same description, so a
+change of ratio, stage count or size is one edit in `designs/` and a rebuild. The primitives are the building
+blocks of a sub-hertz gm-C high-pass for ECG front ends and of a nanoamp relaxation oscillator.
+
+Built so far: the unit `nfet_01v8`, the p+ substrate guard ring, and the Bult divider with any stage count from 2
+to 16 (catalogue cells `furl_nfet_unit`, `furl_bult8`, `furl_bult10`, `furl_bult12` in `designs/primitives.toml`).
+What is not built yet is listed in `signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make views` | builds the `furl` binary and writes `build/gds`, `build/spice` and `build/lef` for every cell in `designs/` |
+| `make` | `make views`, then `signoff run` on each configuration in `signoff/`, side by side |
+| `make test` | `make views`, `cargo test`, then the same sign-off runs; fails when any run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR` |
+
+`furl build DESCRIPTION.toml --out FOLDER` checks the whole description before it draws anything, so a bad
+description gives one error that names the field and writes nothing.
+
+## Tools
+
+The project needs the sign-off command `signoff`, installed on the machine. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. It also
+needs Rust (cargo), ngspice, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. `.ci/run` checks
+that they are present and installs `make` from Debian's packages if it is missing.
+
+| crate | version | use |
+|---|---|---|
+| gds21 | 3.0.0-pre.2 | GDS writer and reader |
+| lef21 | 3.0.0-pre.2 | LEF writer and reader |
+| rust_decimal | 1.x | LEF coordinates, as lef21 takes them |
+| serde, toml | 1.x, 0.8 | the descriptions |
+
+gds21 and lef21 3.0.0-pre.2 are the versions crates.io serves. lef21 3.0.0-pre.2 ends the `MACRO` line with a
+semicolon that LEF does not have and that its own reader refuses, so furl writes that line without it.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `design`, `bin/furl.rs` |
+| `designs/` | the descriptions that `furl build` reads |
+| `benches/` | ngspice decks that the sign-off runs |
+| `signoff/` | configurations, the locked limits copies and `pending` |
+| `tests/` | cargo tests; `tests/misses` lists cases that fail and stay in |
+| `studies/` | decks run outside CI with `studies/run DECK.sp`, and their notes |
+| `doc/` | the design review table |
+
+The rule values that the generators draw to are in `src/tech/sky130.rs`, each under the kit's rule name. `Kit::open`
+reads the kit's KLayout deck and Magic technology file and refuses to draw if any value differs from the kit's.
+
+## CI time
+
