@@ -104,7 +104,9 @@ First plan
        and fc_ratio at 70 C with fc_hot in the crossings study.
      - ``fc_ratio`` row, crossings study.
      - partly met: the generated SPICE of the unit nfet gives junctions in µm² and µm, while the fc_ratio row
-       and the crossings study are not built
+       and the crossings study are not built. With those junctions the ten-stage divider divides by 692
+       at tt 70 C instead of 762, because its output drain (0.72 µm² at 0.5 V) leaks about 1.3 pA
+       (``signoff sim signoff/primitives.toml bult --schematic --at temp=70``).
    * - DR-11
      - minor
      - An ABBA pair leaves two end diffusions on ``out`` and one shared diffusion on ``ref``. At 70 C that is
@@ -142,10 +144,10 @@ A second review of the plan found two more cases.
        stretch limit, while the planned noise bench probes ``out`` alone (≈ 7 µVrms).
      - A MiM capacitor of about 25 pF from ``ref`` to ``vss`` (about 14 units, 13,300 µm², which the
        80,000 µm² area row still holds), and the noise row measured on ``out`` minus ``ref``.
-     - ``noise`` stretch row on ``out`` minus ``ref``. The study ``studies/ref_noise.sp``, run with
-       ``studies/run studies/ref_noise.sp``, simulates the case at tt 27 C, with figures in
-       studies/ref_noise.rst.
-     - open: hpf cell not built
+     - ``noise`` stretch row on ``out`` minus ``ref``. The study ``studies/run studies/ref_noise.sp`` (tt,
+       27 C, mirror sinks so that their noise is modelled) gives 77.8 µVrms on ``ref`` with 50 fF and
+       16.6 µVrms on ``out`` minus ``ref`` with 25 pF, so the case holds and 25 pF leaves a thin margin.
+     - open: hpf cell not built; the rule is in the pending row of the high-pass cell
    * - R2-2
      - Deleting the n-well ring that surrounds the whole high-pass core (tied to ``vdd``) passes every check. The
        planned own layout rule asks for an n-well ring only around PMOS gates, of which the high-pass has none,
@@ -153,4 +155,5 @@ A second review of the plan found two more cases.
      - ``furl rules`` also requires a closed n-well ring tied to ``vdd`` around the core of ``furl_hpf``, and a
        second planted fault deletes that ring.
      - ``furl rules`` on ``furl_hpf``, and the planted fault that deletes the n-well ring.
-     - open: ``furl rules`` and the high-pass layout not built
+     - open: ``furl rules`` and the high-pass layout not built; the rule is in the pending row of the planted
+       ring fault
