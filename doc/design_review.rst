@@ -113,8 +113,10 @@ First plan
        0.33 pA more leakage on ``out`` and a systematic -0.76 mV, and the sink share of the offset is 0.71 mV
        instead of 0.55 mV.
      - Both followers get the same source diffusion geometry, and the offset budget becomes 3.7 mV.
-     - ``offset`` row.
-     - open: common-centroid pair and hpf cell not built
+     - ``offset`` row; the own test ``pair_order_and_sources`` checks the ABBA order and that both sides'
+       sources have the same junction area and perimeter.
+     - partly met: ``furl_ccpair`` draws every unit on its own diffusion and is signed off in
+       ``signoff/primitives.toml``; the offset row waits for the hpf cell
    * - DR-12
      - minor
      - The studies took ``κ`` from W/L 2/10 devices and the offset from W/L 4/10, so they did not describe the
@@ -157,3 +159,33 @@ A second review of the plan found two more cases.
      - ``furl rules`` on ``furl_hpf``, and the planted fault that deletes the n-well ring.
      - open: ``furl rules`` and the high-pass layout not built; the rule is in the pending row of the planted
        ring fault
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 26 16 16
+
+   * - id
+     - case
+     - consequence
+     - test or run
+     - status
+   * - B-1
+     - The kit's models do not compose series units exactly in weak inversion. At 10 nA, four W/L 2/8 nfet
+       units in series carry 0.295 of a unit's current instead of 0.25 (two carry 0.561), and four W/L 4/8
+       pfet units carry 0.340, also with the drain at the diode's voltage. The same effect is why the
+       ten-stage ladder divides by about 800 and not by 1022.
+     - A series branch of a mirror can't be sized by its hand ratio. Its ratio has to come from simulation,
+       as the divider's does from calibration.
+     - ``nmirror_ngspice`` and ``pmirror_ngspice`` in ``cargo test``, listed in ``tests/misses``.
+     - open: no fix in the primitive; the ratio is a property of the models
+   * - B-2
+     - The drain junction of the divider's output unit (0.72 µm² at 0.5 V) leaks about 1.3 pA at 70 C, against
+       13 pA of tap current, so the ten-stage divider divides by 692 at tt 70 C with junctions and by 762
+       without them.
+     - The sink drains on ``out`` and ``ref`` add leakage that does not scale with the bias, which lowers
+       fc_ratio at 70 C (DR-10).
+     - Stretch row ``bult10_ratio_temp`` of ``signoff/primitives.toml``.
+     - open: held by the high-pass rows once the cell is built

@@ -5,8 +5,12 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geom::{um_text, Nm};
 use crate::prim::bult::{Bult, MAX_STAGES, MIN_STAGES};
-use crate::prim::mos::MosUnit;
-use crate::tech::sky130::{Bin, NFET_01V8};
+use crate::prim::mirror::{Branch, Mirror, Order};
+use crate::prim::mos::{MosUnit, Polarity};
+use crate::prim::pair::Pair;
+use crate::prim::ring::RingKind;
+use crate::prim::row::ring_kind;
+use crate::tech::sky130::Bin;
 use crate::tech::Kit;
 use serde::Deserialize;
 use std::path::Path;
@@ -28,34 +32,50 @@ struct UnitEntry {
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
+struct BranchEntry {
+    parallel: i64,
+    series: i64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 struct CellEntry {
     name: String,
     primitive: String,
+    device: Option<String>,
+    ring: Option<String>,
     w: Option<f64>,
     l: Option<f64>,
     fingers: Option<i64>,
     stages: Option<i64>,
     unit: Option<UnitEntry>,
+    branches: Option<Vec<BranchEntry>>,
+    order: Option<String>,
+    units: Option<i64>,
 }
 
 /// A checked cell description.
 #[derive(Debug, Clone, PartialEq)]
 pub enum Spec {
-    Nfet { name: String, unit: MosUnit },
+    Unit { name: String, unit: MosUnit },
     Bult { name: String, bult: Bult },
+    Mirror { name: String, mirror: Mirror },
+    Pair { name: String, pair: Pair },
 }
 
 impl Spec {
     pub fn name(&self) -> &str {
         match self {
-            Spec::Nfet { name, .. } | Spec::Bult { name, .. } => name,
+            Spec::Unit { name, .. } | Spec::Bult { name, .. } | Spec::Mirror { name, .. } | Spec::Pair { name, .. } => name,
         }
     }
 
     pub fn build(&self) -> Cell {
         match self {
-            Spec::Nfet { name, unit } => crate::prim::nfet_cell(name, unit),
+            Spec::Unit { name, unit } => crate::prim::unit_cell(name, unit),
             Spec::Bult { name, bult } => bult.build(name),
+            Spec::Mirror { name, mirror } => mirror.build(name),
+            Spec::Pair { name, pair } => pair.build(name),
         }
     }
 }
@@ -68,7 +88,12 @@ pub struct Design {
 
 pub const MAX_FINGERS: i64 = 64;
 
-fn unit(field: &str, w: Option<f64>, l: Option<f64>, fingers: Option<i64>, bins: &[Bin]) -> Result<MosUnit> {
+/// Most units in parallel or in series in one mirror branch.
+pub const MAX_UNITS: i64 = 64;
+
+fn unit(field: &str, polarity: Polarity, w: Option<f64>, l: Option<f64>, fingers: Option<i64>, kit: &Kit) -> Result<MosUnit> {
+    let model = polarity.model();
+    let bins: Vec<Bin> = kit.bins(model)?;
     let w = w.ok_or_else(|| Error::new(format!("{field}w"), "missing"))?;
     let l = l.ok_or_else(|| Error::new(format!("{field}l"), "missing"))?;
     let w = Nm::from_um(&format!("{field}w"), w)?.nm();
@@ -82,22 +107,29 @@ fn unit(field: &str, w: Option<f64>, l: Option<f64>, fingers: Option<i64>, bins:
     if w < least_w {
         return Err(Error::new(
             format!("{field}w"),
-            format!("{} um is under the kit's minimum width of {NFET_01V8} ({} um)", um_text(w), um_text(least_w)),
+            format!("{} um is under the kit's minimum width of {model} ({} um)", um_text(w), um_text(least_w)),
         ));
     }
     if l < least_l {
         return Err(Error::new(
             format!("{field}l"),
-            format!("{} um is under the kit's minimum length of {NFET_01V8} ({} um)", um_text(l), um_text(least_l)),
+            format!("{} um is under the kit's minimum length of {model} ({} um)", um_text(l), um_text(least_l)),
+        ));
+    }
+    let most_l = bins.iter().map(|b| b.lmax).max().unwrap_or(0);
+    if l >= most_l {
+        return Err(Error::new(
+            format!("{field}l"),
+            format!("{} um is not under the kit's longest modelled {model} ({} um)", um_text(l), um_text(most_l)),
         ));
     }
     if !bins.iter().any(|b| b.holds(w, l)) {
         return Err(Error::new(
             format!("{field}w"),
-            format!("no model bin of {NFET_01V8} holds w = {} um, l = {} um", um_text(w), um_text(l)),
+            format!("no model bin of {model} holds w = {} um, l = {} um", um_text(w), um_text(l)),
         ));
     }
-    Ok(MosUnit { w, l, fingers: fingers as u32 })
+    Ok(MosUnit { polarity, w, l, fingers: fingers as u32 })
 }
 
 fn check_name(field: &str, name: &str) -> Result<()> {
@@ -115,7 +147,6 @@ pub fn parse(file: &str, text: &str) -> Result<Design> {
         Error::new(file, message.join(", ")).with_span(text, e.span())
     })?;
     let kit = Kit::open(&entry.kit).map_err(|e| Error::new(format!("{file}: kit"), e.message))?;
-    let bins = kit.bins(NFET_01V8)?;
     let mut cells = Vec::new();
     for c in &entry.cell {
         let field = format!("{file}: cell '{}': ", c.name);
@@ -123,43 +154,125 @@ pub fn parse(file: &str, text: &str) -> Result<Design> {
         if cells.iter().any(|s: &Spec| s.name() == c.name) {
             return Err(Error::new(format!("{field}name"), "appears twice"));
         }
-        let unused = |key: &str, present: bool| -> Result<()> {
-            if present {
-                return Err(Error::new(format!("{field}{key}"), format!("does not apply to a {} cell", c.primitive)));
-            }
-            Ok(())
-        };
-        let spec = match c.primitive.as_str() {
-            "nfet" => {
-                unused("stages", c.stages.is_some())?;
-                unused("unit", c.unit.is_some())?;
-                Spec::Nfet { name: c.name.clone(), unit: unit(&field, c.w, c.l, c.fingers, &bins)? }
-            }
-            "bult" => {
-                unused("w", c.w.is_some())?;
-                unused("l", c.l.is_some())?;
-                unused("fingers", c.fingers.is_some())?;
-                let stages = c.stages.ok_or_else(|| Error::new(format!("{field}stages"), "missing"))?;
-                if !(MIN_STAGES as i64..=MAX_STAGES as i64).contains(&stages) {
-                    return Err(Error::new(
-                        format!("{field}stages"),
-                        format!("{stages} is outside {MIN_STAGES} to {MAX_STAGES}"),
-                    ));
-                }
-                let u = c.unit.as_ref().ok_or_else(|| Error::new(format!("{field}unit"), "missing"))?;
-                let unit = unit(&format!("{field}unit."), Some(u.w), Some(u.l), u.fingers, &bins)?;
-                Spec::Bult { name: c.name.clone(), bult: Bult { unit, stages: stages as u32 } }
-            }
-            other => {
-                return Err(Error::new(format!("{field}primitive"), format!("unknown primitive '{other}' (nfet, bult)")));
-            }
-        };
-        cells.push(spec);
+        cells.push(cell_spec(&field, c, &kit)?);
     }
     if cells.is_empty() {
         return Err(Error::new(format!("{file}: cell"), "the description holds no cell"));
     }
     Ok(Design { kit, cells })
+}
+
+fn polarity(field: &str, device: Option<&str>) -> Result<Polarity> {
+    match device {
+        None | Some("nfet") => Ok(Polarity::N),
+        Some("pfet") => Ok(Polarity::P),
+        Some(other) => Err(Error::new(format!("{field}device"), format!("unknown device '{other}' (nfet, pfet)"))),
+    }
+}
+
+/// The ring a cell asks for must be the one its devices need: a pfet sits in an n-well ring, an nfet in a
+/// substrate ring.
+fn ring(field: &str, asked: Option<&str>, polarity: Polarity) -> Result<()> {
+    let needed = ring_kind(polarity);
+    let Some(asked) = asked else { return Ok(()) };
+    let kind = match asked {
+        "substrate" => RingKind::Substrate,
+        "nwell" => RingKind::Nwell,
+        other => return Err(Error::new(format!("{field}ring"), format!("unknown ring '{other}' (substrate, nwell)"))),
+    };
+    if kind != needed {
+        return Err(Error::new(
+            format!("{field}ring"),
+            format!("a {} cell needs a {} ring, not a {} ring", polarity.name(), needed.name(), kind.name()),
+        ));
+    }
+    Ok(())
+}
+
+fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
+    let unused = |key: &str, present: bool| -> Result<()> {
+        if present {
+            return Err(Error::new(format!("{field}{key}"), format!("does not apply to a {} cell", c.primitive)));
+        }
+        Ok(())
+    };
+    let name = c.name.clone();
+    let unit_entry = || c.unit.as_ref().ok_or_else(|| Error::new(format!("{field}unit"), "missing"));
+    match c.primitive.as_str() {
+        "nfet" | "pfet" => {
+            unused("device", c.device.is_some())?;
+            unused("stages", c.stages.is_some())?;
+            unused("unit", c.unit.is_some())?;
+            unused("branches", c.branches.is_some())?;
+            unused("order", c.order.is_some())?;
+            unused("units", c.units.is_some())?;
+            let polarity = polarity(field, Some(&c.primitive))?;
+            ring(field, c.ring.as_deref(), polarity)?;
+            Ok(Spec::Unit { name, unit: unit(field, polarity, c.w, c.l, c.fingers, kit)? })
+        }
+        "bult" => {
+            for (key, present) in [("w", c.w.is_some()), ("l", c.l.is_some()), ("fingers", c.fingers.is_some()), ("device", c.device.is_some()), ("branches", c.branches.is_some()), ("order", c.order.is_some()), ("units", c.units.is_some())] {
+                unused(key, present)?;
+            }
+            ring(field, c.ring.as_deref(), Polarity::N)?;
+            let stages = c.stages.ok_or_else(|| Error::new(format!("{field}stages"), "missing"))?;
+            if !(MIN_STAGES as i64..=MAX_STAGES as i64).contains(&stages) {
+                return Err(Error::new(format!("{field}stages"), format!("{stages} is outside {MIN_STAGES} to {MAX_STAGES}")));
+            }
+            let u = unit_entry()?;
+            let unit = unit(&format!("{field}unit."), Polarity::N, Some(u.w), Some(u.l), u.fingers, kit)?;
+            Ok(Spec::Bult { name, bult: Bult { unit, stages: stages as u32 } })
+        }
+        "mirror" => {
+            for (key, present) in [("w", c.w.is_some()), ("l", c.l.is_some()), ("fingers", c.fingers.is_some()), ("stages", c.stages.is_some()), ("units", c.units.is_some())] {
+                unused(key, present)?;
+            }
+            let polarity = polarity(field, c.device.as_deref())?;
+            ring(field, c.ring.as_deref(), polarity)?;
+            let u = unit_entry()?;
+            let unit = unit(&format!("{field}unit."), polarity, Some(u.w), Some(u.l), u.fingers, kit)?;
+            let entries = c.branches.as_ref().ok_or_else(|| Error::new(format!("{field}branches"), "missing"))?;
+            if entries.len() < 2 {
+                return Err(Error::new(format!("{field}branches"), "a mirror needs the reference and at least one output branch"));
+            }
+            let mut branches = Vec::new();
+            for (i, b) in entries.iter().enumerate() {
+                for (key, count) in [("parallel", b.parallel), ("series", b.series)] {
+                    if !(1..=MAX_UNITS).contains(&count) {
+                        return Err(Error::new(format!("{field}branches[{i}].{key}"), format!("{count} units is outside 1 to {MAX_UNITS}")));
+                    }
+                }
+                branches.push(Branch { parallel: b.parallel as u32, series: b.series as u32 });
+            }
+            let order = match c.order.as_deref() {
+                None | Some("row") => Order::Row,
+                Some("centroid") => Order::Centroid,
+                Some(other) => return Err(Error::new(format!("{field}order"), format!("unknown order '{other}' (row, centroid)"))),
+            };
+            let mirror = Mirror { unit, branches, order };
+            if order == Order::Centroid && mirror.odd_branches() > 1 {
+                return Err(Error::new(format!("{field}order"), "a centroid row can centre only one branch with an odd unit count"));
+            }
+            Ok(Spec::Mirror { name, mirror })
+        }
+        "pair" => {
+            for (key, present) in [("w", c.w.is_some()), ("l", c.l.is_some()), ("fingers", c.fingers.is_some()), ("stages", c.stages.is_some()), ("device", c.device.is_some()), ("branches", c.branches.is_some()), ("order", c.order.is_some())] {
+                unused(key, present)?;
+            }
+            ring(field, c.ring.as_deref(), Polarity::N)?;
+            let u = unit_entry()?;
+            let unit = unit(&format!("{field}unit."), Polarity::N, Some(u.w), Some(u.l), u.fingers, kit)?;
+            let units = c.units.ok_or_else(|| Error::new(format!("{field}units"), "missing"))?;
+            if units < 2 || units % 2 == 1 || units > MAX_UNITS {
+                return Err(Error::new(
+                    format!("{field}units"),
+                    format!("{units} units a side: the ABBA order needs an even count from 2 to {MAX_UNITS}"),
+                ));
+            }
+            Ok(Spec::Pair { name, pair: Pair { unit, units: units as u32 } })
+        }
+        other => Err(Error::new(format!("{field}primitive"), format!("unknown primitive '{other}' (nfet, pfet, bult, mirror, pair)"))),
+    }
 }
 
 pub fn load(path: &Path) -> Result<Design> {

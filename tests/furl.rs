@@ -4,7 +4,7 @@ use furl::cell::Cell;
 use furl::design;
 use furl::geom::Rect;
 use furl::prim::bult::Bult;
-use furl::prim::mos::MosUnit;
+use furl::prim::mos::{MosUnit, Polarity};
 use furl::tech::sky130::{Kit, Layer};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -24,12 +24,26 @@ const CASES: &[harness::Case] = &[
     ("bad_stages_zero", || bad_description("stages0", &bult_text(0, "2.0", "8.0"), "stages")),
     ("bad_stages_under", || bad_description("stages1", &bult_text(1, "2.0", "8.0"), "stages")),
     ("bad_stages_over", || bad_description("stages17", &bult_text(17, "2.0", "8.0"), "stages")),
-    ("bad_width_under", || bad_description("w0355", &bult_text(8, "0.355", "8.0"), "unit.w")),
+    ("bad_width_under", || bad_description("w0415", &bult_text(8, "0.415", "8.0"), "unit.w")),
     ("bad_length_under", || bad_description("l0145", &bult_text(8, "2.0", "0.145"), "unit.l")),
+    ("bad_length_over", || bad_description("l2025", &bult_text(8, "2.0", "20.2"), "unit.l")),
     ("bad_width_off_grid", || bad_description("w2003", &bult_text(8, "2.003", "8.0"), "unit.w")),
     ("bad_unknown_field", || bad_description("field", &bult_text(8, "2.0", "8.0").replace("stages", "stage"), "stage")),
     ("edges_accepted", edges_accepted),
+    ("pair_order_and_sources", pair_order_and_sources),
+    ("bad_pair_odd", || bad_description("pair3", &pair_text(3), "units")),
+    ("bad_pair_one", || bad_description("pair1", &pair_text(1), "units")),
     ("bult10_ngspice", bult10_ngspice),
+    ("nmirror_ngspice", || mirror_ngspice("furl_nmirror")),
+    ("pmirror_ngspice", || mirror_ngspice("furl_pmirror")),
+    ("ratio_check_limits", ratio_check_limits),
+    ("mirror_centroid_symmetric", mirror_centroid_symmetric),
+    ("bad_mirror_zero_parallel", || bad_description("zero_par", &mirror_text("pfet", "4.0", "0", "1", "", "row"), "branches[1].parallel")),
+    ("bad_mirror_zero_series", || bad_description("zero_ser", &mirror_text("pfet", "4.0", "1", "0", "", "row"), "branches[1].series")),
+    ("bad_mirror_small_unit", || bad_description("pmin", &mirror_text("pfet", "0.415", "4", "1", "", "row"), "unit.w")),
+    ("bad_pmirror_substrate_ring", || bad_description("pring", &mirror_text("pfet", "4.0", "4", "1", "ring = \"substrate\"", "row"), "ring")),
+    ("bad_nmirror_nwell_ring", || bad_description("nring", &mirror_text("nfet", "2.0", "4", "1", "ring = \"nwell\"", "row"), "ring")),
+    ("bad_mirror_centroid_two_odd", || bad_description("odd", &mirror_text("nfet", "2.0", "3", "1", "", "centroid"), "order")),
     ("divider_check_limits", divider_check_limits),
     ("read_values_refuses_garble", read_values_refuses_garble),
     ("harness_judges", harness_judges),
@@ -71,8 +85,19 @@ fn bult_text(stages: i64, w: &str, l: &str) -> String {
     format!("kit = \"sky130A\"\n\n[[cell]]\nname = \"furl_bult_case\"\nprimitive = \"bult\"\nstages = {stages}\nunit = {{ w = {w}, l = {l} }}\n")
 }
 
+fn mirror_text(device: &str, w: &str, parallel: &str, series: &str, extra: &str, order: &str) -> String {
+    format!(
+        "kit = \"sky130A\"\n\n[[cell]]\nname = \"furl_mirror_case\"\nprimitive = \"mirror\"\ndevice = \"{device}\"\n{extra}\n\
+         unit = {{ w = {w}, l = 8.0 }}\nbranches = [{{ parallel = 1, series = 1 }}, {{ parallel = {parallel}, series = {series} }}]\norder = \"{order}\"\n"
+    )
+}
+
+fn pair_text(units: i64) -> String {
+    format!("kit = \"sky130A\"\n\n[[cell]]\nname = \"furl_pair_case\"\nprimitive = \"pair\"\nunit = {{ w = 4.0, l = 10.0 }}\nunits = {units}\n")
+}
+
 fn unit_2_8() -> MosUnit {
-    MosUnit { w: 2000, l: 8000, fingers: 1 }
+    MosUnit { polarity: Polarity::N, w: 2000, l: 8000, fingers: 1 }
 }
 
 // geometry and kit
@@ -173,7 +198,7 @@ fn lef_read_back() -> Result<(), String> {
 }
 
 fn ring_closed() -> Result<(), String> {
-    let cell = furl::prim::nfet_cell("furl_nfet_case", &unit_2_8());
+    let cell = furl::prim::unit_cell("furl_nfet_case", &unit_2_8());
     let taps: Vec<Rect> = cell.layer_shapes(Layer::Tap).copied().collect();
     ensure(taps.len() == 4, || format!("{} tap pieces", taps.len()))?;
     for (i, a) in taps.iter().enumerate() {
@@ -213,7 +238,7 @@ fn bad_description(name: &str, text: &str, field: &str) -> Result<(), String> {
 }
 
 fn edges_accepted() -> Result<(), String> {
-    for (stages, w, l) in [(2, "2.0", "8.0"), (16, "2.0", "8.0"), (8, "0.36", "8.0"), (8, "2.0", "0.15")] {
+    for (stages, w, l) in [(2, "2.0", "8.0"), (16, "2.0", "8.0"), (8, "0.42", "8.0"), (8, "2.0", "0.15"), (8, "2.0", "20.0")] {
         let text = bult_text(stages, w, l);
         design::parse("edge.toml", &text).map_err(|e| format!("refused stages {stages}, w {w}, l {l}: {e}"))?;
     }
@@ -247,6 +272,98 @@ fn check_divider(ia: f64, ib: f64, ivss: f64, ibias: f64) -> Result<(), String> 
     let total = ibias + ia + ib;
     let error = (ivss - total).abs() / total;
     ensure(error <= 0.001, || format!("vss returns {ivss:e}, bias plus outputs is {total:e} ({:.3} %)", error * 100.0))
+}
+
+/// Runs one ngspice deck in its own folder with the kit's typical models and the given subcircuits.
+fn ngspice(folder: &str, cells: &[&Cell], body: &str) -> Result<String, String> {
+    let dir = scratch(folder);
+    let pdk = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    let mut deck = format!("* {folder}\n.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n");
+    for cell in cells {
+        deck.push_str(&furl::write::spice::subcircuit(cell));
+    }
+    deck.push_str(".option abstol=1e-16 gmin=1e-16 reltol=1e-5\n");
+    deck.push_str(body);
+    deck.push_str(".end\n");
+    std::fs::write(dir.join("deck.sp"), deck).map_err(|e| e.to_string())?;
+    let run = Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&dir).output().map_err(|e| format!("ngspice: {e}"))?;
+    ensure(run.status.success(), || format!("ngspice failed: {}", String::from_utf8_lossy(&run.stderr)))?;
+    Ok(String::from_utf8_lossy(&run.stdout).to_string())
+}
+
+/// A measured ratio against the hand ratio, within a relative tolerance.
+fn check_ratio(what: &str, measured: f64, expected: f64, tolerance: f64) -> Result<(), String> {
+    let error = (measured / expected - 1.0).abs();
+    ensure(measured.is_finite() && error <= tolerance, || {
+        format!("{what}: {measured:.5} against {expected} ({:.2} %, limit {:.1} %)", error * 100.0, tolerance * 100.0)
+    })
+}
+
+/// 10 nA into the reference. One copy has its outputs at mid-supply (the hand ratios 4 and 1/4 within
+/// 2 %), a second has each output held at its diode's voltage (within 0.5 %).
+fn mirror_ngspice(name: &str) -> Result<(), String> {
+    let cells = catalogue()?;
+    let cell = cells.iter().find(|c| c.name == name).ok_or(format!("{name} is not in the catalogue"))?;
+    let body = if name == "furl_nmirror" {
+        "xa in out1 out2 0 furl_nmirror\niina 0 in 10n\nvo1 out1 0 0.9\nvo2 out2 0 0.9\n\
+         xb inb o1b o2b 0 furl_nmirror\niinb 0 inb 10n\ne1 o1b 0 inb 0 1\ne2 o2b 0 inb 0 1\n\
+         .control\nset num_threads=1\nop\nlet a1 = -i(vo1)/10n\nlet a2 = -i(vo2)/10n\nlet b1 = -i(e1)/10n\nlet b2 = -i(e2)/10n\nprint a1 a2 b1 b2\n.endc\n"
+    } else {
+        "vdd vdd 0 1.8\nxa in out1 out2 vdd furl_pmirror\niina in 0 10n\nvo1 out1 0 0.9\nvo2 out2 0 0.9\n\
+         xb inb o1b o2b vdd furl_pmirror\niinb inb 0 10n\ne1 o1b 0 inb 0 1\ne2 o2b 0 inb 0 1\n\
+         .control\nset num_threads=1\nop\nlet a1 = i(vo1)/10n\nlet a2 = i(vo2)/10n\nlet b1 = i(e1)/10n\nlet b2 = i(e2)/10n\nprint a1 a2 b1 b2\n.endc\n"
+    };
+    let log = ngspice(name, &[cell], body)?;
+    let v = read_values(&log, &["a1", "a2", "b1", "b2"])?;
+    let misses: Vec<String> = [
+        check_ratio("four in parallel", v["a1"], 4.0, 0.02),
+        check_ratio("four in series", v["a2"], 0.25, 0.02),
+        check_ratio("four in parallel at the diode's voltage", v["b1"], 4.0, 0.005),
+        check_ratio("four in series at the diode's voltage", v["b2"], 0.25, 0.005),
+    ]
+    .into_iter()
+    .filter_map(Result::err)
+    .collect();
+    ensure(misses.is_empty(), || misses.join("; "))
+}
+
+fn ratio_check_limits() -> Result<(), String> {
+    for (measured, passes) in [(4.0 * 1.0199, true), (4.0 * 0.9801, true), (4.0 * 1.0201, false), (4.0 * 0.9799, false)] {
+        ensure(check_ratio("case", measured, 4.0, 0.02).is_ok() == passes, || format!("{measured} judged wrongly"))?;
+    }
+    ensure(check_ratio("case", f64::NAN, 4.0, 0.02).is_err(), || "nan passed".into())
+}
+
+fn mirror_centroid_symmetric() -> Result<(), String> {
+    use furl::prim::mirror::{Branch, Mirror, Order};
+    let mirror = Mirror {
+        unit: unit_2_8(),
+        branches: vec![Branch { parallel: 1, series: 1 }, Branch { parallel: 4, series: 1 }, Branch { parallel: 1, series: 4 }],
+        order: Order::Centroid,
+    };
+    let slots = mirror.slots();
+    let branch = |name: &str| name.split('_').next().unwrap_or_default().to_string();
+    let names: Vec<String> = slots.iter().filter(|s| !s.dummy).map(|s| branch(&s.name)).collect();
+    let reversed: Vec<String> = names.iter().rev().cloned().collect();
+    ensure(names == reversed, || format!("row {names:?} is not symmetric"))?;
+    ensure(names.len() == 9, || format!("{} units", names.len()))
+}
+
+/// ABBA, ABBAABBA; both sides' sources with the same junction area and perimeter; even counts accepted.
+fn pair_order_and_sources() -> Result<(), String> {
+    use furl::prim::pair::Pair;
+    for (units, pattern) in [(2, "abba"), (4, "abbaabba")] {
+        let pair = Pair { unit: MosUnit { polarity: Polarity::N, w: 4000, l: 10000, fingers: 1 }, units };
+        let order: String = pair.slots().iter().filter(|s| !s.dummy).map(|s| s.gate[1..].to_string()).collect();
+        ensure(order == pattern, || format!("{units} a side gives {order}"))?;
+        let cell = pair.build("furl_pair_case");
+        let sources = |side: &str| -> Vec<(i64, i64)> {
+            cell.devices.iter().filter(|d| d.terminals[2] == format!("s{side}")).map(|d| (d.area_source, d.perimeter_source)).collect()
+        };
+        ensure(sources("a") == sources("b") && sources("a").len() == units as usize, || format!("sources differ: {:?} {:?}", sources("a"), sources("b")))?;
+        design::parse("pair.toml", &pair_text(units as i64)).map_err(|e| e.to_string())?;
+    }
+    Ok(())
 }
 
 fn bult10_ngspice() -> Result<(), String> {

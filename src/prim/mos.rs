@@ -8,7 +8,38 @@ use crate::tech::sky130::*;
 use crate::tech::Layer;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Polarity {
+    N,
+    P,
+}
+
+impl Polarity {
+    pub fn model(self) -> &'static str {
+        match self {
+            Polarity::N => NFET_01V8,
+            Polarity::P => PFET_01V8,
+        }
+    }
+
+    /// Source and drain implant, and its enclosure of the diffusion.
+    pub fn implant(self) -> (Layer, i64) {
+        match self {
+            Polarity::N => (Layer::Nsdm, IMPLANT_ENCLOSE_N.value),
+            Polarity::P => (Layer::Psdm, IMPLANT_ENCLOSE_P.value),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Polarity::N => "nfet",
+            Polarity::P => "pfet",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct MosUnit {
+    pub polarity: Polarity,
     /// width of one finger, nm
     pub w: i64,
     /// gate length, nm
@@ -76,7 +107,11 @@ impl MosUnit {
         let met1_top = li_top + MET1_ENCLOSE_MCON_ONE_WAY.value;
         let by_li = li_top + LI_SPACE.value + LI_ENCLOSE_LICON.value;
         let by_met1 = met1_top + MET1_SPACE.value + MET1_ENCLOSE_MCON_ONE_WAY.value;
-        let by_diff = self.w + POLY_LICON_DIFF_SPACE.value;
+        let to_diff = match self.polarity {
+            Polarity::N => POLY_LICON_DIFF_SPACE.value,
+            Polarity::P => POLY_LICON_PDIFF_SPACE.value,
+        };
+        let by_diff = self.w + to_diff;
         by_li.max(by_met1).max(by_diff) + 8 * GRID
     }
 
@@ -101,10 +136,16 @@ impl MosUnit {
         let width = self.width();
         let mut add = |layer: Layer, r: Rect| cell.add(layer, r.translate(dx, dy));
 
-        // diffusion and implant
+        // diffusion, implant, and the well of a pfet
         let diff = Rect::at(0, 0, width, w);
         add(Layer::Diff, diff);
-        add(Layer::Nsdm, diff.grow(IMPLANT_ENCLOSE_N.value));
+        let (implant, enclosure) = self.polarity.implant();
+        add(implant, diff.grow(enclosure));
+        if self.polarity == Polarity::P {
+            let grow = |size: i64| NWELL_ENCLOSE_PDIFF.value.max(crate::geom::snap_up((NWELL_WIDTH.value - size + 1) / 2));
+            let (gx, gy) = (grow(width), grow(w));
+            add(Layer::Nwell, Rect::at(-gx, -gy, width + gx, w + gy));
+        }
 
         // source and drain straps
         let licon_rows = cut_row(DIFF_ENCLOSE_LICON_ONE_WAY.value, w - DIFF_ENCLOSE_LICON_ONE_WAY.value, LICON.value, LICON_SPACE.value)
@@ -177,7 +218,7 @@ impl MosUnit {
             let suffix = if f == 1 { String::new() } else { format!("_{i}") };
             cell.devices.push(Device {
                 name: format!("{name}{suffix}"),
-                model: NFET_01V8,
+                model: self.polarity.model(),
                 terminals: vec![nets.drain.into(), nets.gate.into(), nets.source.into(), nets.body.into()],
                 w,
                 l,

@@ -9,6 +9,17 @@ use crate::tech::Layer;
 pub enum RingKind {
     /// p+ tap in the substrate
     Substrate,
+    /// n+ tap in an n-well that also covers everything inside the ring
+    Nwell,
+}
+
+impl RingKind {
+    pub fn name(self) -> &'static str {
+        match self {
+            RingKind::Substrate => "substrate",
+            RingKind::Nwell => "nwell",
+        }
+    }
 }
 
 /// Default ring width: a contact with its one-way tap enclosure on both sides, rounded up.
@@ -55,7 +66,11 @@ impl Ring {
         let sides = self.sides();
         let implant = match self.kind {
             RingKind::Substrate => (Layer::Psdm, IMPLANT_ENCLOSE_P.value),
+            RingKind::Nwell => (Layer::Nsdm, IMPLANT_ENCLOSE_N.value),
         };
+        if self.kind == RingKind::Nwell {
+            cell.add(Layer::Nwell, self.outer().grow(NWELL_ENCLOSE_NTAP.value));
+        }
         for side in [sides.bottom, sides.top, sides.left, sides.right] {
             cell.add(Layer::Tap, side);
             cell.add(implant.0, side.grow(implant.1));

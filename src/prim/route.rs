@@ -27,7 +27,8 @@ pub fn track_pitch() -> i64 {
 pub struct Channel {
     /// met2 track of each net
     pub tracks: BTreeMap<String, Rect>,
-    pub bottom: i64,
+    /// the channel's edge away from the row
+    pub far: i64,
 }
 
 /// A via1 with its met1 and met2 pads centred on (x, y).
@@ -38,8 +39,17 @@ pub fn via1(cell: &mut Cell, x: i64, y: i64) {
     cell.add(Layer::Met2, Rect::centred(x, y, pad, pad));
 }
 
-/// Routes the drops in a channel whose top edge is at `top`.
-pub fn channel(cell: &mut Cell, drops: &[Drop], top: i64) -> Channel {
+/// Which way a channel grows from its edge.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Side {
+    /// below a row: the edge is the channel's top and straps run down
+    Below,
+    /// above a row: the edge is the channel's bottom and straps run up
+    Above,
+}
+
+/// Routes the drops in a channel that starts at `edge` and grows away from the row.
+pub fn channel(cell: &mut Cell, drops: &[Drop], edge: i64, side: Side) -> Channel {
     let pad = via_pad();
 
     // net spans, then first-fit tracks in order of left edge
@@ -68,7 +78,10 @@ pub fn channel(cell: &mut Cell, drops: &[Drop], top: i64) -> Channel {
         assigned.insert(net.to_string(), (track, left, right));
     }
 
-    let centre = |t: usize| top - pad / 2 - t as i64 * track_pitch();
+    let centre = |t: usize| match side {
+        Side::Below => edge - pad / 2 - t as i64 * track_pitch(),
+        Side::Above => edge + pad / 2 + t as i64 * track_pitch(),
+    };
     let mut tracks = BTreeMap::new();
     for (net, &(t, left, right)) in &assigned {
         let y = centre(t);
@@ -79,9 +92,17 @@ pub fn channel(cell: &mut Cell, drops: &[Drop], top: i64) -> Channel {
     for d in drops {
         let y = centre(assigned[&d.net].0);
         let x = d.strap.centre().x;
-        cell.add(Layer::Met1, Rect::at(d.strap.x0, y, d.strap.x1, d.strap.y0 + MET1_WIDTH.value));
+        let from = match side {
+            Side::Below => d.strap.y0 + MET1_WIDTH.value,
+            Side::Above => d.strap.y1 - MET1_WIDTH.value,
+        };
+        cell.add(Layer::Met1, Rect::at(d.strap.x0, y, d.strap.x1, from));
         via1(cell, x, y);
     }
-    let bottom = centre(track_ends.len().saturating_sub(1)) - pad / 2;
-    Channel { tracks, bottom }
+    let last = centre(track_ends.len().saturating_sub(1));
+    let far = match side {
+        Side::Below => last - pad / 2,
+        Side::Above => last + pad / 2,
+    };
+    Channel { tracks, far }
 }

@@ -140,6 +140,14 @@ pub const NSDM_WIDTH: Rule = klayout("nsdm.2", 380);
 pub const PSDM_WIDTH: Rule = klayout("psdm.2", 380);
 pub const TAP_AREA: Rule = magic("psd.10b", 70110);
 
+// n-well
+pub const NWELL_WIDTH: Rule = klayout("nwell.1", 840);
+pub const NWELL_SPACE: Rule = klayout("nwell.2a", 1270);
+pub const NWELL_ENCLOSE_PDIFF: Rule = magic("diff/tap.8", 180);
+pub const NWELL_ENCLOSE_NTAP: Rule = magic("diff/tap.10", 180);
+pub const NDIFF_NWELL_SPACE: Rule = magic("diff/tap.9", 340);
+pub const PTAP_NWELL_SPACE: Rule = magic("diff/tap.11", 130);
+
 // poly
 pub const POLY_WIDTH: Rule = klayout("poly.1a", 150);
 pub const POLY_SPACE: Rule = klayout("poly.2", 210);
@@ -159,6 +167,7 @@ pub const POLY_ENCLOSE_LICON: Rule = magic("licon.8", 50);
 pub const POLY_ENCLOSE_LICON_ONE_WAY: Rule = magic("licon.8a", 80);
 pub const LICON_GATE_SPACE: Rule = magic("licon.11", 55);
 pub const POLY_LICON_DIFF_SPACE: Rule = magic("licon.14", 190);
+pub const POLY_LICON_PDIFF_SPACE: Rule = magic("licon.9 + psdm.5a", 235);
 
 // li1
 pub const LI_WIDTH: Rule = klayout("li.1", 170);
@@ -194,6 +203,12 @@ pub const RULES: &[Rule] = &[
     NSDM_WIDTH,
     PSDM_WIDTH,
     TAP_AREA,
+    NWELL_WIDTH,
+    NWELL_SPACE,
+    NWELL_ENCLOSE_PDIFF,
+    NWELL_ENCLOSE_NTAP,
+    NDIFF_NWELL_SPACE,
+    PTAP_NWELL_SPACE,
     POLY_WIDTH,
     POLY_SPACE,
     POLY_DIFF_SPACE,
@@ -210,6 +225,7 @@ pub const RULES: &[Rule] = &[
     POLY_ENCLOSE_LICON_ONE_WAY,
     LICON_GATE_SPACE,
     POLY_LICON_DIFF_SPACE,
+    POLY_LICON_PDIFF_SPACE,
     LI_WIDTH,
     LI_SPACE,
     LI_ENCLOSE_LICON,
@@ -233,6 +249,7 @@ pub const RULES: &[Rule] = &[
 ];
 
 pub const NFET_01V8: &str = "sky130_fd_pr__nfet_01v8";
+pub const PFET_01V8: &str = "sky130_fd_pr__pfet_01v8";
 
 /// The kits furl can draw for; each is a folder under `$PDK_ROOT`.
 pub const KITS: &[&str] = &["sky130A"];
@@ -289,17 +306,18 @@ impl Kit {
         self.root.join(format!("libs.tech/magic/{}.tech", self.name))
     }
 
-    pub fn model_file(&self, model: &str) -> PathBuf {
-        self.root.join(format!("libs.ref/sky130_fd_pr/spice/{model}__tt.pm3.spice"))
+    /// The models that the simulations load (the combined library's continuous models).
+    pub fn model_file(&self) -> PathBuf {
+        self.root.join("libs.tech/combined/continuous/models_fet.spice")
     }
 
-    /// The model bins of a MOS device, from the kit's typical model file.
+    /// The model bins of a MOS subcircuit, from the models that ngspice simulates.
     pub fn bins(&self, model: &str) -> Result<Vec<Bin>> {
-        let path = self.model_file(model);
+        let path = self.model_file();
         let text = read(&path)?;
-        let bins = parse_bins(&text);
+        let bins = parse_bins(&text, model);
         if bins.is_empty() {
-            return Err(Error::new("kit", format!("no model bins found in {}", path.display())));
+            return Err(Error::new("kit", format!("no model bins of {model} found in {}", path.display())));
         }
         Ok(bins)
     }
@@ -392,13 +410,31 @@ fn magic_values(statements: &[String], name: &str) -> Vec<i64> {
     values
 }
 
-/// Bins from `+ lmin = 1.5e-07 lmax = ... wmin = ... wmax = ...` lines, in nm.
-pub fn parse_bins(text: &str) -> Vec<Bin> {
-    let mut bins = Vec::new();
+/// Bins of the `.model` cards inside `.subckt MODEL`, their `+` lines joined, in nm.
+pub fn parse_bins(text: &str, model: &str) -> Vec<Bin> {
+    let mut statements: Vec<String> = Vec::new();
+    let mut inside = false;
     for line in text.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first().copied() {
+            Some(".subckt") => inside = words.get(1) == Some(&model),
+            Some(".ends") => inside = false,
+            Some("+") | Some(_) if !inside => {}
+            Some(w) if w.starts_with('+') => {
+                if let Some(last) = statements.last_mut() {
+                    last.push(' ');
+                    last.push_str(line.trim_start().trim_start_matches('+'));
+                }
+            }
+            Some(".model") => statements.push(line.to_string()),
+            _ => {}
+        }
+    }
+    let mut bins = Vec::new();
+    for statement in &statements {
+        let words: Vec<&str> = statement.split_whitespace().collect();
         let get = |key: &str| -> Option<i64> {
-            let at = words.iter().position(|w| *w == key)?;
+            let at = words.iter().position(|w| w.eq_ignore_ascii_case(key))?;
             if words.get(at + 1) != Some(&"=") {
                 return None;
             }
@@ -448,11 +484,16 @@ li.output("li.6", "li.6 : min. li area : 0.0561um²")
         assert!(err.message.contains("nokit"));
     }
 
+    const MODELS: &str = ".subckt  other d g s b\n.model x.1 nmos\n+ lmin = 1E-6 lmax = 2E-6 wmin = 1E-6\n+ wmax = 2E-6\n.ends other\n\
+        .subckt  dev d g s b  mult=1\n.model m.1 nmos\n+ level = 54 lmin = 1.5E-7 lmax = 1.8E-7 wmin = 3.6E-7\n+ wmax = 3.9E-7 version = 4.5\n\
+        .model m.2 nmos\n+ level = 54 lmin = 8E-6 lmax = 2.02E-5 wmin = 3.6E-7\n+ wmax = 3.9E-7\n.ends dev\n";
+
     #[test]
     fn bins_parsed() {
-        let bins = parse_bins("+ lmin = 1.5e-07 lmax = 1.8e-07 wmin = 3.6e-07 wmax = 3.9e-07\n");
-        assert_eq!(bins, vec![Bin { lmin: 150, lmax: 180, wmin: 360, wmax: 390 }]);
+        let bins = parse_bins(MODELS, "dev");
+        assert_eq!(bins, vec![Bin { lmin: 150, lmax: 180, wmin: 360, wmax: 390 }, Bin { lmin: 8000, lmax: 20200, wmin: 360, wmax: 390 }]);
         assert!(bins[0].holds(360, 150));
         assert!(!bins[0].holds(390, 150));
+        assert!(parse_bins(MODELS, "absent").is_empty());
     }
 }

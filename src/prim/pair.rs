@@ -1,0 +1,46 @@
+//! Common-centroid pair: two matched nfets A and B from identical units in ABBA order (ABBAABBA and so
+//! on for more units), a dummy at each end, inside a substrate ring. Every unit has its own diffusion, so
+//! the two sources have the same area and perimeter and junction leakage adds no systematic offset.
+
+use crate::cell::{Cell, PinUse};
+use crate::prim::mos::MosUnit;
+use crate::prim::row::{self, Slot};
+use crate::tech::Layer;
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Pair {
+    pub unit: MosUnit,
+    /// units a side, even
+    pub units: u32,
+}
+
+pub const SIDES: [&str; 2] = ["a", "b"];
+
+impl Pair {
+    pub fn slots(&self) -> Vec<Slot> {
+        let mut slots = vec![Slot::dummy("dl", "vss")];
+        let mut count = [0u32; 2];
+        for i in 0..2 * self.units {
+            let side = if matches!(i % 4, 0 | 3) { 0 } else { 1 };
+            let x = SIDES[side];
+            slots.push(Slot::new(&format!("m{x}{}", count[side]), &format!("d{x}"), &format!("g{x}"), &format!("s{x}")));
+            count[side] += 1;
+        }
+        slots.push(Slot::dummy("dr", "vss"));
+        slots
+    }
+
+    pub fn build(&self, name: &str) -> Cell {
+        let mut cell = Cell::new(name);
+        let row = row::draw(&mut cell, &self.unit, &self.slots(), "vss");
+        let above = row.above.as_ref().expect("two gate nets rise to a channel");
+        for x in SIDES {
+            cell.pin(&format!("g{x}"), Layer::Met2, above.tracks[&format!("g{x}")], PinUse::Signal);
+            cell.pin(&format!("s{x}"), Layer::Met2, row.below.tracks[&format!("s{x}")], PinUse::Signal);
+            cell.pin(&format!("d{x}"), Layer::Met2, row.below.tracks[&format!("d{x}")], PinUse::Signal);
+        }
+        cell.pin("vss", Layer::Met1, row.ring.bottom, PinUse::Ground);
+        cell.normalise();
+        cell
+    }
+}
