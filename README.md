@@ -5,8 +5,10 @@ primitive is one parameter struct that writes a SPICE subcircuit, GDS and LEF fr
 change of ratio, stage count or size is one edit in `designs/` and a rebuild. The primitives are the building
 blocks of a sub-hertz gm-C high-pass for ECG front ends and of a nanoamp relaxation oscillator.
 
-Built so far: the unit `nfet_01v8`, the p+ substrate guard ring, and the Bult divider with any stage count from 2
-to 16 (catalogue cells `furl_nfet_unit`, `furl_bult8`, `furl_bult10`, `furl_bult12` in `designs/primitives.toml`).
+Built so far: the unit `nfet_01v8` and `pfet_01v8`, the p+ substrate and n-well guard rings, series-parallel
+mirrors of either polarity, the common-centroid pair, and the Bult divider with any stage count from 2 to 16.
+`designs/primitives.toml` holds one cell of each, and `designs/sizes.toml` the same primitives at the edges of
+the sizes a description allows; both are signed off in `signoff/primitives.toml`.
 What is not built yet is listed in `signoff/pending`.
 
 ## Commands
