@@ -5,7 +5,8 @@ The first plan went through one round of design review in which the reviewers ha
 the plan, and each looked for one kind of failure (normal operation, limits and mode changes, budgets). We checked
 every finding against the kit before the plan was fixed, for instance by running the ladder study again at 0 and
 70 C, and no requirement was eased to close a finding. The status column reflects what is built so far, which is
-the crate, the unit nfet, the substrate guard ring and the Bult dividers of 8, 10 and 12 stages.
+the crate, the unit nfet, the substrate guard ring, the Bult dividers of 8, 10 and 12 stages and the MiM
+array with its shield.
 
 First plan
 ----------
@@ -30,7 +31,11 @@ First plan
        ``Cc``.
      - Locked rows ``passband`` (-0.1 dB or better) and ``sine_at_fc`` on the extracted netlist, and the
        ``ecg`` stretch row.
-     - open: MiM array with its shield and hpf cell not built
+     - partly met: the MiM array ties its met5 plane and fence to ``bot``. In ``furl_mim_2x3`` (6 units of
+       30 × 30 µm) the extracted ``top`` couples 8.04 fF to the substrate and nothing else, 0.073 % of its
+       11.02 pF to ``bot``, and that capacitance is 0.81 % over the hand value with the shield counted
+       (``cargo test --release --test furl mim_2x3_extracted``, doc/mim_check.rst). The hpf cell and its rows
+       are not built.
    * - DR-2
      - serious
      - The toggle stage halves the ramp rate. With ``Ct·Vth`` = 1 pC at 10 nA a ramp takes 100 µs, and ``clk``
@@ -70,8 +75,9 @@ First plan
        resistance extraction can fail on cells without MOS, and pex would then fail because of the tool.
      - ``parasitics = "c"`` on those cells and ``rc`` on cells with MOS, stated in the configuration.
      - ``signoff run signoff/primitives.toml``
-     - partly met: ``rc`` on the cells with MOS in signoff/primitives.toml, while the MiM array, serpentine and
-       pnp array that take ``c`` are not built
+     - partly met: ``rc`` on the cells with MOS and ``c`` on ``furl_mim_2x3`` in signoff/primitives.toml, and
+       ``signoff run signoff/primitives.toml`` ends in SIGNOFF PASS with pex on every cell. The serpentine and
+       pnp array that take ``c`` are not built.
    * - DR-7
      - serious
      - ``make`` used to write the views and also run sign-off. A fault built with ``make`` would then start a
@@ -87,7 +93,8 @@ First plan
      - The sizing chooses the array's rows and columns (42 units as 6 × 7, 76.4 pF), and the area is budgeted
        as a bounding box of about 50,000 µm².
      - ``area`` row.
-     - open: MiM array and hpf layout not built
+     - open: the MiM array takes rows and columns (``furl_mim_2x3``), while the hpf layout and its area row are
+       not built
    * - DR-9
      - minor
      - ``set rndseed`` inside an ngspice loop does not pin the draw (reruns gave σ from 0.57 to 0.72 mV), and

@@ -33,6 +33,12 @@ pub struct Device {
     pub terminals: Vec<String>,
     pub w: i64,
     pub l: i64,
+    /// None for a capacitor
+    pub junctions: Option<Junctions>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Junctions {
     pub area_drain: i64,
     pub area_source: i64,
     pub perimeter_drain: i64,

@@ -5,6 +5,7 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geom::{um_text, Nm};
 use crate::prim::bult::{Bult, MAX_STAGES, MIN_STAGES};
+use crate::prim::mim::{self, Mim};
 use crate::prim::mos::MosUnit;
 use crate::tech::sky130::{Bin, NFET_01V8};
 use crate::tech::Kit;
@@ -36,6 +37,8 @@ struct CellEntry {
     fingers: Option<i64>,
     stages: Option<i64>,
     unit: Option<UnitEntry>,
+    rows: Option<i64>,
+    columns: Option<i64>,
 }
 
 /// A checked cell description.
@@ -43,12 +46,13 @@ struct CellEntry {
 pub enum Spec {
     Nfet { name: String, unit: MosUnit },
     Bult { name: String, bult: Bult },
+    Mim { name: String, mim: Mim },
 }
 
 impl Spec {
     pub fn name(&self) -> &str {
         match self {
-            Spec::Nfet { name, .. } | Spec::Bult { name, .. } => name,
+            Spec::Nfet { name, .. } | Spec::Bult { name, .. } | Spec::Mim { name, .. } => name,
         }
     }
 
@@ -56,6 +60,7 @@ impl Spec {
         match self {
             Spec::Nfet { name, unit } => crate::prim::nfet_cell(name, unit),
             Spec::Bult { name, bult } => bult.build(name),
+            Spec::Mim { name, mim } => mim.build(name),
         }
     }
 }
@@ -100,6 +105,24 @@ fn unit(field: &str, w: Option<f64>, l: Option<f64>, fingers: Option<i64>, bins:
     Ok(MosUnit { w, l, fingers: fingers as u32 })
 }
 
+/// A MiM unit side, on the grid and inside the range that furl draws.
+fn mim_side(field: &str, um: f64) -> Result<i64> {
+    let nm = Nm::from_um(field, um)?.nm();
+    if !(mim::MIN_SIDE..=mim::MAX_SIDE).contains(&nm) {
+        let (least, most) = (um_text(mim::MIN_SIDE), um_text(mim::MAX_SIDE));
+        return Err(Error::new(field, format!("{} um is outside {least} to {most} um", um_text(nm))));
+    }
+    Ok(nm)
+}
+
+fn mim_count(field: &str, count: Option<i64>) -> Result<u32> {
+    let count = count.ok_or_else(|| Error::new(field, "missing"))?;
+    if !(1..=mim::MAX_COUNT as i64).contains(&count) {
+        return Err(Error::new(field, format!("{count} is outside 1 to {}", mim::MAX_COUNT)));
+    }
+    Ok(count as u32)
+}
+
 fn check_name(field: &str, name: &str) -> Result<()> {
     let legal = name.starts_with("furl_") && name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
     if !legal {
@@ -133,12 +156,16 @@ pub fn parse(file: &str, text: &str) -> Result<Design> {
             "nfet" => {
                 unused("stages", c.stages.is_some())?;
                 unused("unit", c.unit.is_some())?;
+                unused("rows", c.rows.is_some())?;
+                unused("columns", c.columns.is_some())?;
                 Spec::Nfet { name: c.name.clone(), unit: unit(&field, c.w, c.l, c.fingers, &bins)? }
             }
             "bult" => {
                 unused("w", c.w.is_some())?;
                 unused("l", c.l.is_some())?;
                 unused("fingers", c.fingers.is_some())?;
+                unused("rows", c.rows.is_some())?;
+                unused("columns", c.columns.is_some())?;
                 let stages = c.stages.ok_or_else(|| Error::new(format!("{field}stages"), "missing"))?;
                 if !(MIN_STAGES as i64..=MAX_STAGES as i64).contains(&stages) {
                     return Err(Error::new(
@@ -150,8 +177,21 @@ pub fn parse(file: &str, text: &str) -> Result<Design> {
                 let unit = unit(&format!("{field}unit."), Some(u.w), Some(u.l), u.fingers, &bins)?;
                 Spec::Bult { name: c.name.clone(), bult: Bult { unit, stages: stages as u32 } }
             }
+            "mim" => {
+                unused("w", c.w.is_some())?;
+                unused("l", c.l.is_some())?;
+                unused("fingers", c.fingers.is_some())?;
+                unused("stages", c.stages.is_some())?;
+                let u = c.unit.as_ref().ok_or_else(|| Error::new(format!("{field}unit"), "missing"))?;
+                unused("unit.fingers", u.fingers.is_some())?;
+                let w = mim_side(&format!("{field}unit.w"), u.w)?;
+                let l = mim_side(&format!("{field}unit.l"), u.l)?;
+                let rows = mim_count(&format!("{field}rows"), c.rows)?;
+                let columns = mim_count(&format!("{field}columns"), c.columns)?;
+                Spec::Mim { name: c.name.clone(), mim: Mim { w, l, rows, columns } }
+            }
             other => {
-                return Err(Error::new(format!("{field}primitive"), format!("unknown primitive '{other}' (nfet, bult)")));
+                return Err(Error::new(format!("{field}primitive"), format!("unknown primitive '{other}' (nfet, bult, mim)")));
             }
         };
         cells.push(spec);

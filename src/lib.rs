@@ -4,6 +4,7 @@
 pub mod cell;
 pub mod design;
 pub mod error;
+pub mod extracted;
 pub mod geom;
 pub mod prim;
 pub mod tech;

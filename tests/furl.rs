@@ -1,11 +1,12 @@
 mod harness;
 
 use furl::cell::Cell;
-use furl::design;
+use furl::design::{self, Spec};
+use furl::extracted::{self, MimFigures};
 use furl::geom::Rect;
 use furl::prim::bult::Bult;
 use furl::prim::mos::MosUnit;
-use furl::tech::sky130::{Kit, Layer};
+use furl::tech::sky130::{Kit, Layer, MimModel};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -33,6 +34,21 @@ const CASES: &[harness::Case] = &[
     ("divider_check_limits", divider_check_limits),
     ("read_values_refuses_garble", read_values_refuses_garble),
     ("harness_judges", harness_judges),
+    ("mim_devices", mim_devices),
+    ("mim_shield_encloses_top", mim_shield_encloses_top),
+    ("bad_mim_w_under", || bad_description("mimw1995", &mim_text("1.995", "30.0", 2, 3), "unit.w")),
+    ("bad_mim_w_over", || bad_description("mimw30005", &mim_text("30.005", "30.0", 2, 3), "unit.w")),
+    ("bad_mim_l_under", || bad_description("miml1995", &mim_text("30.0", "1.995", 2, 3), "unit.l")),
+    ("bad_mim_l_over", || bad_description("miml30005", &mim_text("30.0", "30.005", 2, 3), "unit.l")),
+    ("bad_mim_rows_zero", || bad_description("mimrows0", &mim_text("30.0", "30.0", 0, 3), "rows")),
+    ("bad_mim_columns_zero", || bad_description("mimcolumns0", &mim_text("30.0", "30.0", 2, 0), "columns")),
+    ("bad_mim_rows_over", || bad_description("mimrows33", &mim_text("30.0", "30.0", 33, 3), "rows")),
+    ("bad_mim_columns_missing", || bad_description("mimcolumns", &mim_text("30.0", "30.0", 2, 3).replace("columns = 3\n", ""), "columns")),
+    ("bad_mim_fingers", || bad_description("mimfingers", &mim_text("30.0", "30.0", 2, 3).replace("l = 30.0", "l = 30.0, fingers = 2"), "unit.fingers")),
+    ("mim_edges_accepted", mim_edges_accepted),
+    ("mim_check_limits", mim_check_limits),
+    ("mim_netlist_refuses_garble", mim_netlist_refuses_garble),
+    ("mim_2x3_extracted", mim_2x3_extracted),
 ];
 
 fn main() {
@@ -102,12 +118,12 @@ fn bult_devices(stages: u32) -> Result<(), String> {
     ensure(spice.lines().nth(1) == Some(&*format!(".subckt furl_bult{stages} ibias outa outb vss")), || "ports".into())?;
 
     // each last branch: out <- mid <- a_N, both built alike
-    let branch = |out: &str| -> Result<Vec<(i64, i64, i64, i64)>, String> {
+    let branch = |out: &str| -> Result<Vec<(i64, i64, Option<furl::cell::Junctions>)>, String> {
         let top = cell.devices.iter().find(|d| d.terminals[0] == out).ok_or(format!("no device drives {out}"))?;
         let mid = &top.terminals[2];
         let bottom = cell.devices.iter().find(|d| &d.terminals[0] == mid).ok_or(format!("no device drives {mid}"))?;
         ensure(bottom.terminals[2] == format!("a{stages}"), || format!("{out} branch starts at {}", bottom.terminals[2]))?;
-        Ok([top, bottom].iter().map(|d| (d.w, d.l, d.area_drain, d.area_source)).collect())
+        Ok([top, bottom].iter().map(|d| (d.w, d.l, d.junctions)).collect())
     };
     let a = branch("outa")?;
     let b = branch("outb")?;
@@ -331,4 +347,136 @@ fn harness_judges() -> Result<(), String> {
     ensure(is_bad(&verdicts["ghost"]), || "a miss naming no case passed".into())?;
     ensure(parse_misses("lonely_name\n").is_err(), || "a miss without a reason was read".into())?;
     ensure(parse_misses("a  x\na  y\n").is_err(), || "a miss listed twice was read".into())
+}
+
+// the MiM array
+
+fn mim_text(w: &str, l: &str, rows: i64, columns: i64) -> String {
+    format!("kit = \"sky130A\"\n\n[[cell]]\nname = \"furl_mim_case\"\nprimitive = \"mim\"\nunit = {{ w = {w}, l = {l} }}\nrows = {rows}\ncolumns = {columns}\n")
+}
+
+fn mim_2x3() -> Result<(Kit, furl::prim::mim::Mim, Cell), String> {
+    let design = design::load(&catalogue_path()).map_err(|e| e.to_string())?;
+    let spec = design.cells.iter().find(|s| s.name() == "furl_mim_2x3").ok_or("no furl_mim_2x3 in the catalogue")?;
+    let Spec::Mim { mim, .. } = spec else { return Err("furl_mim_2x3 is not a mim cell".into()) };
+    Ok((design.kit.clone(), *mim, spec.build()))
+}
+
+fn mim_devices() -> Result<(), String> {
+    let (_, mim, cell) = mim_2x3()?;
+    ensure(cell.devices.len() == 6 && mim.units() == 6, || format!("{} devices", cell.devices.len()))?;
+    let spice = furl::write::spice::subcircuit(&cell);
+    ensure(spice.lines().nth(1) == Some(".subckt furl_mim_2x3 top bot"), || "ports".into())?;
+    ensure(spice.contains("\nXc1_2 top bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n"), || format!("device lines:\n{spice}"))?;
+    ensure(!spice.contains(" m=") && !spice.contains(" ad="), || "a capacitor line carries m= or junctions".into())
+}
+
+/// Every met4 shape joined to the top pin lies under the met5 plane and over the met3 plate, reaches no
+/// via4, and every via3 under it lands on capm.
+fn mim_shield_encloses_top() -> Result<(), String> {
+    let (_, _, cell) = mim_2x3()?;
+    let shapes = |layer: Layer| cell.layer_shapes(layer).copied().collect::<Vec<Rect>>();
+    let (met3, met4, met5, capm) = (shapes(Layer::Met3), shapes(Layer::Met4), shapes(Layer::Met5), shapes(Layer::Capm));
+    let pin = cell.pins.iter().find(|p| p.name == "top").ok_or("no top pin")?;
+    let mut top = vec![pin.rect];
+    while let Some(more) = met4.iter().find(|m| !top.contains(m) && top.iter().any(|t| t.touches(m))) {
+        top.push(*more);
+    }
+    ensure(top.len() < met4.len(), || "the fence's met4 is joined to top".into())?;
+    for t in &top {
+        ensure(met5.iter().any(|m| m.contains(t)) && met3.iter().any(|m| m.contains(t)), || format!("top met4 {t:?} is not shielded"))?;
+        ensure(!cell.layer_shapes(Layer::Via4).any(|v| v.overlaps(t)), || format!("a via4 lands on top met4 {t:?}"))?;
+        for v in cell.layer_shapes(Layer::Via3).filter(|v| v.overlaps(t)) {
+            ensure(capm.iter().any(|c| c.contains(v)), || format!("via3 {v:?} under top met4 is off the capm"))?;
+        }
+    }
+    Ok(())
+}
+
+fn mim_edges_accepted() -> Result<(), String> {
+    for (w, l, rows, columns) in [("2.0", "2.0", 1, 1), ("30.0", "30.0", 32, 32), ("2.0", "30.0", 1, 32), ("30.0", "2.0", 32, 1)] {
+        design::parse("edge.toml", &mim_text(w, l, rows, columns)).map_err(|e| format!("refused w {w}, l {l}, {rows} x {columns}: {e}"))?;
+    }
+    Ok(())
+}
+
+fn figures(devices: f64, wiring: f64, elsewhere: f64) -> MimFigures {
+    MimFigures { devices, wiring, elsewhere }
+}
+
+fn mim_check_limits() -> Result<(), String> {
+    let hand = 10.93e-12;
+    // top to bot, just inside and just past 3 %, high and low
+    for factor in [1.0299, 0.9701] {
+        extracted::check_mim(&figures(hand * factor, 0.0, 0.0), hand).map_err(|e| format!("inside 3 %: {e}"))?;
+    }
+    for factor in [1.0301, 0.9699] {
+        ensure(extracted::check_mim(&figures(hand * factor, 0.0, 0.0), hand).is_err(), || format!("{factor} of the hand value passed"))?;
+    }
+
+    // top to other nets, just under and at 1 %
+    extracted::check_mim(&figures(hand, 0.0, hand * 0.0099), hand).map_err(|e| format!("0.99 %: {e}"))?;
+    for share in [0.01, 0.0101] {
+        ensure(extracted::check_mim(&figures(hand, 0.0, hand * share), hand).is_err(), || format!("{share} elsewhere passed"))?;
+    }
+    ensure(extracted::check_mim(&figures(0.0, 0.0, 0.0), 0.0).is_err(), || "zero capacitance passed".into())?;
+
+    // both node orders count, and top's other nets add up whatever their order
+    let model = MimModel { area_cap: 2e-15, dw: 0.15 };
+    let text = ".subckt x top bot\nX0 top bot sky130_fd_pr__cap_mim_m3_1 l=30 w=30\nC0 top bot 1e-13\nC1 bot top 2e-13\n\
+                C2 sub top 3e-15\nC3 top n1 1e-15\nC4 bot sub 5e-14\nR0 sub 0 1m\n.ends x\n";
+    let f = extracted::mim_figures(&extracted::parse("case", text).map_err(|e| e.to_string())?, &model).map_err(|e| e.to_string())?;
+    ensure((f.devices - 2e-15 * 30.15 * 30.15).abs() < 1e-20, || format!("device {:e}", f.devices))?;
+    ensure((f.wiring - 3e-13).abs() < 1e-24 && (f.elsewhere - 4e-15).abs() < 1e-26, || format!("{f:?}"))
+}
+
+fn mim_netlist_refuses_garble() -> Result<(), String> {
+    let model = MimModel { area_cap: 2e-15, dw: 0.15 };
+    let good = ".subckt x top bot\nX0 top bot sky130_fd_pr__cap_mim_m3_1 l=30 w=30\nC0 top bot 1e-13\n.ends x\n";
+    let read = |text: &str| extracted::parse("case", text).and_then(|n| extracted::mim_figures(&n, &model));
+    read(good).map_err(|e| format!("the good netlist: {e}"))?;
+    for (what, text) in [
+        ("an empty file", String::new()),
+        ("a cut file", good.replace(".ends x\n", "")),
+        ("a garbled value", good.replace("1e-13", "1e-13x")),
+        ("a short capacitor line", good.replace("C0 top bot 1e-13", "C0 top bot")),
+        ("a stray line", good.replace("C0", "garbage here\nC0")),
+        ("a unit with no w", good.replace(" w=30", "")),
+        ("a garbled w", good.replace("w=30", "w=thirty")),
+        ("plates swapped", good.replace("X0 top bot", "X0 bot top")),
+        ("no MiM", good.replace("X0 top bot sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n", "")),
+    ] {
+        ensure(read(&text).is_err(), || format!("{what} was read"))?;
+    }
+    ensure(extracted::read(Path::new("/nonexistent/furl_mim_2x3.spice")).is_err(), || "a missing netlist was read".into())
+}
+
+/// Extracts the catalogue's 2 x 3 array with `signoff extract` and holds it to the hand value.
+fn mim_2x3_extracted() -> Result<(), String> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let (kit, mim, cell) = mim_2x3()?;
+    design::write_views(&[cell], &root.join("build")).map_err(|e| e.to_string())?;
+    let run = Command::new("signoff")
+        .args(["extract", "signoff/primitives.toml", "furl_mim_2x3"])
+        .current_dir(root)
+        .output()
+        .map_err(|e| format!("signoff: {e}"))?;
+    ensure(run.status.success(), || format!("signoff extract failed: {}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr)))?;
+
+    let netlist = extracted::read(&root.join("build/extracted/furl_mim_2x3.spice")).map_err(|e| e.to_string())?;
+    let met4_met5 = kit.overlap_cap("allm5 metal5 allm4 metal4").map_err(|e| e.to_string())?;
+    let f = extracted::mim_figures(&netlist, &kit.mim_model().map_err(|e| e.to_string())?).map_err(|e| e.to_string())?;
+    let hand = extracted::mim_hand(&mim, met4_met5);
+    let shield = hand - extracted::mim_hand(&mim, 0.0);
+    println!(
+        "        furl_mim_2x3: top to bot {:.4} pF (units {:.4} pF, wiring {:.2} fF), hand {:.4} pF (shield {:.2} fF), {:+.2} %",
+        f.between() * 1e12,
+        f.devices * 1e12,
+        f.wiring * 1e15,
+        hand * 1e12,
+        shield * 1e15,
+        (f.between() - hand) / hand * 100.0
+    );
+    println!("        furl_mim_2x3: top to other nets {:.3} fF, {:.4} % of top to bot", f.elsewhere * 1e15, f.elsewhere / f.between() * 100.0);
+    extracted::check_mim(&f, hand).map_err(|e| e.to_string())
 }

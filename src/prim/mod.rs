@@ -1,4 +1,5 @@
 pub mod bult;
+pub mod mim;
 pub mod mos;
 pub mod ring;
 pub mod route;

@@ -2,7 +2,7 @@
 //! li1 and met1; every finger joins one poly bar above the diffusion, contacted up to a met1 gate bar
 //! that spans the whole unit so that neighbours can share it.
 
-use crate::cell::{Cell, Device};
+use crate::cell::{Cell, Device, Junctions};
 use crate::geom::{cut_row, Rect, GRID};
 use crate::tech::sky130::*;
 use crate::tech::Layer;
@@ -181,10 +181,12 @@ impl MosUnit {
                 terminals: vec![nets.drain.into(), nets.gate.into(), nets.source.into(), nets.body.into()],
                 w,
                 l,
-                area_drain: area(drain_region),
-                area_source: area(source_region),
-                perimeter_drain: perimeter(drain_region),
-                perimeter_source: perimeter(source_region),
+                junctions: Some(Junctions {
+                    area_drain: area(drain_region),
+                    area_source: area(source_region),
+                    perimeter_drain: perimeter(drain_region),
+                    perimeter_source: perimeter(source_region),
+                }),
             });
         }
 

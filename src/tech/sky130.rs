@@ -186,6 +186,35 @@ pub const MET2_WIDTH: Rule = klayout("m2.1", 140);
 pub const MET2_SPACE: Rule = klayout("m2.2", 140);
 pub const MET2_AREA: Rule = klayout("m2.6", 67600);
 
+// met3, the MiM capacitor and via3
+pub const MET3_WIDTH: Rule = klayout("m3.1", 300);
+pub const MET3_SPACE: Rule = klayout("m3.2", 300);
+pub const CAPM_WIDTH: Rule = klayout("capm.1", 1000);
+pub const CAPM_SPACE: Rule = klayout("capm.2a", 840);
+pub const CAPM_BOTTOM_PLATE_SPACE: Rule = klayout("capm.2b", 1200);
+pub const MET3_ENCLOSE_CAPM: Rule = klayout("capm.3", 140);
+pub const CAPM_ENCLOSE_VIA3: Rule = klayout("capm.4", 140);
+pub const CAPM_VIA3_SPACE: Rule = klayout("capm.5", 140);
+/// Magic asks 1.34 um where the KLayout deck asks 0.5 um.
+pub const CAPM_MET3_SPACE: Rule = magic("capm.11", 1340);
+pub const VIA3: Rule = klayout("via3.1_a", 200);
+pub const VIA3_SPACE: Rule = klayout("via3.2", 200);
+pub const MET3_ENCLOSE_VIA3: Rule = klayout("via3.4", 60);
+pub const MET3_ENCLOSE_VIA3_ONE_WAY: Rule = klayout("via3.5", 90);
+
+// met4, via4 and met5
+pub const MET4_WIDTH: Rule = klayout("m4.1", 300);
+pub const MET4_SPACE: Rule = klayout("m4.2", 300);
+pub const MET4_WIDE_SPACE: Rule = klayout("m4.5ab", 400);
+pub const MET4_ENCLOSE_VIA3: Rule = klayout("m4.3", 65);
+pub const VIA4: Rule = klayout("via4.1_a", 800);
+pub const VIA4_SPACE: Rule = klayout("via4.2", 800);
+pub const MET4_ENCLOSE_VIA4: Rule = klayout("via4.4", 190);
+pub const MET5_WIDTH: Rule = klayout("m5.1", 1600);
+pub const MET5_SPACE: Rule = klayout("m5.2", 1600);
+pub const MET5_ENCLOSE_VIA4: Rule = klayout("m5.3", 310);
+pub const MET5_AREA: Rule = klayout("m5.4", 4_000_000);
+
 pub const RULES: &[Rule] = &[
     DIFF_WIDTH,
     DIFF_SPACE,
@@ -230,9 +259,34 @@ pub const RULES: &[Rule] = &[
     MET2_WIDTH,
     MET2_SPACE,
     MET2_AREA,
+    MET3_WIDTH,
+    MET3_SPACE,
+    CAPM_WIDTH,
+    CAPM_SPACE,
+    CAPM_BOTTOM_PLATE_SPACE,
+    MET3_ENCLOSE_CAPM,
+    CAPM_ENCLOSE_VIA3,
+    CAPM_VIA3_SPACE,
+    CAPM_MET3_SPACE,
+    VIA3,
+    VIA3_SPACE,
+    MET3_ENCLOSE_VIA3,
+    MET3_ENCLOSE_VIA3_ONE_WAY,
+    MET4_WIDTH,
+    MET4_SPACE,
+    MET4_WIDE_SPACE,
+    MET4_ENCLOSE_VIA3,
+    VIA4,
+    VIA4_SPACE,
+    MET4_ENCLOSE_VIA4,
+    MET5_WIDTH,
+    MET5_SPACE,
+    MET5_ENCLOSE_VIA4,
+    MET5_AREA,
 ];
 
 pub const NFET_01V8: &str = "sky130_fd_pr__nfet_01v8";
+pub const CAP_MIM_M3_1: &str = "sky130_fd_pr__cap_mim_m3_1";
 
 /// The kits furl can draw for; each is a folder under `$PDK_ROOT`.
 pub const KITS: &[&str] = &["sky130A"];
@@ -249,6 +303,22 @@ pub struct Bin {
 impl Bin {
     pub fn holds(&self, w: i64, l: i64) -> bool {
         self.lmin <= l && l < self.lmax && self.wmin <= w && w < self.wmax
+    }
+}
+
+/// The typical MiM model: `ca · (w + dw)(l + dw)`.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct MimModel {
+    /// F/um²
+    pub area_cap: f64,
+    /// um
+    pub dw: f64,
+}
+
+impl MimModel {
+    /// Capacitance of one unit of w × l um, in F.
+    pub fn capacitance(&self, w: f64, l: f64) -> f64 {
+        self.area_cap * (w + self.dw) * (l + self.dw)
     }
 }
 
@@ -303,6 +373,49 @@ impl Kit {
         }
         Ok(bins)
     }
+}
+
+impl Kit {
+    /// The nominal MiM parameters that the kit's `tt` library loads.
+    pub fn mim_model(&self) -> Result<MimModel> {
+        let path = self.root.join("libs.tech/combined/continuous/parameters_cap_nom.spice");
+        let text = read(&path)?;
+        let value = |name: &str| {
+            param_value(&text, name)
+                .ok_or_else(|| Error::new("kit", format!("no readable {name} in {}", path.display())))
+        };
+        Ok(MimModel { area_cap: value("sw_cap_mim_ca")?, dw: value("sw_cap_mim_dw")? * 1e6 })
+    }
+
+    /// Area capacitance between two metals in aF/um², from the nominal extraction style of Magic's
+    /// technology file (the first of its three corners), for instance `allm5 metal5 allm4 metal4`.
+    pub fn overlap_cap(&self, layers: &str) -> Result<f64> {
+        let text = read(&self.magic_tech())?;
+        magic_overlap(&text, layers)
+            .ok_or_else(|| Error::new("kit", format!("no defaultoverlap {layers} in {}", self.magic_tech().display())))
+    }
+}
+
+/// The leading number of `.param NAME = {2e-15+corner_factor*0.0} ...`.
+fn param_value(text: &str, name: &str) -> Option<f64> {
+    let line = text.lines().find(|l| l.split_whitespace().nth(1) == Some(name))?;
+    let rest = line.split_once('=')?.1.trim().trim_start_matches('{');
+    let end = rest.char_indices().skip(1).find(|&(i, c)| (c == '+' || c == '-') && !rest[..i].ends_with(['e', 'E']));
+    let number = &rest[..end.map_or(rest.len(), |(i, _)| i)];
+    number.trim_end_matches('}').trim().parse().ok().filter(|v: &f64| v.is_finite())
+}
+
+fn magic_overlap(text: &str, layers: &str) -> Option<f64> {
+    let extract = &text[text.find("\nextract")?..];
+    let key: Vec<&str> = layers.split_whitespace().collect();
+    extract.lines().find_map(|line| {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() == key.len() + 2 && words[0] == "defaultoverlap" && words[1..=key.len()] == key[..] {
+            words[key.len() + 1].parse().ok()
+        } else {
+            None
+        }
+    })
 }
 
 fn read(path: &Path) -> Result<String> {
@@ -439,6 +552,18 @@ li.output("li.6", "li.6 : min. li area : 0.0561um²")
         assert!(check_rules(&wrong, KLAYOUT, MAGIC).is_err());
         let missing = [magic("poly.99", 1)];
         assert!(check_rules(&missing, KLAYOUT, MAGIC).is_err());
+    }
+
+    #[test]
+    fn model_values_read() {
+        let text = ".param sw_cap_mim_ca = {2e-15+corner_factor*0.0} + x\n.param sw_cap_mim_dw = {1.5e-07+corner_factor*-9.5e-08}\n";
+        assert_eq!(param_value(text, "sw_cap_mim_ca"), Some(2e-15));
+        assert_eq!(param_value(text, "sw_cap_mim_dw"), Some(1.5e-7));
+        assert_eq!(param_value(".param sw_cap_mim_ca = {abc}\n", "sw_cap_mim_ca"), None);
+        assert_eq!(param_value(text, "sw_cap_mim"), None);
+        let tech = "drc\n defaultoverlap allm5 metal5 allm4 metal4 1.0\nend\nextract\n defaultoverlap allm5 metal5 allm4 metal4 68.33\n defaultoverlap allm5 metal5 allm4 metal4 60.0\nend\n";
+        assert_eq!(magic_overlap(tech, "allm5 metal5 allm4 metal4"), Some(68.33));
+        assert_eq!(magic_overlap(tech, "allm5 metal5 allm3 metal3"), None);
     }
 
     #[test]

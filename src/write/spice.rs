@@ -15,18 +15,17 @@ pub fn subcircuit(cell: &Cell) -> String {
     out.push_str(&format!("* {} (written by furl build)\n", cell.name));
     out.push_str(&format!(".subckt {} {}\n", cell.name, cell.ports().join(" ")));
     for d in &cell.devices {
-        out.push_str(&format!(
-            "X{} {} {} w={} l={} ad={} as={} pd={} ps={}\n",
-            d.name,
-            d.terminals.join(" "),
-            d.model,
-            um_text(d.w),
-            um_text(d.l),
-            um2_text(d.area_drain),
-            um2_text(d.area_source),
-            um_text(d.perimeter_drain),
-            um_text(d.perimeter_source),
-        ));
+        out.push_str(&format!("X{} {} {} w={} l={}", d.name, d.terminals.join(" "), d.model, um_text(d.w), um_text(d.l)));
+        if let Some(j) = &d.junctions {
+            out.push_str(&format!(
+                " ad={} as={} pd={} ps={}",
+                um2_text(j.area_drain),
+                um2_text(j.area_source),
+                um_text(j.perimeter_drain),
+                um_text(j.perimeter_source),
+            ));
+        }
+        out.push('\n');
     }
     out.push_str(&format!(".ends {}\n", cell.name));
     out

@@ -5,8 +5,9 @@ primitive is one parameter struct that writes a SPICE subcircuit, GDS and LEF fr
 change of ratio, stage count or size is one edit in `designs/` and a rebuild. The primitives are the building
 blocks of a sub-hertz gm-C high-pass for ECG front ends and of a nanoamp relaxation oscillator.
 
-Built so far: the unit `nfet_01v8`, the p+ substrate guard ring, and the Bult divider with any stage count from 2
-to 16 (catalogue cells `furl_nfet_unit`, `furl_bult8`, `furl_bult10`, `furl_bult12` in `designs/primitives.toml`).
+Built so far: the unit `nfet_01v8`, the p+ substrate guard ring, the Bult divider with any stage count from 2
+to 16, and the MiM capacitor array with its met5 shield tied to the bottom plate (catalogue cells `furl_nfet_unit`,
+`furl_bult8`, `furl_bult10`, `furl_bult12`, `furl_mim_2x3` in `designs/primitives.toml`).
 What is not built yet is listed in `signoff/pending`.
 
 ## Commands
@@ -41,13 +42,13 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 
 | folder | holds |
 |---|---|
-| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `design`, `bin/furl.rs` |
+| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `design`, `extracted`, `bin/furl.rs` |
 | `designs/` | the descriptions that `furl build` reads |
 | `benches/` | ngspice decks that the sign-off runs |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `tests/` | cargo tests; `tests/misses` lists cases that fail and stay in |
 | `studies/` | decks run outside CI with `studies/run DECK.sp`, and their notes |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the MiM array's capacitance check |
 
 The rule values that the generators draw to are in `src/tech/sky130.rs`, each under the kit's rule name. `Kit::open`
 reads the kit's KLayout deck and Magic technology file and refuses to draw if any value differs from the kit's.
