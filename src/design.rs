@@ -5,6 +5,7 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geom::{um_text, Nm};
 use crate::prim::bult::{Bult, MAX_STAGES, MIN_STAGES};
+use crate::prim::mim::{self, Mim};
 use crate::prim::mirror::{Branch, Mirror, Order};
 use crate::prim::mos::{MosUnit, Polarity};
 use crate::prim::pair::Pair;
@@ -52,6 +53,32 @@ struct CellEntry {
     branches: Option<Vec<BranchEntry>>,
     order: Option<String>,
     units: Option<i64>,
+    rows: Option<i64>,
+    columns: Option<i64>,
+}
+
+impl CellEntry {
+    /// The optional keys that this entry sets.
+    fn given(&self) -> Vec<&'static str> {
+        [
+            ("device", self.device.is_some()),
+            ("ring", self.ring.is_some()),
+            ("w", self.w.is_some()),
+            ("l", self.l.is_some()),
+            ("fingers", self.fingers.is_some()),
+            ("stages", self.stages.is_some()),
+            ("unit", self.unit.is_some()),
+            ("branches", self.branches.is_some()),
+            ("order", self.order.is_some()),
+            ("units", self.units.is_some()),
+            ("rows", self.rows.is_some()),
+            ("columns", self.columns.is_some()),
+        ]
+        .into_iter()
+        .filter(|(_, given)| *given)
+        .map(|(key, _)| key)
+        .collect()
+    }
 }
 
 /// A checked cell description.
@@ -61,12 +88,13 @@ pub enum Spec {
     Bult { name: String, bult: Bult },
     Mirror { name: String, mirror: Mirror },
     Pair { name: String, pair: Pair },
+    Mim { name: String, mim: Mim },
 }
 
 impl Spec {
     pub fn name(&self) -> &str {
         match self {
-            Spec::Unit { name, .. } | Spec::Bult { name, .. } | Spec::Mirror { name, .. } | Spec::Pair { name, .. } => name,
+            Spec::Unit { name, .. } | Spec::Bult { name, .. } | Spec::Mirror { name, .. } | Spec::Pair { name, .. } | Spec::Mim { name, .. } => name,
         }
     }
 
@@ -76,6 +104,7 @@ impl Spec {
             Spec::Bult { name, bult } => bult.build(name),
             Spec::Mirror { name, mirror } => mirror.build(name),
             Spec::Pair { name, pair } => pair.build(name),
+            Spec::Mim { name, mim } => mim.build(name),
         }
     }
 }
@@ -130,6 +159,24 @@ fn unit(field: &str, polarity: Polarity, w: Option<f64>, l: Option<f64>, fingers
         ));
     }
     Ok(MosUnit { polarity, w, l, fingers: fingers as u32 })
+}
+
+/// A MiM unit side, on the grid and inside the range that furl draws.
+fn mim_side(field: &str, um: f64) -> Result<i64> {
+    let nm = Nm::from_um(field, um)?.nm();
+    if !(mim::MIN_SIDE..=mim::MAX_SIDE).contains(&nm) {
+        let (least, most) = (um_text(mim::MIN_SIDE), um_text(mim::MAX_SIDE));
+        return Err(Error::new(field, format!("{} um is outside {least} to {most} um", um_text(nm))));
+    }
+    Ok(nm)
+}
+
+fn mim_count(field: &str, count: Option<i64>) -> Result<u32> {
+    let count = count.ok_or_else(|| Error::new(field, "missing"))?;
+    if !(1..=mim::MAX_COUNT as i64).contains(&count) {
+        return Err(Error::new(field, format!("{count} is outside 1 to {}", mim::MAX_COUNT)));
+    }
+    Ok(count as u32)
 }
 
 fn check_name(field: &str, name: &str) -> Result<()> {
@@ -190,47 +237,43 @@ fn ring(field: &str, asked: Option<&str>, polarity: Polarity) -> Result<()> {
 }
 
 fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
-    let unused = |key: &str, present: bool| -> Result<()> {
-        if present {
-            return Err(Error::new(format!("{field}{key}"), format!("does not apply to a {} cell", c.primitive)));
+    let allowed: &[&str] = match c.primitive.as_str() {
+        "nfet" | "pfet" => &["ring", "w", "l", "fingers"],
+        "bult" => &["ring", "stages", "unit"],
+        "mirror" => &["device", "ring", "unit", "branches", "order"],
+        "pair" => &["ring", "unit", "units"],
+        "mim" => &["unit", "rows", "columns"],
+        other => {
+            return Err(Error::new(format!("{field}primitive"), format!("unknown primitive '{other}' (nfet, pfet, bult, mirror, pair, mim)")))
         }
-        Ok(())
     };
+    if let Some(key) = c.given().into_iter().find(|key| !allowed.contains(key)) {
+        return Err(Error::new(format!("{field}{key}"), format!("does not apply to a {} cell", c.primitive)));
+    }
     let name = c.name.clone();
     let unit_entry = || c.unit.as_ref().ok_or_else(|| Error::new(format!("{field}unit"), "missing"));
+    let mos = |polarity: Polarity| -> Result<MosUnit> {
+        let u = unit_entry()?;
+        unit(&format!("{field}unit."), polarity, Some(u.w), Some(u.l), u.fingers, kit)
+    };
     match c.primitive.as_str() {
         "nfet" | "pfet" => {
-            unused("device", c.device.is_some())?;
-            unused("stages", c.stages.is_some())?;
-            unused("unit", c.unit.is_some())?;
-            unused("branches", c.branches.is_some())?;
-            unused("order", c.order.is_some())?;
-            unused("units", c.units.is_some())?;
             let polarity = polarity(field, Some(&c.primitive))?;
             ring(field, c.ring.as_deref(), polarity)?;
             Ok(Spec::Unit { name, unit: unit(field, polarity, c.w, c.l, c.fingers, kit)? })
         }
         "bult" => {
-            for (key, present) in [("w", c.w.is_some()), ("l", c.l.is_some()), ("fingers", c.fingers.is_some()), ("device", c.device.is_some()), ("branches", c.branches.is_some()), ("order", c.order.is_some()), ("units", c.units.is_some())] {
-                unused(key, present)?;
-            }
             ring(field, c.ring.as_deref(), Polarity::N)?;
             let stages = c.stages.ok_or_else(|| Error::new(format!("{field}stages"), "missing"))?;
             if !(MIN_STAGES as i64..=MAX_STAGES as i64).contains(&stages) {
                 return Err(Error::new(format!("{field}stages"), format!("{stages} is outside {MIN_STAGES} to {MAX_STAGES}")));
             }
-            let u = unit_entry()?;
-            let unit = unit(&format!("{field}unit."), Polarity::N, Some(u.w), Some(u.l), u.fingers, kit)?;
-            Ok(Spec::Bult { name, bult: Bult { unit, stages: stages as u32 } })
+            Ok(Spec::Bult { name, bult: Bult { unit: mos(Polarity::N)?, stages: stages as u32 } })
         }
         "mirror" => {
-            for (key, present) in [("w", c.w.is_some()), ("l", c.l.is_some()), ("fingers", c.fingers.is_some()), ("stages", c.stages.is_some()), ("units", c.units.is_some())] {
-                unused(key, present)?;
-            }
             let polarity = polarity(field, c.device.as_deref())?;
             ring(field, c.ring.as_deref(), polarity)?;
-            let u = unit_entry()?;
-            let unit = unit(&format!("{field}unit."), polarity, Some(u.w), Some(u.l), u.fingers, kit)?;
+            let unit = mos(polarity)?;
             let entries = c.branches.as_ref().ok_or_else(|| Error::new(format!("{field}branches"), "missing"))?;
             if entries.len() < 2 {
                 return Err(Error::new(format!("{field}branches"), "a mirror needs the reference and at least one output branch"));
@@ -256,12 +299,8 @@ fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
             Ok(Spec::Mirror { name, mirror })
         }
         "pair" => {
-            for (key, present) in [("w", c.w.is_some()), ("l", c.l.is_some()), ("fingers", c.fingers.is_some()), ("stages", c.stages.is_some()), ("device", c.device.is_some()), ("branches", c.branches.is_some()), ("order", c.order.is_some())] {
-                unused(key, present)?;
-            }
             ring(field, c.ring.as_deref(), Polarity::N)?;
-            let u = unit_entry()?;
-            let unit = unit(&format!("{field}unit."), Polarity::N, Some(u.w), Some(u.l), u.fingers, kit)?;
+            let unit = mos(Polarity::N)?;
             let units = c.units.ok_or_else(|| Error::new(format!("{field}units"), "missing"))?;
             if units < 2 || units % 2 == 1 || units > MAX_UNITS {
                 return Err(Error::new(
@@ -271,7 +310,17 @@ fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
             }
             Ok(Spec::Pair { name, pair: Pair { unit, units: units as u32 } })
         }
-        other => Err(Error::new(format!("{field}primitive"), format!("unknown primitive '{other}' (nfet, pfet, bult, mirror, pair)"))),
+        _ => {
+            let u = unit_entry()?;
+            if u.fingers.is_some() {
+                return Err(Error::new(format!("{field}unit.fingers"), "does not apply to a mim cell"));
+            }
+            let w = mim_side(&format!("{field}unit.w"), u.w)?;
+            let l = mim_side(&format!("{field}unit.l"), u.l)?;
+            let rows = mim_count(&format!("{field}rows"), c.rows)?;
+            let columns = mim_count(&format!("{field}columns"), c.columns)?;
+            Ok(Spec::Mim { name, mim: Mim { w, l, rows, columns } })
+        }
     }
 }
 

@@ -1,5 +1,6 @@
 pub mod bult;
 pub mod mirror;
+pub mod mim;
 pub mod mos;
 pub mod pair;
 pub mod ring;
