@@ -4,9 +4,9 @@ Design review
 The first plan went through one round of design review in which the reviewers had only the requirements and
 the plan, and each looked for one kind of failure (normal operation, limits and mode changes, budgets). We checked
 every finding against the kit before the plan was fixed, for instance by running the ladder study again at 0 and
-70 C, and no requirement was eased to close a finding. The status column reflects what is built so far, which is
-the crate, the unit nfet, the substrate guard ring, the Bult dividers of 8, 10 and 12 stages and the MiM
-array with its shield.
+70 C, and no requirement was eased to close a finding. The status column reflects what is built so far: the crate, the unit nfet and pfet, the substrate and
+n-well guard rings, the series-parallel mirrors, the common-centroid pair, the Bult dividers and the MiM array
+with its shield.
 
 First plan
 ----------
@@ -196,3 +196,11 @@ Found while building
        fc_ratio at 70 C (DR-10).
      - Stretch row ``bult10_ratio_temp`` of ``signoff/primitives.toml``.
      - open: held by the high-pass rows once the cell is built
+   * - B-3
+     - Magic counts met4 over a MiM top plate as coupling to the met3 bottom plate below, although the capm lies
+       between them. With one met4 sheet over every unit, the extracted capacitance between ``top`` and ``bot``
+       came out 4.5 % over the hand value.
+     - The array reaches its top plates through narrow met4 runners, one a column, so the extracted value
+       stays within 1 % of the hand value. A full-sheet top plate would read a few percent high.
+     - ``mim_2x3_extracted`` in ``cargo test``.
+     - met for the MiM array; the hpf cell must keep its top-plate wiring as runners
