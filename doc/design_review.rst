@@ -1,12 +1,12 @@
 Design review
 =============
 
-The first plan went through one round of design review in which the reviewers had only the requirements and
-the plan, and each looked for one kind of failure (normal operation, limits and mode changes, budgets). We checked
-every finding against the kit before the plan was fixed, for instance by running the ladder study again at 0 and
-70 C, and no requirement was eased to close a finding. The status column reflects what is built so far: the crate, the unit nfet and pfet, the substrate and
-n-well guard rings, the series-parallel mirrors, the common-centroid pair, the Bult dividers and the MiM array
-with its shield.
+The first plan went through one round of design review in which the reviewers had only the requirements and the
+plan, and each looked for one kind of failure (normal operation, limits and mode changes, budgets). We checked
+every finding against the kit before the plan was fixed, for instance by running the ladder study again at 0 and 70
+C, and no requirement was eased to close a finding. The status column reflects what is built so far: the crate, the
+unit nfet and pfet, the substrate and n-well guard rings, the series-parallel mirrors, the common-centroid pair,
+the Bult dividers and the MiM array with its shield.
 
 First plan
 ----------
