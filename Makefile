@@ -1,7 +1,7 @@
 # Views from the descriptions, then one sign-off run a configuration, side by side
 
 FURL = target/release/furl
-DESIGNS = designs/primitives.toml
+DESIGNS = designs/primitives.toml designs/hpf.toml
 CONFIGS = primitives hpf
 SIGNOFF_RUNS = $(CONFIGS:%=signoff-%)
 

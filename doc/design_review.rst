@@ -5,7 +5,8 @@ The first plan went through one round of design review in which the reviewers ha
 the plan, and each looked for one kind of failure (normal operation, limits and mode changes, budgets). We checked
 every finding against the kit before the plan was fixed, for instance by running the ladder study again at 0 and
 70 C, and no requirement was eased to close a finding. The status column reflects what is built so far, which is
-the crate, the unit nfet, the substrate guard ring and the Bult dividers of 8, 10 and 12 stages.
+the crate, the unit nfet, the substrate guard ring, the Bult dividers of 8, 10 and 12 stages, and the sizing model
+with the high-pass schematic.
 
 First plan
 ----------
@@ -53,8 +54,11 @@ First plan
        scales fc as 1/T lands +3.9 % and -5.4 % away from the schematic, so at 70 C it fails its own 5 % test.
      - Calibrate the division and ``κ`` at every process corner for 0, 27, 70 and 100 C, and interpolate
        between those points.
-     - Sizing model fc held to an ngspice ``.ac`` of the schematic at tt for 0, 27 and 70 C.
-     - open: sizing model and its calibration not built
+     - Sizing model fc held to an ngspice ``.ac`` of the schematic at tt for 0, 27 and 70 C (``size_fc_tt_0``,
+       ``size_fc_tt_27``, ``size_fc_tt_70`` in ``tests/size.rs``).
+     - met: ``furl calibrate`` records the division with junctions as drawn, κ and the follower's leakage at every
+       corner for 0, 27, 70 and 100 C in ``data/calibration.toml``, and the model lands within 0.4 % of the
+       ``.ac`` at all three temperatures. The divider divides by 826, 797 and 690 at 0, 27 and 70 C.
    * - DR-5
      - serious
      - On a two-core CI machine the first table meant 940 ngspice runs, each paying 4 to 6 s of model load.
@@ -87,15 +91,18 @@ First plan
      - The sizing chooses the array's rows and columns (42 units as 6 × 7, 76.4 pF), and the area is budgeted
        as a bounding box of about 50,000 µm².
      - ``area`` row.
-     - open: MiM array and hpf layout not built
+     - partly met: ``furl size`` picks the rows and columns. Leakage lifts fc at 70 C, so the centred design
+       needs more capacitance than the plan's 42 units, and with the 25 pF ref array of R2-1 it is 5 × 9 units
+       (81.8 pF) over 2 × 9 ref units, an estimated box of 79,624 µm². The area row waits for the layout.
    * - DR-9
      - minor
      - ``set rndseed`` inside an ngspice loop does not pin the draw (reruns gave σ from 0.57 to 0.72 mV), and
        ``.option seed`` with ``reset`` gives the same sample every time.
      - Our Monte Carlo starts one process per sample with ``.option seed=K``. A test runs one seed twice and
        checks that σ is above zero for the set, and the 0.6 mV of the study is given as an estimate.
-     - Own mismatch test.
-     - open: Monte Carlo runner and its test not built
+     - Own mismatch test (``size_offset_monte_carlo``).
+     - met: 20 samples at tt_mm, one ngspice process each with ``.option seed=K``, give 0.835 mV against the
+       0.840 mV Pelgrom prediction, and seed 7 run again gives the same offset.
    * - DR-10
      - minor
      - Under the kit's ``.option scale=1.0u``, ``ad=0.58p`` means no junction at all, and the studies had none.
@@ -120,8 +127,9 @@ First plan
      - The studies took ``κ`` from W/L 2/10 devices and the offset from W/L 4/10, so they did not describe the
        same follower.
      - Followers are W/L 4/10 units, and the sizing calibrates at the drawn size.
-     - Sizing model held to ngspice at the drawn size.
-     - open: common-centroid pair and sizing model not built
+     - Sizing model held to ngspice at the drawn size (``size_fc_tt_*``, ``size_offset_monte_carlo``).
+     - partly met: the calibration and the sizing tests use W/L 4/10 follower units with their junctions as
+       drawn, two a side. The common-centroid pair is not built.
 
 Second review of the plan
 -------------------------

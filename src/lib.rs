@@ -1,11 +1,14 @@
 //! furl: typed layout primitives for SKY130. Each primitive writes a SPICE subcircuit, GDS and LEF
 //! from one description.
 
+pub mod calibrate;
 pub mod cell;
+pub mod cells;
 pub mod design;
 pub mod error;
 pub mod geom;
 pub mod prim;
+pub mod size;
 pub mod tech;
 pub mod write;
 

@@ -56,6 +56,22 @@ pub fn judge(results: &[(&str, Result<(), String>)], misses: &BTreeMap<String, S
     verdicts
 }
 
+/// Test binaries whose cases all start with one of these prefixes own the misses that start with it;
+/// every other miss belongs to the binary whose cases have no such prefix.
+pub const PREFIXES: &[&str] = &["size_"];
+
+/// The misses that the binary running `cases` judges.
+pub fn owned(misses: BTreeMap<String, String>, cases: &[&str]) -> BTreeMap<String, String> {
+    let prefix = PREFIXES.iter().find(|p| !cases.is_empty() && cases.iter().all(|c| c.starts_with(*p)));
+    misses
+        .into_iter()
+        .filter(|(name, _)| match prefix {
+            Some(p) => name.starts_with(p),
+            None => !PREFIXES.iter().any(|p| name.starts_with(p)),
+        })
+        .collect()
+}
+
 pub fn is_bad(verdict: &Verdict) -> bool {
     matches!(verdict, Verdict::Failure(_) | Verdict::MissNowPasses | Verdict::UnknownMiss)
 }
@@ -81,6 +97,8 @@ pub fn main(cases: &[Case]) {
             std::process::exit(1);
         }
     };
+    let names: Vec<&str> = cases.iter().map(|(n, _)| *n).collect();
+    let misses = owned(misses, &names);
     let chosen: Vec<&Case> = cases.iter().filter(|(n, _)| filter.as_deref().map_or(true, |f| n.contains(f))).collect();
     let results: Vec<(&str, Result<(), String>)> = chosen.iter().map(|(name, f)| (*name, run_case(*f))).collect();
     let misses: BTreeMap<String, String> = if filter.is_some() {

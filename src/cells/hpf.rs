@@ -1,0 +1,400 @@
+//! The sub-hertz high-pass `furl_hpf`: its description, with sizes given or `auto`, and its schematic
+//! netlist. `furl::size` fills in the autos; the layout is not drawn yet.
+
+use crate::cell::{Cell, Device};
+use crate::error::{Error, Result};
+use crate::geom::{um_text, Nm};
+use crate::prim::bult::{Bult, DUMP, MAX_STAGES, MIN_STAGES};
+use crate::prim::mos::{MosUnit, Nets};
+use crate::tech::sky130::{Bin, NFET_01V8};
+use crate::tech::Kit;
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+use toml::Value;
+
+pub const MIM: &str = "sky130_fd_pr__cap_mim_m3_1";
+
+/// The kit's capm.1 and the most the architecture allows for one unit, in nm.
+pub const MIM_MIN: i64 = 1000;
+pub const MIM_MAX: i64 = 30000;
+
+/// The ladder's dump node is the bias pin.
+pub const PORTS: [&str; 7] = ["in", "out", "ref", "vcm", DUMP, "vdd", "vss"];
+
+/// One MiM unit, top plate (capm) over a met3 bottom plate. Sizes in nm.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct MimUnit {
+    pub w: i64,
+    pub l: i64,
+}
+
+/// A sized high-pass: every value is known.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Hpf {
+    pub name: String,
+    pub divider: Bult,
+    pub follower: MosUnit,
+    /// follower units on each side, interleaved A B B A
+    pub follower_units: u32,
+    pub mim: MimUnit,
+    pub rows: u32,
+    pub columns: u32,
+    /// rows of the ref capacitor, which shares the array's columns
+    pub ref_rows: u32,
+}
+
+impl Hpf {
+    pub fn cc_units(&self) -> u32 {
+        self.rows * self.columns
+    }
+
+    pub fn ref_units(&self) -> u32 {
+        self.ref_rows * self.columns
+    }
+
+    /// The MOS devices with junctions as the primitives draw them: the follower pair (MF3 on `out`,
+    /// MF4 on `ref`) and the divider, whose two last branches drain `sink_a` and `sink_b`.
+    pub fn mos_devices(&self, sink_a: &str, sink_b: &str) -> Vec<Device> {
+        let mut scratch = Cell::new("scratch");
+
+        // follower pair, a dummy at each end
+        let side = |k: u32| if matches!(k % 4, 0 | 3) { "a" } else { "b" };
+        let mut order = vec![("fdl".to_string(), "vss", "vss", "vss")];
+        let mut count = [0, 0];
+        for k in 0..2 * self.follower_units {
+            let s = side(k);
+            let index = if s == "a" { 0 } else { 1 };
+            count[index] += 1;
+            let source = if s == "a" { "out" } else { "ref" };
+            order.push((format!("f{s}{}", count[index]), "vdd", "vcm", source));
+        }
+        order.push(("fdr".to_string(), "vss", "vss", "vss"));
+        for (name, drain, gate, source) in &order {
+            let nets = Nets { drain, gate, source, body: "vss" };
+            self.follower.draw(&mut scratch, name, &nets, 0, 0);
+        }
+        let mut devices = scratch.devices;
+
+        // divider
+        let ladder = self.divider.build("ladder");
+        for mut d in ladder.devices {
+            d.name = format!("l{}", d.name);
+            for t in &mut d.terminals {
+                if t == "outa" {
+                    *t = sink_a.to_string();
+                } else if t == "outb" {
+                    *t = sink_b.to_string();
+                }
+            }
+            devices.push(d);
+        }
+        devices
+    }
+
+    /// The schematic subcircuit. MOS lines come from the subcircuit writer, so that the junctions are
+    /// exactly what furl writes for the primitives, and each MiM unit is one line, top plate first.
+    pub fn netlist(&self) -> String {
+        let mut out = String::new();
+        out.push_str(&format!("* {} (written by furl build)\n", self.name));
+        out.push_str(&format!(".subckt {} {}\n", self.name, PORTS.join(" ")));
+        for line in mos_lines(self.mos_devices("out", "ref")) {
+            out.push_str(&line);
+            out.push('\n');
+        }
+        let (w, l) = (um_text(self.mim.w), um_text(self.mim.l));
+        for row in 1..=self.rows {
+            for column in 1..=self.columns {
+                out.push_str(&format!("Xcc{row}_{column} out in {MIM} w={w} l={l}\n"));
+            }
+        }
+        for row in 1..=self.ref_rows {
+            for column in 1..=self.columns {
+                out.push_str(&format!("Xcr{row}_{column} ref vss {MIM} w={w} l={l}\n"));
+            }
+        }
+        out.push_str(&format!(".ends {}\n", self.name));
+        out
+    }
+}
+
+/// Device lines as the subcircuit writer gives them, for decks and netlists that are not one primitive.
+pub fn mos_lines(devices: Vec<Device>) -> Vec<String> {
+    let mut cell = Cell::new("lines");
+    cell.devices = devices;
+    crate::write::spice::subcircuit(&cell).lines().filter(|l| l.starts_with('X')).map(str::to_string).collect()
+}
+
+/// The description with its autos still open (`None`).
+#[derive(Debug, Clone)]
+pub struct Description {
+    pub file: String,
+    pub kit: Kit,
+    pub calibration: PathBuf,
+    pub name: String,
+    /// A
+    pub bias: f64,
+    /// Hz
+    pub fc_min: f64,
+    pub fc_max: f64,
+    pub fc_target: f64,
+    /// V, low then high
+    pub vdd: (f64, f64),
+    /// C, low then high
+    pub temp: (f64, f64),
+    /// um²
+    pub area_max: f64,
+    pub stages: Option<u32>,
+    pub ladder_unit: Option<MosUnit>,
+    pub follower_unit: Option<MosUnit>,
+    pub follower_units: u32,
+    pub mim: Option<MimUnit>,
+    pub rows: Option<u32>,
+    pub columns: Option<u32>,
+    /// F, the least ref capacitance at the nominal corner
+    pub ref_min: f64,
+    pub ref_rows: Option<u32>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct FileEntry {
+    kit: String,
+    calibration: String,
+    hpf: HpfEntry,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct HpfEntry {
+    name: String,
+    bias_na: f64,
+    fc_min_hz: f64,
+    fc_max_hz: f64,
+    fc_target_hz: f64,
+    vdd: [f64; 2],
+    temp: [f64; 2],
+    area_max_um2: f64,
+    divider: DividerEntry,
+    follower: FollowerEntry,
+    mim: MimEntry,
+    ref_cap: RefEntry,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct DividerEntry {
+    stages: Value,
+    unit: Value,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct FollowerEntry {
+    unit: Value,
+    units: i64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MimEntry {
+    unit: Value,
+    rows: Value,
+    columns: Value,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RefEntry {
+    min_pf: f64,
+    rows: Value,
+}
+
+/// True when a description holds a high-pass rather than a primitive catalogue.
+pub fn is_hpf(text: &str) -> bool {
+    text.parse::<toml::Table>().map(|t| t.contains_key("hpf")).unwrap_or(false)
+}
+
+fn is_auto(value: &Value) -> bool {
+    value.as_str() == Some("auto")
+}
+
+fn not_a_choice(field: &str, value: &Value) -> Error {
+    Error::new(field, format!("{value} is neither a value nor \"auto\""))
+}
+
+fn count(field: &str, value: &Value, least: i64, most: i64) -> Result<Option<u32>> {
+    if is_auto(value) {
+        return Ok(None);
+    }
+    let n = value.as_integer().ok_or_else(|| not_a_choice(field, value))?;
+    if !(least..=most).contains(&n) {
+        return Err(Error::new(field, format!("{n} is outside {least} to {most}")));
+    }
+    Ok(Some(n as u32))
+}
+
+/// A pair of lengths in um from `{ w = ..., l = ... }`, in nm on the grid.
+fn lengths(field: &str, value: &Value) -> Result<Option<(i64, i64)>> {
+    if is_auto(value) {
+        return Ok(None);
+    }
+    let table = value.as_table().ok_or_else(|| not_a_choice(field, value))?;
+    if let Some(key) = table.keys().find(|k| *k != "w" && *k != "l") {
+        return Err(Error::new(format!("{field}.{key}"), "unknown field (w, l)"));
+    }
+    let get = |key: &str| -> Result<i64> {
+        let sub = format!("{field}.{key}");
+        let v = table.get(key).ok_or_else(|| Error::new(&sub, "missing"))?;
+        let um = v.as_float().or_else(|| v.as_integer().map(|i| i as f64)).ok_or_else(|| Error::new(&sub, format!("{v} is not a length")))?;
+        Ok(Nm::from_um(&sub, um)?.nm())
+    };
+    Ok(Some((get("w")?, get("l")?)))
+}
+
+fn mos_unit(field: &str, value: &Value, bins: &[Bin]) -> Result<Option<MosUnit>> {
+    let Some((w, l)) = lengths(field, value)? else { return Ok(None) };
+    if !bins.iter().any(|b| b.holds(w, l)) {
+        return Err(Error::new(field, format!("no model bin of {NFET_01V8} holds w = {} um, l = {} um", um_text(w), um_text(l))));
+    }
+    Ok(Some(MosUnit { w, l, fingers: 1 }))
+}
+
+fn mim_unit(field: &str, value: &Value) -> Result<Option<MimUnit>> {
+    let Some((w, l)) = lengths(field, value)? else { return Ok(None) };
+    for (key, v) in [("w", w), ("l", l)] {
+        if !(MIM_MIN..=MIM_MAX).contains(&v) {
+            return Err(Error::new(
+                format!("{field}.{key}"),
+                format!("{} um is outside {} to {} um", um_text(v), um_text(MIM_MIN), um_text(MIM_MAX)),
+            ));
+        }
+    }
+    Ok(Some(MimUnit { w, l }))
+}
+
+fn positive(field: &str, value: f64) -> Result<f64> {
+    if !value.is_finite() || value <= 0.0 {
+        return Err(Error::new(field, format!("{value} must be above zero")));
+    }
+    Ok(value)
+}
+
+fn ordered(field: &str, pair: [f64; 2]) -> Result<(f64, f64)> {
+    if !pair.iter().all(|v| v.is_finite()) || pair[0] >= pair[1] {
+        return Err(Error::new(field, format!("[{}, {}] must be a low value then a higher one", pair[0], pair[1])));
+    }
+    Ok((pair[0], pair[1]))
+}
+
+/// Reads and checks a high-pass description. `file` names it in messages, and the calibration path
+/// is taken from the description's own folder.
+pub fn parse(file: &str, text: &str) -> Result<Description> {
+    let entry: FileEntry = toml::from_str(text).map_err(|e| {
+        let message: Vec<&str> = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect();
+        let line = e.span().map(|s| text[..s.start.min(text.len())].matches('\n').count() + 1);
+        Error::new(line.map_or(file.to_string(), |l| format!("{file}:{l}")), message.join(", "))
+    })?;
+    let field = |name: &str| format!("{file}: {name}");
+    let kit = Kit::open(&entry.kit).map_err(|e| Error::new(field("kit"), e.message))?;
+    let bins = kit.bins(NFET_01V8)?;
+    let h = &entry.hpf;
+
+    let legal = h.name.starts_with("furl_") && h.name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
+    if !legal {
+        return Err(Error::new(field("hpf.name"), format!("'{}' must start with furl_ and hold only a-z, 0-9 and _", h.name)));
+    }
+
+    // bias and the fc window
+    let bias = positive(&field("hpf.bias_na"), h.bias_na)? * 1e-9;
+    positive(&field("hpf.fc_min_hz"), h.fc_min_hz)?;
+    positive(&field("hpf.fc_max_hz"), h.fc_max_hz)?;
+    if h.fc_min_hz >= h.fc_max_hz {
+        return Err(Error::new(
+            field("hpf.fc_min_hz"),
+            format!("{} Hz is not below fc_max_hz ({} Hz)", h.fc_min_hz, h.fc_max_hz),
+        ));
+    }
+    if !(h.fc_min_hz..=h.fc_max_hz).contains(&h.fc_target_hz) {
+        return Err(Error::new(
+            field("hpf.fc_target_hz"),
+            format!("{} Hz is outside the window of {} to {} Hz", h.fc_target_hz, h.fc_min_hz, h.fc_max_hz),
+        ));
+    }
+
+    // extremes and area
+    let vdd = ordered(&field("hpf.vdd"), h.vdd)?;
+    positive(&field("hpf.vdd"), vdd.0)?;
+    let temp = ordered(&field("hpf.temp"), h.temp)?;
+    let area_max = positive(&field("hpf.area_max_um2"), h.area_max_um2)?;
+
+    // sizes, each given or auto
+    let stages = count(&field("hpf.divider.stages"), &h.divider.stages, MIN_STAGES as i64, MAX_STAGES as i64)?;
+    let ladder_unit = mos_unit(&field("hpf.divider.unit"), &h.divider.unit, &bins)?;
+    let follower_unit = mos_unit(&field("hpf.follower.unit"), &h.follower.unit, &bins)?;
+    if !(1..=8).contains(&h.follower.units) {
+        return Err(Error::new(field("hpf.follower.units"), format!("{} is outside 1 to 8", h.follower.units)));
+    }
+    let mim = mim_unit(&field("hpf.mim.unit"), &h.mim.unit)?;
+    let rows = count(&field("hpf.mim.rows"), &h.mim.rows, 1, 100)?;
+    let columns = count(&field("hpf.mim.columns"), &h.mim.columns, 1, 100)?;
+    let ref_min = positive(&field("hpf.ref_cap.min_pf"), h.ref_cap.min_pf)? * 1e-12;
+    let ref_rows = count(&field("hpf.ref_cap.rows"), &h.ref_cap.rows, 1, 100)?;
+
+    let folder = Path::new(file).parent().unwrap_or(Path::new(""));
+    Ok(Description {
+        file: file.to_string(),
+        kit,
+        calibration: tidy(&folder.join(&entry.calibration)),
+        name: h.name.clone(),
+        bias,
+        fc_min: h.fc_min_hz,
+        fc_max: h.fc_max_hz,
+        fc_target: h.fc_target_hz,
+        vdd,
+        temp,
+        area_max,
+        stages,
+        ladder_unit,
+        follower_unit,
+        follower_units: h.follower.units as u32,
+        mim,
+        rows,
+        columns,
+        ref_min,
+        ref_rows,
+    })
+}
+
+/// Drops each `name/..` pair, so that messages show the path a user would type.
+fn tidy(path: &Path) -> PathBuf {
+    let mut out: Vec<std::path::Component> = Vec::new();
+    for part in path.components() {
+        match (part, out.last()) {
+            (std::path::Component::ParentDir, Some(std::path::Component::Normal(_))) => {
+                out.pop();
+            }
+            (std::path::Component::CurDir, _) => {}
+            _ => out.push(part),
+        }
+    }
+    out.iter().collect()
+}
+
+pub fn load(path: &Path) -> Result<Description> {
+    let file = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|e| Error::new(&file, format!("can't read: {e}")))?;
+    parse(&file, &text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn paths_tidied() {
+        assert_eq!(tidy(Path::new("designs/../data/calibration.toml")), PathBuf::from("data/calibration.toml"));
+        assert_eq!(tidy(Path::new("../data/x.toml")), PathBuf::from("../data/x.toml"));
+        assert_eq!(tidy(Path::new("/a/b/../c")), PathBuf::from("/a/c"));
+        assert_eq!(tidy(Path::new("./a")), PathBuf::from("a"));
+    }
+}

@@ -6,8 +6,9 @@ change of ratio, stage count or size is one edit in `designs/` and a rebuild. Th
 blocks of a sub-hertz gm-C high-pass for ECG front ends and of a nanoamp relaxation oscillator.
 
 Built so far: the unit `nfet_01v8`, the p+ substrate guard ring, and the Bult divider with any stage count from 2
-to 16 (catalogue cells `furl_nfet_unit`, `furl_bult8`, `furl_bult10`, `furl_bult12` in `designs/primitives.toml`).
-What is not built yet is listed in `signoff/pending`.
+to 16 (catalogue cells `furl_nfet_unit`, `furl_bult8`, `furl_bult10`, `furl_bult12` in `designs/primitives.toml`),
+and the weak-inversion sizing of the high-pass with its schematic `furl_hpf` (`designs/hpf.toml`), whose layout is
+not drawn yet. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -18,7 +19,15 @@ What is not built yet is listed in `signoff/pending`.
 | `make test` | `make views`, `cargo test`, then the same sign-off runs; fails when any run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR` |
 
 `furl build DESCRIPTION.toml --out FOLDER` checks the whole description before it draws anything, so a bad
-description gives one error that names the field and writes nothing.
+description gives one error that names the field and writes nothing. For the high-pass it writes only the SPICE
+subcircuit, sized as below.
+
+`furl size designs/hpf.toml` fills in every `auto` of the high-pass description and prints the predicted fc at
+each process corner and each extreme of supply and temperature, the offset sigma, the white noise and the bounding
+box. It reads `data/calibration.toml`, which `furl calibrate designs/hpf.toml` writes from 23 single-threaded
+ngspice runs on the kit, four at a time (about a minute). Calibrate again whenever a device unit, the follower
+count, the bias or the supply range of the description changes, because `furl size` refuses data taken with other
+values.
 
 ## Tools
 
@@ -41,8 +50,9 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 
 | folder | holds |
 |---|---|
-| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `design`, `bin/furl.rs` |
+| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `cells/hpf`, `design`, `size`, `calibrate`, `bin/furl.rs` |
 | `designs/` | the descriptions that `furl build` reads |
+| `data/` | calibration data that `furl calibrate` writes, committed |
 | `benches/` | ngspice decks that the sign-off runs |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `tests/` | cargo tests; `tests/misses` lists cases that fail and stay in |
