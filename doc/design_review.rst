@@ -6,7 +6,8 @@ plan, and each looked for one kind of failure (normal operation, limits and mode
 every finding against the kit before the plan was fixed, for instance by running the ladder study again at 0 and 70
 C, and no requirement was eased to close a finding. The status column reflects what is built so far: the crate, the
 unit nfet and pfet, the substrate and n-well guard rings, the series-parallel mirrors, the common-centroid pair,
-the Bult dividers and the MiM array with its shield.
+the Bult dividers, the MiM array with its shield, and the sizing model with the high-pass
+schematic.
 
 First plan
 ----------
@@ -58,8 +59,11 @@ First plan
        scales fc as 1/T lands +3.9 % and -5.4 % away from the schematic, so at 70 C it fails its own 5 % test.
      - Calibrate the division and ``κ`` at every process corner for 0, 27, 70 and 100 C, and interpolate
        between those points.
-     - Sizing model fc held to an ngspice ``.ac`` of the schematic at tt for 0, 27 and 70 C.
-     - open: sizing model and its calibration not built
+     - Sizing model fc held to an ngspice ``.ac`` of the schematic at tt for 0, 27 and 70 C (``size_fc_tt_0``,
+       ``size_fc_tt_27``, ``size_fc_tt_70`` in ``tests/size.rs``).
+     - met: ``furl calibrate`` records the division with junctions as drawn, κ and the follower's leakage at every
+       corner for 0, 27, 70 and 100 C in ``data/calibration.toml``, and the model lands within 0.4 % of the
+       ``.ac`` at all three temperatures. The divider divides by 826, 797 and 690 at 0, 27 and 70 C.
    * - DR-5
      - serious
      - On a two-core CI machine the first table meant 940 ngspice runs, each paying 4 to 6 s of model load.
@@ -93,16 +97,18 @@ First plan
      - The sizing chooses the array's rows and columns (42 units as 6 × 7, 76.4 pF), and the area is budgeted
        as a bounding box of about 50,000 µm².
      - ``area`` row.
-     - open: the MiM array takes rows and columns (``furl_mim_2x3``), while the hpf layout and its area row are
-       not built
+     - partly met: ``furl size`` picks the rows and columns. Leakage lifts fc at 70 C, so the centred design
+       needs more capacitance than the plan's 42 units, and with the 25 pF ref array of R2-1 it is 5 × 9 units
+       (81.8 pF) over 2 × 9 ref units, an estimated box of 79,624 µm². The area row waits for the layout.
    * - DR-9
      - minor
      - ``set rndseed`` inside an ngspice loop does not pin the draw (reruns gave σ from 0.57 to 0.72 mV), and
        ``.option seed`` with ``reset`` gives the same sample every time.
      - Our Monte Carlo starts one process per sample with ``.option seed=K``. A test runs one seed twice and
        checks that σ is above zero for the set, and the 0.6 mV of the study is given as an estimate.
-     - Own mismatch test.
-     - open: Monte Carlo runner and its test not built
+     - Own mismatch test (``size_offset_monte_carlo``).
+     - met: 20 samples at tt_mm, one ngspice process each with ``.option seed=K``, give 0.835 mV against the
+       0.840 mV Pelgrom prediction, and seed 7 run again gives the same offset.
    * - DR-10
      - minor
      - Under the kit's ``.option scale=1.0u``, ``ad=0.58p`` means no junction at all, and the studies had none.
@@ -112,8 +118,7 @@ First plan
      - ``fc_ratio`` row, crossings study.
      - partly met: the generated SPICE of the unit nfet gives junctions in µm² and µm, while the fc_ratio row
        and the crossings study are not built. With those junctions the ten-stage divider divides by 692
-       at tt 70 C instead of 762, because its output drain (0.72 µm² at 0.5 V) leaks about 1.3 pA
-       (``signoff sim signoff/primitives.toml bult --schematic --at temp=70``).
+       at tt 70 C instead of 762 (``signoff sim signoff/primitives.toml bult --schematic --at temp=70``).
    * - DR-11
      - minor
      - An ABBA pair leaves two end diffusions on ``out`` and one shared diffusion on ``ref``. At 70 C that is
@@ -129,8 +134,9 @@ First plan
      - The studies took ``κ`` from W/L 2/10 devices and the offset from W/L 4/10, so they did not describe the
        same follower.
      - Followers are W/L 4/10 units, and the sizing calibrates at the drawn size.
-     - Sizing model held to ngspice at the drawn size.
-     - open: common-centroid pair and sizing model not built
+     - Sizing model held to ngspice at the drawn size (``size_fc_tt_*``, ``size_offset_monte_carlo``).
+     - partly met: the calibration and the sizing tests use W/L 4/10 follower units with their junctions as
+       drawn, two a side. The common-centroid pair is not built.
 
 Second review of the plan
 -------------------------
@@ -189,9 +195,9 @@ Found while building
      - ``nmirror_ngspice`` and ``pmirror_ngspice`` in ``cargo test``, listed in ``tests/misses``.
      - open: no fix in the primitive; the ratio is a property of the models
    * - B-2
-     - The drain junction of the divider's output unit (0.72 µm² at 0.5 V) leaks about 1.3 pA at 70 C, against
-       13 pA of tap current, so the ten-stage divider divides by 692 at tt 70 C with junctions and by 762
-       without them.
+     - The ladder's junctions leak at 70 C. With every junction as furl writes it, the ten-stage divider
+       divides by 692 at tt 70 C, with the junctions of the last branches alone by 715, and with none by 762.
+       The output unit's drain alone (0.72 µm² at 0.5 V) leaks about 0.27 pA against 13 pA of tap current.
      - The sink drains on ``out`` and ``ref`` add leakage that does not scale with the bias, which lowers
        fc_ratio at 70 C (DR-10).
      - Stretch row ``bult10_ratio_temp`` of ``signoff/primitives.toml``.

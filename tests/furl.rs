@@ -463,6 +463,10 @@ fn harness_judges() -> Result<(), String> {
     ensure(is_bad(&verdicts["new_failure"]), || "an unlisted failure passed".into())?;
     ensure(is_bad(&verdicts["ghost"]), || "a miss naming no case passed".into())?;
     ensure(parse_misses("lonely_name\n").is_err(), || "a miss without a reason was read".into())?;
+    let both = parse_misses("size_a  x\nplain  y\n")?;
+    let sized: Vec<String> = harness::owned(both.clone(), &["size_one", "size_two"]).into_keys().collect();
+    let plain: Vec<String> = harness::owned(both, &["one", "size_two"]).into_keys().collect();
+    ensure(sized == ["size_a"] && plain == ["plain"], || format!("misses owned wrongly: {sized:?} {plain:?}"))?;
     ensure(parse_misses("a  x\na  y\n").is_err(), || "a miss listed twice was read".into())
 }
 
