@@ -1,5 +1,7 @@
 mod harness;
 
+use harness::{ensure, scratch};
+
 use furl::cell::Cell;
 use furl::design::{self, Spec};
 use furl::extracted::{self, MimFigures};
@@ -69,20 +71,7 @@ fn main() {
     harness::main(CASES);
 }
 
-fn ensure(condition: bool, message: impl FnOnce() -> String) -> Result<(), String> {
-    if condition {
-        Ok(())
-    } else {
-        Err(message())
-    }
-}
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).expect("scratch folder");
-    dir
-}
 
 fn catalogue_path() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/primitives.toml")

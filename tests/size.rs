@@ -1,5 +1,7 @@
 mod harness;
 
+use harness::{ensure, scratch};
+
 use furl::calibrate::{self, read_values, value, Job};
 use furl::cells::hpf::{self, Description};
 use furl::size::{self, Calibration, Model, Sizing};
@@ -39,24 +41,11 @@ fn main() {
     harness::main(CASES);
 }
 
-fn ensure(condition: bool, message: impl FnOnce() -> String) -> Result<(), String> {
-    if condition {
-        Ok(())
-    } else {
-        Err(message())
-    }
-}
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).expect("scratch folder");
-    dir
-}
 
 fn description_text() -> String {
     std::fs::read_to_string(root().join("designs/hpf.toml")).expect("designs/hpf.toml")

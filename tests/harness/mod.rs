@@ -72,6 +72,22 @@ pub fn owned(misses: BTreeMap<String, String>, cases: &[&str]) -> BTreeMap<Strin
         .collect()
 }
 
+pub fn ensure(condition: bool, message: impl FnOnce() -> String) -> Result<(), String> {
+    if condition {
+        Ok(())
+    } else {
+        Err(message())
+    }
+}
+
+/// An empty folder of the case's own under the target's scratch space.
+pub fn scratch(name: &str) -> std::path::PathBuf {
+    let dir = std::path::Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).expect("scratch folder");
+    dir
+}
+
 pub fn is_bad(verdict: &Verdict) -> bool {
     matches!(verdict, Verdict::Failure(_) | Verdict::MissNowPasses | Verdict::UnknownMiss)
 }

@@ -67,3 +67,14 @@ reads the kit's KLayout deck and Magic technology file and refuses to draw if an
 
 ## CI time
 
+Wall time of `.ci/run` on a clean clone with an empty HOME (so cargo fetches every crate), and of each sign-off
+run after it, on this machine's 8 cores and again with our own processes held to two cores by `taskset -c 0,1`.
+
+| run | 8 cores | 2 cores |
+|---|---|---|
+| `.ci/run`, whole | 82 s | 155 s |
+| `signoff run signoff/primitives.toml` | 9 s | 20 s |
+| `signoff run signoff/hpf.toml` (every row pending) | 1 s | under 1 s |
+
+Most of the rest is the build and `cargo test`, whose sizing cases run about 40 ngspice decks. The figures will
+grow with the high-pass benches, which the plan puts at about 35 CPU-minutes.
