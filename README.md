@@ -77,4 +77,4 @@ run after it, on this machine's 8 cores and again with our own processes held to
 | `signoff run signoff/hpf.toml` (every row pending) | 1 s | under 1 s |
 
 Most of the rest is the build and `cargo test`, whose sizing cases run about 40 ngspice decks. The figures will
-grow with the high-pass benches, which the plan puts at about 35 CPU-minutes.
+grow with the high-pass benches, about 370 ngspice runs or 35 CPU-minutes.
