@@ -6,6 +6,7 @@ use crate::error::{Error, Result};
 use crate::geom::{um_text, Nm};
 use crate::prim::bult::{Bult, DUMP, MAX_STAGES, MIN_STAGES};
 use crate::prim::mos::{MosUnit, Nets};
+use crate::prim::pair::Pair;
 use crate::tech::sky130::{Bin, NFET_01V8};
 use crate::tech::Kit;
 use serde::Deserialize;
@@ -57,21 +58,22 @@ impl Hpf {
     pub fn mos_devices(&self, sink_a: &str, sink_b: &str) -> Vec<Device> {
         let mut scratch = Cell::new("scratch");
 
-        // follower pair, a dummy at each end
-        let side = |k: u32| if matches!(k % 4, 0 | 3) { "a" } else { "b" };
-        let mut order = vec![("fdl".to_string(), "vss", "vss", "vss")];
-        let mut count = [0, 0];
-        for k in 0..2 * self.follower_units {
-            let s = side(k);
-            let index = if s == "a" { 0 } else { 1 };
-            count[index] += 1;
-            let source = if s == "a" { "out" } else { "ref" };
-            order.push((format!("f{s}{}", count[index]), "vdd", "vcm", source));
-        }
-        order.push(("fdr".to_string(), "vss", "vss", "vss"));
-        for (name, drain, gate, source) in &order {
-            let nets = Nets { drain, gate, source, body: "vss" };
-            self.follower.draw(&mut scratch, name, &nets, 0, 0);
+        // follower pair in the pair primitive's order: MF3 is side a on out, MF4 side b on ref
+        let pair = Pair { unit: self.follower, units: self.follower_units };
+        let net = |n: &str| -> String {
+            match n {
+                "da" | "db" => "vdd",
+                "ga" | "gb" => "vcm",
+                "sa" => "out",
+                "sb" => "ref",
+                other => other,
+            }
+            .to_string()
+        };
+        for slot in pair.slots() {
+            let (drain, gate, source) = (net(&slot.drain), net(&slot.gate), net(&slot.source));
+            let nets = Nets { drain: &drain, gate: &gate, source: &source, body: "vss" };
+            self.follower.draw(&mut scratch, &format!("f{}", slot.name), &nets, 0, 0);
         }
         let mut devices = scratch.devices;
 
