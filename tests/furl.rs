@@ -233,13 +233,8 @@ fn bad_description(name: &str, text: &str, field: &str) -> Result<(), String> {
     std::fs::write(&description, text).map_err(|e| e.to_string())?;
     let out = dir.join("out");
     std::fs::create_dir_all(&out).map_err(|e| e.to_string())?;
-    let result = run_furl(&description, &out);
-    let stderr = String::from_utf8_lossy(&result.stderr).to_string();
-    ensure(!result.status.success(), || format!("accepted: {text}"))?;
-    ensure(stderr.lines().count() == 1, || format!("not one line: {stderr}"))?;
-    ensure(stderr.contains(field), || format!("the error does not name {field}: {stderr}"))?;
-    let left = std::fs::read_dir(&out).map_err(|e| e.to_string())?.count();
-    ensure(left == 0, || format!("{left} entries written to the output folder"))
+    harness::refused("furl build", &run_furl(&description, &out), field)?;
+    harness::left_empty(&out)
 }
 
 fn edges_accepted() -> Result<(), String> {

@@ -376,14 +376,10 @@ fn bad(name: &str, text: &str, field: &str) -> Result<(), String> {
     std::fs::create_dir_all(&out).map_err(|e| e.to_string())?;
     let file = description.display().to_string();
     let results = [furl(&["size", &file]), furl(&["build", &file, "--out", &out.display().to_string()])];
-    for (command, result) in ["size", "build"].iter().zip(&results) {
-        let stderr = String::from_utf8_lossy(&result.stderr).to_string();
-        ensure(!result.status.success(), || format!("furl {command} accepted it"))?;
-        ensure(stderr.lines().count() == 1, || format!("furl {command}: not one line: {stderr}"))?;
-        ensure(stderr.contains(field), || format!("furl {command}: the error does not name {field}: {stderr}"))?;
+    for (command, result) in ["furl size", "furl build"].iter().zip(&results) {
+        harness::refused(command, result, field)?;
     }
-    let left = std::fs::read_dir(&out).map_err(|e| e.to_string())?.count();
-    ensure(left == 0, || format!("{left} entries written to the output folder"))
+    harness::left_empty(&out)
 }
 
 fn bad_calibration_garbled() -> Result<(), String> {

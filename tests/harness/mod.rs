@@ -88,6 +88,20 @@ pub fn scratch(name: &str) -> std::path::PathBuf {
     dir
 }
 
+/// A run of furl that must refuse its input: it fails with one line of error that names `field`.
+pub fn refused(what: &str, output: &std::process::Output, field: &str) -> Result<(), String> {
+    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+    ensure(!output.status.success(), || format!("{what} accepted it"))?;
+    ensure(stderr.lines().count() == 1, || format!("{what}: not one line: {stderr}"))?;
+    ensure(stderr.contains(field), || format!("{what}: the error does not name {field}: {stderr}"))
+}
+
+/// The output folder of a refused run must hold nothing.
+pub fn left_empty(out: &std::path::Path) -> Result<(), String> {
+    let left = std::fs::read_dir(out).map_err(|e| e.to_string())?.count();
+    ensure(left == 0, || format!("{left} entries written to the output folder"))
+}
+
 pub fn is_bad(verdict: &Verdict) -> bool {
     matches!(verdict, Verdict::Failure(_) | Verdict::MissNowPasses | Verdict::UnknownMiss)
 }
