@@ -152,7 +152,7 @@ impl Setup {
     fn hpf(&self, stages: u32) -> Hpf {
         Hpf {
             name: "calibration".into(),
-            divider: Bult { unit: self.ladder, stages },
+            divider: Bult { unit: self.ladder, stages, rows: 1 },
             follower: self.follower,
             follower_units: self.follower_units,
             mim: MimUnit { w: 30000, l: 30000 },

@@ -4,7 +4,7 @@
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geom::{um_text, Nm};
-use crate::prim::bult::{Bult, MAX_STAGES, MIN_STAGES};
+use crate::prim::bult::{Bult, MAX_ROWS, MAX_STAGES, MIN_STAGES};
 use crate::prim::mim::{self, Mim};
 use crate::prim::mirror::{Branch, Mirror, Order};
 use crate::prim::mos::{MosUnit, Polarity};
@@ -239,7 +239,7 @@ fn ring(field: &str, asked: Option<&str>, polarity: Polarity) -> Result<()> {
 fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
     let allowed: &[&str] = match c.primitive.as_str() {
         "nfet" | "pfet" => &["ring", "w", "l", "fingers"],
-        "bult" => &["ring", "stages", "unit"],
+        "bult" => &["ring", "stages", "unit", "rows"],
         "mirror" => &["device", "ring", "unit", "branches", "order"],
         "pair" => &["ring", "unit", "units"],
         "mim" => &["unit", "rows", "columns"],
@@ -268,7 +268,15 @@ fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
             if !(MIN_STAGES as i64..=MAX_STAGES as i64).contains(&stages) {
                 return Err(Error::new(format!("{field}stages"), format!("{stages} is outside {MIN_STAGES} to {MAX_STAGES}")));
             }
-            Ok(Spec::Bult { name, bult: Bult { unit: mos(Polarity::N)?, stages: stages as u32 } })
+            let rows = c.rows.unwrap_or(1);
+            if !(1..=MAX_ROWS as i64).contains(&rows) {
+                return Err(Error::new(format!("{field}rows"), format!("{rows} is outside 1 to {MAX_ROWS}")));
+            }
+            let bult = Bult { unit: mos(Polarity::N)?, stages: stages as u32, rows: rows as u32 };
+            if !bult.folds() {
+                return Err(Error::new(format!("{field}rows"), format!("{stages} stages are too few to fold into {rows} rows")));
+            }
+            Ok(Spec::Bult { name, bult })
         }
         "mirror" => {
             let polarity = polarity(field, c.device.as_deref())?;

@@ -738,7 +738,7 @@ pub fn size(desc: &Description, cal: &Calibration) -> Result<Sizing> {
 
     let hpf = Hpf {
         name: desc.name.clone(),
-        divider: Bult { unit: ladder_unit, stages: pick.stages },
+        divider: Bult { unit: ladder_unit, stages: pick.stages, rows: 1 },
         follower: follower_unit,
         follower_units: desc.follower_units,
         mim,

@@ -19,6 +19,10 @@ const CASES: &[harness::Case] = &[
     ("bult_devices_2", || bult_devices(2)),
     ("bult_devices_8", || bult_devices(8)),
     ("bult_devices_16", || bult_devices(16)),
+    ("bult_folded_devices", bult_folded_devices),
+    ("bad_rows_zero", || bad_description("rows0", &bult_text(8, "2.0", "8.0").replace("stages = 8", "stages = 8\nrows = 0"), "rows")),
+    ("bad_rows_over", || bad_description("rows5", &bult_text(16, "2.0", "8.0").replace("stages = 16", "stages = 16\nrows = 5"), "rows")),
+    ("bad_rows_too_few_stages", || bad_description("rows3", &bult_text(2, "2.0", "8.0").replace("stages = 2", "stages = 2\nrows = 3"), "rows")),
     ("gds_read_back", gds_read_back),
     ("lef_read_back", lef_read_back),
     ("ring_closed", ring_closed),
@@ -119,7 +123,7 @@ fn kit_rules_match_decks() -> Result<(), String> {
 // the divider's netlist
 
 fn bult_devices(stages: u32) -> Result<(), String> {
-    let cell = Bult { unit: unit_2_8(), stages }.build(&format!("furl_bult{stages}"));
+    let cell = Bult { unit: unit_2_8(), stages, rows: 1 }.build(&format!("furl_bult{stages}"));
     let n = stages as usize;
     let active = cell.devices.iter().filter(|d| d.terminals[0] != "vss" || d.terminals[2] != "vss").count();
     ensure(active == 3 * n + 1, || format!("{active} active units, the topology gives {}", 3 * n + 1))?;
@@ -142,6 +146,28 @@ fn bult_devices(stages: u32) -> Result<(), String> {
     let a = branch("outa")?;
     let b = branch("outb")?;
     ensure(a == b, || format!("last branches differ: {a:?} and {b:?}"))
+}
+
+/// A folded ladder holds the straight ladder's devices and two dummies more a row.
+fn bult_folded_devices() -> Result<(), String> {
+    let active = |cell: &Cell| -> Vec<String> {
+        let mut lines: Vec<String> = furl::write::spice::subcircuit(cell)
+            .lines()
+            .filter(|l| l.starts_with('X') && !l.contains(" vss vss vss vss "))
+            .map(str::to_string)
+            .collect();
+        lines.sort();
+        lines
+    };
+    for (stages, rows) in [(10, 2), (16, 4), (2, 2), (3, 2)] {
+        let straight = Bult { unit: unit_2_8(), stages, rows: 1 }.build("furl_bult_case");
+        let folded = Bult { unit: unit_2_8(), stages, rows }.build("furl_bult_case");
+        ensure(active(&straight) == active(&folded), || format!("{stages} stages in {rows} rows: the active units differ"))?;
+        let dummies = folded.devices.len() - straight.devices.len();
+        ensure(dummies == 2 * (rows as usize - 1), || format!("{stages} stages in {rows} rows: {dummies} dummies more"))?;
+        ensure(folded.ports() == straight.ports(), || format!("ports {:?}", folded.ports()))?;
+    }
+    Ok(())
 }
 
 // views read back
@@ -368,7 +394,7 @@ fn pair_order_and_sources() -> Result<(), String> {
 
 fn bult10_ngspice() -> Result<(), String> {
     let dir = scratch("bult10");
-    let cell = Bult { unit: unit_2_8(), stages: 10 }.build("furl_bult10");
+    let cell = Bult { unit: unit_2_8(), stages: 10, rows: 1 }.build("furl_bult10");
     std::fs::write(dir.join("furl_bult10.spice"), furl::write::spice::subcircuit(&cell)).map_err(|e| e.to_string())?;
     let pdk = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
     let deck = format!(

@@ -2,8 +2,9 @@
 //! the dump node, which every 2R branch drains into, and returns to vss through the ladder; the two
 //! last 2R branches each carry 1/(2^N - 2) of it in the ideal model and go out on outa and outb.
 //!
-//! The units stand in one row in ladder order, the four units of the two last branches interleaved
-//! (a b b a), with a dummy at each end, inside a substrate ring tied to vss.
+//! The units stand in ladder order, the four units of the two last branches interleaved (a b b a), with a
+//! dummy at each end, inside a substrate ring tied to vss. A long ladder folds into several rows, each
+//! with its own dummies, every other row running back so that the fold nets stay short.
 
 use crate::cell::{Cell, PinUse};
 use crate::prim::mos::MosUnit;
@@ -16,10 +17,15 @@ pub const DUMP: &str = "ibias";
 pub const MIN_STAGES: u32 = 2;
 pub const MAX_STAGES: u32 = 16;
 
+/// Most rows a ladder folds into.
+pub const MAX_ROWS: u32 = 4;
+
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Bult {
     pub unit: MosUnit,
     pub stages: u32,
+    /// rows the ladder folds into, 1 for a straight row
+    pub rows: u32,
 }
 
 impl Bult {
@@ -44,13 +50,66 @@ impl Bult {
         slots
     }
 
+    /// Where the active units split into rows: after a whole stage, so that one node crosses each fold.
+    fn cuts(&self) -> Vec<usize> {
+        let total = self.active().len();
+        let per_row = total as f64 / self.rows.max(1) as f64;
+        (1..self.rows as usize).map(|r| ((r as f64 * per_row / 3.0).round() as usize * 3).min(total - 4)).collect()
+    }
+
+    /// True when every row holds at least one stage and the last one the whole a b b a group.
+    pub fn folds(&self) -> bool {
+        if !(1..=MAX_ROWS).contains(&self.rows) {
+            return false;
+        }
+        let cuts = self.cuts();
+        let mut bounds = vec![0];
+        bounds.extend(&cuts);
+        bounds.push(self.active().len());
+        bounds.windows(2).all(|w| w[1] >= w[0] + 3)
+    }
+
+    /// The units between the two dummies.
+    fn active(&self) -> Vec<Slot> {
+        let mut slots = self.slots();
+        slots.pop();
+        slots.remove(0);
+        slots
+    }
+
+    /// The rows from the bottom, each between its own dummies. The rows hold near equal counts, the last
+    /// one the whole a b b a group, and odd rows run right to left.
+    pub fn row_slots(&self) -> Vec<Vec<Slot>> {
+        if self.rows <= 1 {
+            return vec![self.slots()];
+        }
+        let active = self.active();
+        let total = active.len();
+        let cuts = self.cuts();
+        let mut rows = Vec::new();
+        let mut start = 0;
+        for (r, end) in cuts.into_iter().chain([total]).enumerate() {
+            let mut units: Vec<Slot> = active[start..end].to_vec();
+            if r % 2 == 1 {
+                units.reverse();
+            }
+            let mut row = vec![Slot::dummy(&format!("d{r}l"), "vss")];
+            row.extend(units);
+            row.push(Slot::dummy(&format!("d{r}r"), "vss"));
+            rows.push(row);
+            start = end;
+        }
+        rows
+    }
+
     pub fn build(&self, name: &str) -> Cell {
         let mut cell = Cell::new(name);
-        let row = row::draw(&mut cell, &self.unit, &self.slots(), "vss");
-        cell.pin("ibias", Layer::Met1, row.buses[DUMP], PinUse::Signal);
-        cell.pin("outa", Layer::Met2, row.below.tracks["outa"], PinUse::Signal);
-        cell.pin("outb", Layer::Met2, row.below.tracks["outb"], PinUse::Signal);
-        cell.pin("vss", Layer::Met1, row.ring.bottom, PinUse::Ground);
+        let rows = row::draw_rows(&mut cell, &self.unit, &self.row_slots(), "vss");
+        let last = rows.rows.last().expect("one row or more");
+        cell.pin("ibias", Layer::Met1, rows.rows[0].buses[DUMP], PinUse::Signal);
+        cell.pin("outa", Layer::Met2, last.below.tracks["outa"], PinUse::Signal);
+        cell.pin("outb", Layer::Met2, last.below.tracks["outb"], PinUse::Signal);
+        cell.pin("vss", Layer::Met1, rows.ring.bottom, PinUse::Ground);
         cell.normalise();
         cell
     }

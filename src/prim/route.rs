@@ -39,6 +39,36 @@ pub fn via1(cell: &mut Cell, x: i64, y: i64) {
     cell.add(Layer::Met2, Rect::centred(x, y, pad, pad));
 }
 
+/// Pads of a via2, met2 then met3: the met2 is widened along x to the one-way enclosure.
+pub fn via2_pads() -> ((i64, i64), (i64, i64)) {
+    let met2 = (VIA2.value + 2 * MET2_ENCLOSE_VIA2_ONE_WAY.value, VIA2.value + 2 * MET2_ENCLOSE_VIA2.value);
+    let side = VIA2.value + 2 * MET3_ENCLOSE_VIA2.value;
+    (met2, (side, side))
+}
+
+/// A via2 with its met2 and met3 pads centred on (x, y).
+pub fn via2(cell: &mut Cell, x: i64, y: i64) {
+    let ((w2, h2), (w3, h3)) = via2_pads();
+    cell.add(Layer::Via2, Rect::centred(x, y, VIA2.value, VIA2.value));
+    cell.add(Layer::Met2, Rect::centred(x, y, w2, h2));
+    cell.add(Layer::Met3, Rect::centred(x, y, w3, h3));
+}
+
+/// Pads of a via3, met3 then met4.
+pub fn via3_pads() -> ((i64, i64), (i64, i64)) {
+    let met3 = (VIA3.value + 2 * MET3_ENCLOSE_VIA3_ONE_WAY.value, VIA3.value + 2 * MET3_ENCLOSE_VIA3.value);
+    let side = VIA3.value + 2 * MET4_ENCLOSE_VIA3.value;
+    (met3, (side, side))
+}
+
+/// A via3 with its met3 and met4 pads centred on (x, y).
+pub fn via3(cell: &mut Cell, x: i64, y: i64) {
+    let ((w3, h3), (w4, h4)) = via3_pads();
+    cell.add(Layer::Via3, Rect::centred(x, y, VIA3.value, VIA3.value));
+    cell.add(Layer::Met3, Rect::centred(x, y, w3, h3));
+    cell.add(Layer::Met4, Rect::centred(x, y, w4, h4));
+}
+
 /// Which way a channel grows from its edge.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Side {
@@ -50,6 +80,11 @@ pub enum Side {
 
 /// Routes the drops in a channel that starts at `edge` and grows away from the row.
 pub fn channel(cell: &mut Cell, drops: &[Drop], edge: i64, side: Side) -> Channel {
+    channel_reaching(cell, drops, &BTreeMap::new(), edge, side)
+}
+
+/// As `channel`, with the track of each net in `reach` carried at least to that x, where a via2 will land.
+pub fn channel_reaching(cell: &mut Cell, drops: &[Drop], reach: &BTreeMap<String, i64>, edge: i64, side: Side) -> Channel {
     let pad = via_pad();
 
     // net spans, then first-fit tracks in order of left edge
@@ -59,6 +94,13 @@ pub fn channel(cell: &mut Cell, drops: &[Drop], edge: i64, side: Side) -> Channe
         let span = spans.entry(&d.net).or_insert((x, x));
         span.0 = span.0.min(x);
         span.1 = span.1.max(x);
+    }
+    let via2_half = via2_pads().0 .0 / 2 - pad / 2 + GRID;
+    for (net, &x) in reach {
+        if let Some(span) = spans.get_mut(net.as_str()) {
+            span.0 = span.0.min(x - via2_half);
+            span.1 = span.1.max(x + via2_half);
+        }
     }
     let mut order: Vec<(&str, (i64, i64))> = spans.into_iter().collect();
     order.sort_by_key(|(net, (x0, _))| (*x0, net.to_string()));

@@ -10,7 +10,7 @@ use crate::prim::ring::{Ring, RingKind, RingSides, RING_WIDTH};
 use crate::prim::route::{self, Channel, Drop, Side};
 use crate::tech::sky130::*;
 use crate::tech::Layer;
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 /// One unit of the row. A dummy has every terminal on the rail.
 #[derive(Debug, Clone, PartialEq)]
@@ -49,6 +49,25 @@ pub struct Row {
     pub ring: RingSides,
 }
 
+/// One row of several stacked in one ring.
+pub struct RowBody {
+    pub buses: BTreeMap<String, Rect>,
+    pub below: Channel,
+    pub above: Option<Channel>,
+}
+
+/// Rows stacked upwards in one ring.
+pub struct Rows {
+    pub rows: Vec<RowBody>,
+    pub ring: RingSides,
+}
+
+/// Space between the top of one row and the bottom of the channel of the row above.
+pub const ROW_GAP: i64 = 600;
+
+/// Pitch of the met3 joins between rows.
+pub const JOIN_PITCH: i64 = 1500;
+
 pub fn ring_kind(polarity: Polarity) -> RingKind {
     match polarity {
         Polarity::N => RingKind::Substrate,
@@ -59,9 +78,122 @@ pub fn ring_kind(polarity: Polarity) -> RingKind {
 /// Draws the slots left to right. The first and last slot must be dummies, so that the rail's track is
 /// the leftmost of its channel and can run out to the ring.
 pub fn draw(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str) -> Row {
-    assert!(slots.first().is_some_and(|s| s.dummy) && slots.last().is_some_and(|s| s.dummy), "a row ends in dummies");
+    let Rows { mut rows, ring } = draw_rows(cell, unit, &[slots.to_vec()], rail);
+    let RowBody { buses, below, above } = rows.remove(0);
+    Row { buses, below, above, ring }
+}
+
+/// The nets each row drops into its channel, and the gate nets of its units.
+fn row_nets(slots: &[Slot], rail: &str) -> (BTreeSet<String>, BTreeSet<String>) {
+    let mut drops = BTreeSet::new();
+    let mut gates = BTreeSet::new();
+    for s in slots {
+        if s.dummy {
+            drops.insert(rail.to_string());
+            continue;
+        }
+        gates.insert(s.gate.clone());
+        for net in [&s.drain, &s.source] {
+            if *net != s.gate {
+                drops.insert(net.clone());
+            }
+        }
+    }
+    (drops, gates)
+}
+
+/// Draws rows of slots, each left to right, the first at the bottom, all in one ring. Every row must start
+/// and end with a dummy. A net that appears in more than one row is joined by a met3 line at the right end
+/// of the shortest row, landing on the net's track in each row's channel or, for a gate net, on its bus.
+pub fn draw_rows(cell: &mut Cell, unit: &MosUnit, rows: &[Vec<Slot>], rail: &str) -> Rows {
+    assert!(rows.iter().all(|r| r.first().is_some_and(|s| s.dummy) && r.last().is_some_and(|s| s.dummy)), "a row ends in dummies");
     let pitch = unit.width() + unit_gap();
 
+    // nets in more than one row, and where their joins land
+    let nets: Vec<(BTreeSet<String>, BTreeSet<String>)> = rows.iter().map(|r| row_nets(r, rail)).collect();
+    let mut count: BTreeMap<&String, usize> = BTreeMap::new();
+    for (drops, gates) in &nets {
+        for net in drops.union(gates) {
+            *count.entry(net).or_default() += 1;
+        }
+    }
+    let shared: Vec<String> = count.into_iter().filter(|(n, c)| *c > 1 && n.as_str() != rail).map(|(n, _)| n.clone()).collect();
+    let shortest = rows.iter().map(Vec::len).min().expect("one row or more") as i64;
+    let last_unit = (shortest - 2) * pitch;
+    let joins: BTreeMap<String, i64> =
+        shared.iter().enumerate().map(|(k, n)| (n.clone(), snap_down(last_unit + unit.width() / 2 - k as i64 * JOIN_PITCH))).collect();
+
+    // each row on its own, then stacked
+    let mut bodies = Vec::new();
+    let mut offset = 0;
+    let mut previous_top: Option<i64> = None;
+    for (slots, (drops, _)) in rows.iter().zip(&nets) {
+        let mut scratch = Cell::new("row");
+        let reach: BTreeMap<String, i64> = joins.iter().filter(|(n, _)| drops.contains(*n)).map(|(n, x)| (n.clone(), *x)).collect();
+        let body = draw_body(&mut scratch, unit, slots, rail, &reach);
+        let b = scratch.bbox().expect("row has shapes");
+        if let Some(top) = previous_top {
+            offset = top + ROW_GAP - b.y0;
+        }
+        previous_top = Some(offset + b.y1);
+        for shape in scratch.shapes {
+            cell.add(shape.layer, shape.rect.translate(0, offset));
+        }
+        cell.devices.extend(scratch.devices);
+        bodies.push(shift(body, offset));
+    }
+
+    // joins between rows
+    for (net, &x) in &joins {
+        let mut ys = Vec::new();
+        for body in &bodies {
+            if let Some(track) = body.below.tracks.get(net) {
+                let y = track.centre().y;
+                route::via2(cell, x, y);
+                ys.push(y);
+            } else if let Some(bus) = body.buses.get(net) {
+                let y = bus.centre().y;
+                let beside = x + route::via_pad() / 2 + route::via2_pads().0 .0 / 2 + MET2_SPACE.value;
+                route::via1(cell, x, y);
+                cell.add(Layer::Met2, Rect::at(x, y - route::via_pad() / 2, beside, y + route::via_pad() / 2));
+                route::via2(cell, beside, y);
+                let half = route::via2_pads().1 .0 / 2;
+                cell.add(Layer::Met3, Rect::at(x - half, y - half, beside + half, y + half));
+                ys.push(y);
+            }
+        }
+        let half = route::via2_pads().1 .0 / 2;
+        let (low, high) = (ys.iter().min().expect("joined"), ys.iter().max().expect("joined"));
+        cell.add(Layer::Met3, Rect::at(x - half, low - half, x + half, high + half));
+    }
+
+    // ring, and each row's rail track carried out to it
+    let contents = cell.bbox().expect("cell has shapes");
+    let ring = Ring { kind: ring_kind(unit.polarity), inner: contents.grow(RING_CLEARANCE), width: RING_WIDTH };
+    let sides = ring.draw(cell);
+    for body in &bodies {
+        let track = body.below.tracks[rail];
+        cell.add(Layer::Met2, Rect::at(sides.left.x0, track.y0, track.x0 + 2 * GRID, track.y1));
+        route::via1(cell, sides.left.centre().x, track.centre().y);
+    }
+    Rows { rows: bodies, ring: sides }
+}
+
+fn shift(body: RowBody, dy: i64) -> RowBody {
+    let move_channel = |c: Channel| Channel {
+        tracks: c.tracks.into_iter().map(|(n, r)| (n, r.translate(0, dy))).collect(),
+        far: c.far + dy,
+    };
+    RowBody {
+        buses: body.buses.into_iter().map(|(n, r)| (n, r.translate(0, dy))).collect(),
+        below: move_channel(body.below),
+        above: body.above.map(move_channel),
+    }
+}
+
+/// One row's units, gate buses and channels, with its diffusion's bottom at y = 0.
+fn draw_body(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str, reach: &BTreeMap<String, i64>) -> RowBody {
+    let pitch = unit.width() + unit_gap();
     // units, and one implant over the row
     let placed: Vec<Placed> = slots
         .iter()
@@ -110,7 +242,7 @@ pub fn draw(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str) -> Row 
             }
         }
     }
-    let below = route::channel(cell, &drops, -POLY_ENDCAP.value - 2 * route::track_pitch(), Side::Below);
+    let below = route::channel_reaching(cell, &drops, reach, -POLY_ENDCAP.value - 2 * route::track_pitch(), Side::Below);
 
     // with several gate nets, every bus rises to its net's track above
     let above = if gate_nets.len() > 1 {
@@ -134,13 +266,5 @@ pub fn draw(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str) -> Row 
         .map(|(n, b)| (n.clone(), *b))
         .collect();
 
-    // ring, and the rail's track carried out to it
-    let contents = cell.bbox().expect("cell has shapes");
-    let ring = Ring { kind: ring_kind(unit.polarity), inner: contents.grow(RING_CLEARANCE), width: RING_WIDTH };
-    let sides = ring.draw(cell);
-    let track = below.tracks[rail];
-    cell.add(Layer::Met2, Rect::at(sides.left.x0, track.y0, track.x0 + 2 * GRID, track.y1));
-    route::via1(cell, sides.left.centre().x, track.centre().y);
-
-    Row { buses, below, above, ring: sides }
+    RowBody { buses, below, above }
 }

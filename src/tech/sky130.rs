@@ -195,9 +195,18 @@ pub const MET2_WIDTH: Rule = klayout("m2.1", 140);
 pub const MET2_SPACE: Rule = klayout("m2.2", 140);
 pub const MET2_AREA: Rule = klayout("m2.6", 67600);
 
+// via2
+pub const VIA2: Rule = klayout("via2.1a_a", 200);
+pub const VIA2_SPACE: Rule = klayout("via2.2", 200);
+pub const MET2_ENCLOSE_VIA2: Rule = klayout("via2.4", 40);
+pub const MET2_ENCLOSE_VIA2_ONE_WAY: Rule = klayout("via2.5", 85);
+pub const MET3_ENCLOSE_VIA2: Rule = klayout("m3.4", 65);
+
 // met3, the MiM capacitor and via3
 pub const MET3_WIDTH: Rule = klayout("m3.1", 300);
 pub const MET3_SPACE: Rule = klayout("m3.2", 300);
+pub const MET3_WIDE_SPACE: Rule = klayout("m3.3cd", 400);
+pub const MET3_AREA: Rule = klayout("m3.6", 240000);
 pub const CAPM_WIDTH: Rule = klayout("capm.1", 1000);
 pub const CAPM_SPACE: Rule = klayout("capm.2a", 840);
 pub const CAPM_BOTTOM_PLATE_SPACE: Rule = klayout("capm.2b", 1200);
@@ -216,6 +225,7 @@ pub const MET4_WIDTH: Rule = klayout("m4.1", 300);
 pub const MET4_SPACE: Rule = klayout("m4.2", 300);
 pub const MET4_WIDE_SPACE: Rule = klayout("m4.5ab", 400);
 pub const MET4_ENCLOSE_VIA3: Rule = klayout("m4.3", 65);
+pub const MET4_AREA: Rule = klayout("m4.4a", 240000);
 pub const VIA4: Rule = klayout("via4.1_a", 800);
 pub const VIA4_SPACE: Rule = klayout("via4.2", 800);
 pub const MET4_ENCLOSE_VIA4: Rule = klayout("via4.4", 190);
@@ -275,8 +285,15 @@ pub const RULES: &[Rule] = &[
     MET2_WIDTH,
     MET2_SPACE,
     MET2_AREA,
+    VIA2,
+    VIA2_SPACE,
+    MET2_ENCLOSE_VIA2,
+    MET2_ENCLOSE_VIA2_ONE_WAY,
+    MET3_ENCLOSE_VIA2,
     MET3_WIDTH,
     MET3_SPACE,
+    MET3_WIDE_SPACE,
+    MET3_AREA,
     CAPM_WIDTH,
     CAPM_SPACE,
     CAPM_BOTTOM_PLATE_SPACE,
@@ -292,6 +309,7 @@ pub const RULES: &[Rule] = &[
     MET4_SPACE,
     MET4_WIDE_SPACE,
     MET4_ENCLOSE_VIA3,
+    MET4_AREA,
     VIA4,
     VIA4_SPACE,
     MET4_ENCLOSE_VIA4,
