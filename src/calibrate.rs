@@ -159,6 +159,7 @@ impl Setup {
             rows: 1,
             columns: 1,
             ref_rows: 1,
+            ref_mim: MimUnit { w: 30000, l: 30000 },
         }
     }
 }

@@ -99,6 +99,37 @@ impl Cell {
         }
     }
 
+    /// Mirrors the cell about the y axis and moves it back to the origin.
+    pub fn flip_x(&mut self) {
+        let flip = |r: &Rect| Rect { x0: -r.x1, y0: r.y0, x1: -r.x0, y1: r.y1 };
+        for shape in &mut self.shapes {
+            shape.rect = flip(&shape.rect);
+        }
+        for pin in &mut self.pins {
+            pin.rect = flip(&pin.rect);
+        }
+        self.normalise();
+    }
+
+    /// Draws `part` moved by (dx, dy), its devices named with `prefix` and their nets renamed by `net`.
+    /// The part's pins are not carried over; the caller reaches them through `part.pins`.
+    pub fn place(&mut self, part: &Cell, dx: i64, dy: i64, prefix: &str, net: impl Fn(&str) -> String) {
+        for shape in &part.shapes {
+            self.shapes.push(Shape { layer: shape.layer, rect: shape.rect.translate(dx, dy) });
+        }
+        for device in &part.devices {
+            let mut d = device.clone();
+            d.name = format!("{prefix}{}", d.name);
+            d.terminals = d.terminals.iter().map(|t| net(t)).collect();
+            self.devices.push(d);
+        }
+    }
+
+    /// The rectangle of the pin `name`, on `layer`; the first where there are several.
+    pub fn pin_rect(&self, name: &str, layer: Layer) -> Option<Rect> {
+        self.pins.iter().find(|p| p.name == name && p.layer == layer).map(|p| p.rect)
+    }
+
     pub fn layer_shapes(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
     }

@@ -745,7 +745,9 @@ pub fn size(desc: &Description, cal: &Calibration) -> Result<Sizing> {
         rows: pick.rows,
         columns: pick.columns,
         ref_rows: pick.ref_rows,
+        ref_mim: mim,
     };
+    let hpf = Hpf { divider: Bult { rows: crate::cells::floorplan::fold(&hpf), ..hpf.divider }, ..hpf };
     predict(desc, cal, hpf, filled)
 }
 

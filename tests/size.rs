@@ -258,7 +258,7 @@ fn netlist() -> Result<(), String> {
 
     let mos: Vec<&str> = lines.iter().copied().filter(|l| l.contains(" sky130_fd_pr__nfet_01v8 ")).collect();
     let n = h.divider.stages as usize;
-    let expected = 2 * h.follower_units as usize + 2 + 3 * n + 3;
+    let expected = 2 * h.follower_units as usize + 2 + 3 * n + 1 + 2 * h.divider.rows as usize;
     ensure(mos.len() == expected, || format!("{} MOS lines, expected {expected}", mos.len()))?;
     let mims: Vec<&str> = lines.iter().copied().filter(|l| l.contains(hpf::MIM)).collect();
     ensure(mims.len() == (h.cc_units() + h.ref_units()) as usize, || format!("{} MiM lines", mims.len()))?;

@@ -23,27 +23,17 @@ fn build(args: &[String]) -> Result<(), String> {
 
     // every description is checked and drawn before the first file is written
     let mut cells = Vec::new();
-    let mut netlists = Vec::new();
     for file in &files {
         if is_hpf(file) {
-            let sizing = sized(file)?;
-            netlists.push((sizing.hpf.name.clone(), sizing.hpf.netlist()));
+            cells.push(sized(file)?.hpf.layout());
             continue;
         }
         let design = furl::design::load(file).map_err(|e| e.to_string())?;
         cells.extend(design.cells.iter().map(|spec| spec.build()));
     }
-    if !cells.is_empty() {
-        furl::design::write_views(&cells, &out).map_err(|e| e.to_string())?;
-    }
-    for (name, text) in &netlists {
-        let folder = out.join("spice");
-        std::fs::create_dir_all(&folder).map_err(|e| format!("--out: can't make {}: {e}", folder.display()))?;
-        let path = folder.join(format!("{name}.spice"));
-        std::fs::write(&path, text).map_err(|e| format!("--out: can't write {}: {e}", path.display()))?;
-    }
-    for name in cells.iter().map(|c| &c.name).chain(netlists.iter().map(|n| &n.0)) {
-        println!("{name}");
+    furl::design::write_views(&cells, &out).map_err(|e| e.to_string())?;
+    for cell in &cells {
+        println!("{}", cell.name);
     }
     Ok(())
 }

@@ -1,5 +1,5 @@
-//! The sub-hertz high-pass `furl_hpf`: its description, with sizes given or `auto`, and its schematic
-//! netlist. `furl::size` fills in the autos; the layout is not drawn yet.
+//! The sub-hertz high-pass `furl_hpf`: its description, with sizes given or `auto`. `furl::size` fills in
+//! the autos, and `cells::floorplan` draws the sized cell.
 
 use crate::cell::{Cell, Device};
 use crate::error::{Error, Result};
@@ -42,6 +42,8 @@ pub struct Hpf {
     pub columns: u32,
     /// rows of the ref capacitor, which shares the array's columns
     pub ref_rows: u32,
+    /// unit of the ref capacitor, as wide as the `Cc` unit
+    pub ref_mim: MimUnit,
 }
 
 impl Hpf {
@@ -93,29 +95,10 @@ impl Hpf {
         devices
     }
 
-    /// The schematic subcircuit. MOS lines come from the subcircuit writer, so that the junctions are
-    /// exactly what furl writes for the primitives, and each MiM unit is one line, top plate first.
+    /// The schematic subcircuit: the devices that the layout draws, one line each, in the port order of
+    /// the layout's pins.
     pub fn netlist(&self) -> String {
-        let mut out = String::new();
-        out.push_str(&format!("* {} (written by furl build)\n", self.name));
-        out.push_str(&format!(".subckt {} {}\n", self.name, PORTS.join(" ")));
-        for line in mos_lines(self.mos_devices("out", "ref")) {
-            out.push_str(&line);
-            out.push('\n');
-        }
-        let (w, l) = (um_text(self.mim.w), um_text(self.mim.l));
-        for row in 1..=self.rows {
-            for column in 1..=self.columns {
-                out.push_str(&format!("Xcc{row}_{column} out in {MIM} w={w} l={l}\n"));
-            }
-        }
-        for row in 1..=self.ref_rows {
-            for column in 1..=self.columns {
-                out.push_str(&format!("Xcr{row}_{column} ref vss {MIM} w={w} l={l}\n"));
-            }
-        }
-        out.push_str(&format!(".ends {}\n", self.name));
-        out
+        crate::write::spice::subcircuit(&self.layout())
     }
 }
 

@@ -1,1 +1,2 @@
+pub mod floorplan;
 pub mod hpf;

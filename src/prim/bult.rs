@@ -7,6 +7,7 @@
 //! with its own dummies, every other row running back so that the fold nets stay short.
 
 use crate::cell::{Cell, PinUse};
+use crate::geom::snap_down;
 use crate::prim::mos::MosUnit;
 use crate::prim::row::{self, Slot};
 use crate::tech::Layer;
@@ -16,6 +17,9 @@ pub const DUMP: &str = "ibias";
 
 pub const MIN_STAGES: u32 = 2;
 pub const MAX_STAGES: u32 = 16;
+
+/// Distance between the ends of the two output tracks.
+pub const OUTPUT_STEP: i64 = 1500;
 
 /// Most rows a ladder folds into.
 pub const MAX_ROWS: u32 = 4;
@@ -102,9 +106,26 @@ impl Bult {
         rows
     }
 
+    /// True when the a b b a group, and so both outputs, sits at the left end of the last row.
+    pub fn outputs_left(&self) -> bool {
+        self.rows > 1 && self.rows % 2 == 0
+    }
+
+    /// Where the output tracks reach: past the dummy at the group's end of the last row, outb a step
+    /// further out than outa, so that both tracks end clear of the straps and of each other.
+    pub fn output_reach(&self) -> [(String, i64); 2] {
+        let pitch = self.unit.width() + row::unit_gap();
+        let slots = self.row_slots();
+        let last = slots.last().expect("one row or more").len() as i64;
+        let dummy = if self.outputs_left() { 0 } else { (last - 1) * pitch } + self.unit.width() / 2;
+        let step = if self.outputs_left() { -OUTPUT_STEP } else { OUTPUT_STEP };
+        [("outa".to_string(), snap_down(dummy)), ("outb".to_string(), snap_down(dummy + step))]
+    }
+
     pub fn build(&self, name: &str) -> Cell {
         let mut cell = Cell::new(name);
-        let rows = row::draw_rows(&mut cell, &self.unit, &self.row_slots(), "vss");
+        let reach = self.output_reach().into_iter().collect();
+        let rows = row::draw_rows(&mut cell, &self.unit, &self.row_slots(), "vss", &reach);
         let last = rows.rows.last().expect("one row or more");
         cell.pin("ibias", Layer::Met1, rows.rows[0].buses[DUMP], PinUse::Signal);
         cell.pin("outa", Layer::Met2, last.below.tracks["outa"], PinUse::Signal);

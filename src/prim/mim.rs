@@ -76,6 +76,13 @@ impl Mim {
         self.plates().iter().map(|p| p.2).reduce(|a, b| a.union(&b)).expect("array has units")
     }
 
+    /// Width and height of the drawn cell: the array, its fence clearance and the fence.
+    pub fn size(&self) -> (i64, i64) {
+        let array = self.array();
+        let margin = 2 * (FENCE_CLEARANCE + fence_width());
+        (array.width() + margin, array.height() + margin)
+    }
+
     /// Met4 of the top plate: a runner down every column, a bus across the middle, and the strap that
     /// takes the bus out through the fence as the `top` pin, in that order.
     pub fn top_met4(&self) -> Vec<Rect> {
@@ -189,6 +196,14 @@ mod tests {
         let across = (fence_width() - VIA3.value) / 2;
         assert!(across >= MET3_ENCLOSE_VIA3_ONE_WAY.value.max(MET3_ENCLOSE_VIA3.value));
         assert!(fence_width() >= MET4_WIDTH.value.max(MET5_WIDTH.value));
+    }
+
+    #[test]
+    fn size_is_the_drawn_box() {
+        for mim in [Mim { w: 30000, l: 30000, rows: 5, columns: 9 }, Mim { w: 2000, l: 7005, rows: 1, columns: 3 }] {
+            let b = mim.build("furl_mim_case").bbox().unwrap();
+            assert_eq!((b.width(), b.height()), mim.size());
+        }
     }
 
     #[test]

@@ -106,7 +106,7 @@ impl Mirror {
     pub fn build(&self, name: &str) -> Cell {
         let mut cell = Cell::new(name);
         let rail = rail(self.unit.polarity);
-        let row = row::draw(&mut cell, &self.unit, &self.slots(), rail);
+        let row = row::draw(&mut cell, &self.unit, &self.slots(), rail, &Default::default());
         cell.pin(GATE, Layer::Met1, row.buses[GATE], PinUse::Signal);
         for b in 1..self.branches.len() {
             let net = output(b);

@@ -3,9 +3,11 @@
 //! the two sources have the same area and perimeter and junction leakage adds no systematic offset.
 
 use crate::cell::{Cell, PinUse};
+use crate::geom::snap_down;
 use crate::prim::mos::MosUnit;
 use crate::prim::row::{self, Slot};
 use crate::tech::Layer;
+use std::collections::BTreeMap;
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Pair {
@@ -15,6 +17,9 @@ pub struct Pair {
 }
 
 pub const SIDES: [&str; 2] = ["a", "b"];
+
+/// Distance of each gate track's end from the last unit's centre.
+pub const GATE_STEP: i64 = 1000;
 
 impl Pair {
     pub fn slots(&self) -> Vec<Slot> {
@@ -30,9 +35,17 @@ impl Pair {
         slots
     }
 
+    /// Both gate tracks run to the last unit, one a step past its centre and one a step short, so that
+    /// each can take a via clear of the other.
+    pub fn gate_reach(&self) -> BTreeMap<String, i64> {
+        let pitch = self.unit.width() + row::unit_gap();
+        let last = 2 * self.units as i64 * pitch + self.unit.width() / 2;
+        [("ga".to_string(), snap_down(last + GATE_STEP)), ("gb".to_string(), snap_down(last - GATE_STEP))].into_iter().collect()
+    }
+
     pub fn build(&self, name: &str) -> Cell {
         let mut cell = Cell::new(name);
-        let row = row::draw(&mut cell, &self.unit, &self.slots(), "vss");
+        let row = row::draw(&mut cell, &self.unit, &self.slots(), "vss", &self.gate_reach());
         let above = row.above.as_ref().expect("two gate nets rise to a channel");
         for x in SIDES {
             cell.pin(&format!("g{x}"), Layer::Met2, above.tracks[&format!("g{x}")], PinUse::Signal);

@@ -11,6 +11,8 @@ pub enum RingKind {
     Substrate,
     /// n+ tap in an n-well that also covers everything inside the ring
     Nwell,
+    /// n+ tap in a loop of n-well around a core in the substrate, which collects minority carriers
+    NwellLoop,
 }
 
 impl RingKind {
@@ -18,6 +20,7 @@ impl RingKind {
         match self {
             RingKind::Substrate => "substrate",
             RingKind::Nwell => "nwell",
+            RingKind::NwellLoop => "nwell loop",
         }
     }
 }
@@ -51,6 +54,14 @@ impl Ring {
         self.inner.grow(self.width)
     }
 
+    /// Everything the ring draws, its n-well included.
+    pub fn extent(&self) -> Rect {
+        match self.kind {
+            RingKind::Substrate => self.outer().grow(IMPLANT_ENCLOSE_P.value),
+            RingKind::Nwell | RingKind::NwellLoop => self.outer().grow(NWELL_ENCLOSE_NTAP.value.max(IMPLANT_ENCLOSE_N.value)),
+        }
+    }
+
     pub fn sides(&self) -> RingSides {
         let i = self.inner;
         let w = self.width;
@@ -66,10 +77,16 @@ impl Ring {
         let sides = self.sides();
         let implant = match self.kind {
             RingKind::Substrate => (Layer::Psdm, IMPLANT_ENCLOSE_P.value),
-            RingKind::Nwell => (Layer::Nsdm, IMPLANT_ENCLOSE_N.value),
+            RingKind::Nwell | RingKind::NwellLoop => (Layer::Nsdm, IMPLANT_ENCLOSE_N.value),
         };
-        if self.kind == RingKind::Nwell {
-            cell.add(Layer::Nwell, self.outer().grow(NWELL_ENCLOSE_NTAP.value));
+        match self.kind {
+            RingKind::Nwell => cell.add(Layer::Nwell, self.outer().grow(NWELL_ENCLOSE_NTAP.value)),
+            RingKind::NwellLoop => {
+                for side in [sides.bottom, sides.top, sides.left, sides.right] {
+                    cell.add(Layer::Nwell, side.grow(NWELL_ENCLOSE_NTAP.value));
+                }
+            }
+            RingKind::Substrate => {}
         }
         for side in [sides.bottom, sides.top, sides.left, sides.right] {
             cell.add(Layer::Tap, side);

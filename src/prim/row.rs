@@ -77,8 +77,9 @@ pub fn ring_kind(polarity: Polarity) -> RingKind {
 
 /// Draws the slots left to right. The first and last slot must be dummies, so that the rail's track is
 /// the leftmost of its channel and can run out to the ring.
-pub fn draw(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str) -> Row {
-    let Rows { mut rows, ring } = draw_rows(cell, unit, &[slots.to_vec()], rail);
+/// The track of each net in `reach`, below or above the row, is carried at least to the x given.
+pub fn draw(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str, reach: &BTreeMap<String, i64>) -> Row {
+    let Rows { mut rows, ring } = draw_rows(cell, unit, &[slots.to_vec()], rail, reach);
     let RowBody { buses, below, above } = rows.remove(0);
     Row { buses, below, above, ring }
 }
@@ -105,7 +106,8 @@ fn row_nets(slots: &[Slot], rail: &str) -> (BTreeSet<String>, BTreeSet<String>) 
 /// Draws rows of slots, each left to right, the first at the bottom, all in one ring. Every row must start
 /// and end with a dummy. A net that appears in more than one row is joined by a met3 line at the right end
 /// of the shortest row, landing on the net's track in each row's channel or, for a gate net, on its bus.
-pub fn draw_rows(cell: &mut Cell, unit: &MosUnit, rows: &[Vec<Slot>], rail: &str) -> Rows {
+/// The track of each net in `reach` is carried at least to the x given, in every row that holds it.
+pub fn draw_rows(cell: &mut Cell, unit: &MosUnit, rows: &[Vec<Slot>], rail: &str, reach: &BTreeMap<String, i64>) -> Rows {
     assert!(rows.iter().all(|r| r.first().is_some_and(|s| s.dummy) && r.last().is_some_and(|s| s.dummy)), "a row ends in dummies");
     let pitch = unit.width() + unit_gap();
 
@@ -127,10 +129,11 @@ pub fn draw_rows(cell: &mut Cell, unit: &MosUnit, rows: &[Vec<Slot>], rail: &str
     let mut bodies = Vec::new();
     let mut offset = 0;
     let mut previous_top: Option<i64> = None;
-    for (slots, (drops, _)) in rows.iter().zip(&nets) {
+    for (slots, (drops, gates)) in rows.iter().zip(&nets) {
         let mut scratch = Cell::new("row");
-        let reach: BTreeMap<String, i64> = joins.iter().filter(|(n, _)| drops.contains(*n)).map(|(n, x)| (n.clone(), *x)).collect();
-        let body = draw_body(&mut scratch, unit, slots, rail, &reach);
+        let row_reach: BTreeMap<String, i64> =
+            joins.iter().chain(reach).filter(|(n, _)| drops.contains(*n) || gates.contains(*n)).map(|(n, x)| (n.clone(), *x)).collect();
+        let body = draw_body(&mut scratch, unit, slots, rail, &row_reach);
         let b = scratch.bbox().expect("row has shapes");
         if let Some(top) = previous_top {
             offset = top + ROW_GAP - b.y0;
@@ -256,7 +259,7 @@ fn draw_body(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str, reach:
             })
             .collect();
         let edge = unit.top() + 2 * route::track_pitch();
-        Some(route::channel(cell, &rises, edge, Side::Above))
+        Some(route::channel_reaching(cell, &rises, reach, edge, Side::Above))
     } else {
         None
     };
