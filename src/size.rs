@@ -6,11 +6,15 @@
 //! spread on the target inside the area limit, because the deepest tap carries the least current and so
 //! suffers most from leakage and noise.
 
-use crate::cells::hpf::{Description, Hpf, MimUnit, MIM_MAX};
+use crate::cells::floorplan::{Floorplan, Parts};
+use crate::cells::hpf::{Description, Hpf, MimUnit, MIM_MAX, MIM_MIN};
 use crate::error::{Error, Result};
-use crate::geom::um_text;
-use crate::prim::bult::Bult;
+use crate::geom::{snap_up, um_text, GRID};
+use crate::prim::bult::{Bult, MAX_ROWS};
+use crate::prim::mim::Mim;
 use crate::prim::mos::MosUnit;
+use crate::prim::pair::Pair;
+use std::collections::BTreeMap;
 use crate::tech::sky130::{check_rules, Deck, Rule};
 use crate::tech::Kit;
 use serde::Deserialize;
@@ -34,11 +38,6 @@ pub fn cap_corner(process: &str) -> &'static str {
 
 /// capm.2a of the kit's KLayout deck, checked when the kit opens for sizing.
 pub const MIM_SPACE: Rule = Rule { name: "capm.2a", value: 840, deck: Deck::Klayout };
-
-/// Floorplan allowances: the ladder and follower pair in a strip beside the array, and the rings and
-/// fence on each side.
-pub const STRIP_UM: f64 = 40.0;
-pub const FENCE_UM: f64 = 10.0;
 
 /// How far the geometric centre of the spread may land from the target.
 pub const CENTRE_TOLERANCE: f64 = 0.05;
@@ -481,8 +480,8 @@ pub struct Prediction {
     pub vdd: f64,
     pub temp: f64,
     pub fc: f64,
-    /// fc at twice the bias over fc, when the calibration reaches twice the bias
-    pub fc_ratio: Option<f64>,
+    /// fc at twice the bias over fc
+    pub fc_ratio: f64,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -493,7 +492,11 @@ pub struct Sizing {
     pub cc: f64,
     pub cref: f64,
     pub unit_c: f64,
+    pub ref_unit_c: f64,
+    /// every corner at every supply and temperature the binding rows name
     pub predictions: Vec<Prediction>,
+    /// every corner at both supplies at the stretch row's temperature
+    pub hot: Vec<Prediction>,
     pub nominal: Op,
     pub low: f64,
     pub high: f64,
@@ -513,15 +516,28 @@ impl Sizing {
         self.width_um * self.height_um
     }
 
+    /// Mean square of out minus ref in the band: the two nodes' noise is independent, so their mean
+    /// squares add.
     pub fn noise_band(&self) -> f64 {
-        self.noise_out.1.hypot(self.noise_ref.1)
+        difference_noise(self.noise_out.1, self.noise_ref.1)
     }
 }
 
-/// The four extremes of supply and temperature.
-pub fn extremes(desc: &Description) -> [(f64, f64); 4] {
+/// Mean square of the difference of two independent nodes.
+pub fn difference_noise(out: f64, reference: f64) -> f64 {
+    out + reference
+}
+
+/// The supplies and temperatures at which the binding rows are predicted: both ends of each range, and
+/// 27 C where it lies inside, because fc is lowest there at the slow corner.
+pub fn points(desc: &Description) -> Vec<(f64, f64)> {
     let (v, t) = (desc.vdd, desc.temp);
-    [(v.0, t.0), (v.0, t.1), (v.1, t.0), (v.1, t.1)]
+    let mut temps = vec![t.0];
+    if t.0 < 27.0 && 27.0 < t.1 {
+        temps.push(27.0);
+    }
+    temps.push(t.1);
+    [v.0, v.1].iter().flat_map(|&vdd| temps.iter().map(move |&temp| (vdd, temp))).collect()
 }
 
 /// The least and greatest of a set and their geometric centre.
@@ -531,16 +547,6 @@ pub fn spread(values: &[f64]) -> Option<(f64, f64, f64)> {
     Some((low, high, (low * high).sqrt()))
 }
 
-/// Bounding box of the floorplan, um: the array and the ref rows under it, the strip beside them and
-/// the fence around.
-pub fn bounding_box(mim: MimUnit, rows: u32, columns: u32, ref_rows: u32) -> (f64, f64) {
-    let pitch_x = (mim.w + MIM_SPACE.value) as f64 / 1000.0;
-    let pitch_y = (mim.l + MIM_SPACE.value) as f64 / 1000.0;
-    let width = columns as f64 * pitch_x + STRIP_UM + 2.0 * FENCE_UM;
-    let height = (rows + ref_rows) as f64 * pitch_y + 2.0 * FENCE_UM;
-    (width, height)
-}
-
 /// A candidate array, and how it is ranked: nearest centre, then the squarest, then the smallest.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Candidate {
@@ -548,6 +554,8 @@ pub struct Candidate {
     pub rows: u32,
     pub columns: u32,
     pub ref_rows: u32,
+    pub ref_l: i64,
+    pub fold: u32,
     pub centre: f64,
     pub area: f64,
 }
@@ -593,7 +601,105 @@ pub fn better(a: Candidate, b: Candidate, target: f64) -> Candidate {
     }
 }
 
-/// Fills in every auto of the description and predicts the result.
+/// A predicted figure outside a limit of the specification.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Miss {
+    /// the row: fc, fc_ratio, offset, area, or fc_hot for the stretch row
+    pub row: &'static str,
+    pub text: String,
+}
+
+/// The binding rows that the predictions miss, in the order of the specification's table.
+pub fn binding_misses(desc: &Description, predictions: &[Prediction], offset_3sigma: f64, area: f64) -> Vec<Miss> {
+    let mut misses = Vec::new();
+    let outside = |p: &Prediction| p.fc < desc.fc_min || p.fc > desc.fc_max;
+    if let Some(p) = predictions.iter().find(|p| outside(p)) {
+        misses.push(Miss { row: "fc", text: format!("fc {:.3} Hz at {}, {} V, {} C is outside {} to {} Hz", p.fc, p.corner, p.vdd, p.temp, desc.fc_min, desc.fc_max) });
+    }
+    let (low, high) = desc.fc_ratio;
+    if let Some(p) = predictions.iter().find(|p| !(low..=high).contains(&p.fc_ratio)) {
+        misses.push(Miss { row: "fc_ratio", text: format!("fc_ratio {:.3} at {}, {} V, {} C is outside {low} to {high}", p.fc_ratio, p.corner, p.vdd, p.temp) });
+    }
+    if !(offset_3sigma <= desc.offset_max) {
+        misses.push(Miss { row: "offset", text: format!("offset 3σ {:.2} mV is over {} mV", offset_3sigma * 1e3, desc.offset_max * 1e3) });
+    }
+    if !(area <= desc.area_max) {
+        misses.push(Miss { row: "area", text: format!("a box of {} um² is over {} um²", thousands(area), thousands(desc.area_max)) });
+    }
+    misses
+}
+
+/// The stretch row fc_hot, where it misses.
+pub fn hot_misses(desc: &Description, hot: &[Prediction]) -> Vec<Miss> {
+    hot.iter()
+        .filter(|p| p.fc < desc.fc_min || p.fc > desc.fc_max)
+        .map(|p| Miss { row: "fc_hot", text: format!("fc {:.3} Hz at {}, {} V, {} C", p.fc, p.corner, p.vdd, p.temp) })
+        .collect()
+}
+
+/// The ref array for a column count: its rows and the length of its unit, each given or the least that
+/// holds the description's minimum capacitance at the nominal corner.
+pub fn ref_array(desc: &Description, model: &Model, mim: MimUnit, columns: u32) -> (u32, i64) {
+    let per_unit = |l: i64| model.mim_unit("nominal", MimUnit { w: mim.w, l });
+    let rows = desc.ref_rows.unwrap_or_else(|| {
+        let longest = desc.ref_l.unwrap_or(MIM_MAX);
+        ((desc.ref_min / (columns as f64 * per_unit(longest))) * (1.0 - 1e-9)).ceil().max(1.0) as u32
+    });
+    let units = (rows * columns) as f64;
+    let l = desc.ref_l.unwrap_or_else(|| {
+        let m = model.cal.mim("nominal");
+        let needed = desc.ref_min / (units * m.ca_ff_per_um2 * 1e-15 * (mim.w as f64 / 1000.0 + m.dw_um)) - m.dw_um;
+        let mut l = snap_up((needed * 1000.0).ceil() as i64).clamp(MIM_MIN, MIM_MAX);
+        while l < MIM_MAX && units * per_unit(l) < desc.ref_min * (1.0 - 1e-12) {
+            l += GRID;
+        }
+        l
+    });
+    (rows, l)
+}
+
+/// Part sizes of every ladder fold and the pair, so that a candidate's box is the floorplan's without
+/// drawing the arrays.
+struct Boxes {
+    ladders: BTreeMap<(u32, u32), (i64, i64)>,
+    pair: (i64, i64),
+}
+
+impl Boxes {
+    fn new(ladder: MosUnit, stages: &[u32], follower: MosUnit, units: u32) -> Boxes {
+        let mut ladders = BTreeMap::new();
+        for &n in stages {
+            for rows in 1..=MAX_ROWS {
+                let bult = Bult { unit: ladder, stages: n, rows };
+                if bult.folds() {
+                    let b = bult.build("ladder").bbox().expect("ladder has shapes");
+                    ladders.insert((n, rows), (b.width(), b.height()));
+                }
+            }
+        }
+        let b = Pair { unit: follower, units }.build("pair").bbox().expect("pair has shapes");
+        Boxes { ladders, pair: (b.width(), b.height()) }
+    }
+
+    /// The fold that gives the smallest box, and the box in um².
+    fn best(&self, stages: u32, cc: Mim, cref: Mim) -> (u32, f64) {
+        let mut best: Option<(u32, i64)> = None;
+        for (&(n, rows), &ladder) in &self.ladders {
+            if n != stages {
+                continue;
+            }
+            let area = Floorplan::new(&Parts { ladder, pair: self.pair, cc: cc.size(), cref: cref.size() }).edge().area();
+            if best.is_none_or(|(_, least)| area < least) {
+                best = Some((rows, area));
+            }
+        }
+        let (rows, area) = best.expect("every stage count folds into one row");
+        (rows, area as f64 / 1e6)
+    }
+}
+
+/// Fills in every auto of the description and predicts the result. A design that misses a binding row
+/// of the specification is refused, whether its sizes were given or auto.
 pub fn size(desc: &Description, cal: &Calibration) -> Result<Sizing> {
     let field = |name: &str| format!("{}: {name}", desc.file);
     check_rules(&[MIM_SPACE], &std::fs::read_to_string(desc.kit.klayout_deck()).unwrap_or_default(), "")
@@ -619,12 +725,14 @@ pub fn size(desc: &Description, cal: &Calibration) -> Result<Sizing> {
         return Err(stale("hpf.follower.units", format!("{} units a side", cal.follower_units)));
     }
     let (b1, b2) = (cal.bias_na[0] * 1e-9, cal.bias_na[1] * 1e-9);
-    if desc.bias < b1 * (1.0 - 1e-9) || desc.bias > b2 * (1.0 + 1e-9) {
-        return Err(stale("hpf.bias_na", format!("{} to {} nA", cal.bias_na[0], cal.bias_na[1])));
+    if desc.bias < b1 * (1.0 - 1e-9) || 2.0 * desc.bias > b2 * (1.0 + 1e-9) {
+        return Err(stale("hpf.bias_na", format!("{} to {} nA, which must reach twice the bias for fc_ratio", cal.bias_na[0], cal.bias_na[1])));
     }
     let (temps, vdds) = (cal.temps(), cal.vdds());
-    if bracket(&temps, desc.temp.0).is_none() || bracket(&temps, desc.temp.1).is_none() {
-        return Err(stale("hpf.temp", format!("{} to {} C", temps[0], temps[temps.len() - 1])));
+    for (what, t) in [("hpf.temp", desc.temp.0), ("hpf.temp", desc.temp.1), ("hpf.hot_c", desc.hot_temp)] {
+        if bracket(&temps, t).is_none() {
+            return Err(stale(what, format!("{} to {} C", temps[0], temps[temps.len() - 1])));
+        }
     }
     if bracket(&vdds, desc.vdd.0).is_none() || bracket(&vdds, desc.vdd.1).is_none() {
         return Err(stale("hpf.vdd", format!("{} to {} V", vdds[0], vdds[vdds.len() - 1])));
@@ -636,54 +744,77 @@ pub fn size(desc: &Description, cal: &Calibration) -> Result<Sizing> {
     }
     // the largest unit packs the most capacitance into the box
     let mim = desc.mim.unwrap_or(MimUnit { w: MIM_MAX, l: MIM_MAX });
-    let unit_nominal = model.mim_unit("nominal", mim);
+    let wrap = |e: Error| Error::new(field(&e.field), e.message);
+    let matching = vt_matching(&desc.kit).map_err(|e| Error::new(field("kit"), e.message))?;
 
-    // conductance and Cp at every corner and extreme, for each stage count
+    // operating points at every corner and point, for each stage count
     let stage_choices: Vec<u32> = desc.stages.map_or(cal.stages.clone(), |s| vec![s]);
-    let mut ops = Vec::new();
-    for &stages in &stage_choices {
-        let mut set = Vec::new();
-        for corner in CORNERS {
-            for (vdd, temp) in extremes(desc) {
-                let op = model.op(corner, temp, vdd, stages, desc.bias).map_err(|e| Error::new(field(&e.field), e.message))?;
-                set.push((corner, model.mim_unit(cap_corner(corner), mim), op));
-            }
-        }
-        ops.push((stages, set));
-    }
-    let centre_of = |set: &[(&str, f64, Op)], units: u32| -> f64 {
-        let fcs: Vec<f64> = set.iter().map(|(_, unit, op)| op.fc(units as f64 * unit)).collect();
-        spread(&fcs).expect("twenty extremes").2
-    };
-
-    // every rectangle the description allows
-    let both_auto = desc.rows.is_none() && desc.columns.is_none();
-    let range = |given: Option<u32>| given.map_or(1..=100, |v| v..=v);
+    let boxes = Boxes::new(ladder_unit, &stage_choices, follower_unit, desc.follower_units);
+    let mut reasons: Vec<String> = Vec::new();
     let mut chosen: Option<Candidate> = None;
     let mut nearest: Option<Candidate> = None;
-    let mut any_fits = false;
-    for (stages, set) in &ops {
+    let both_auto = desc.rows.is_none() && desc.columns.is_none();
+    let range = |given: Option<u32>| given.map_or(1..=100, |v| v..=v);
+    for &stages in &stage_choices {
+        let mut set = Vec::new();
+        let mut ratios = Vec::new();
+        let mut sigmas = Vec::new();
+        for corner in CORNERS {
+            for (vdd, temp) in points(desc) {
+                let op = model.op(corner, temp, vdd, stages, desc.bias).map_err(wrap)?;
+                let double = model.op(corner, temp, vdd, stages, 2.0 * desc.bias).map_err(wrap)?;
+                ratios.push(double.gms / op.gms);
+                sigmas.push(offset(&op, matching, &cal.follower_unit, cal.follower_units, &cal.ladder_unit).total);
+                set.push((model.mim_unit(cap_corner(corner), mim), op));
+            }
+        }
+
+        // fc_ratio and the offset hold for every array, or for none
+        let (low, high) = desc.fc_ratio;
+        if let Some(r) = ratios.iter().find(|r| !(low..=high).contains(*r)) {
+            reasons.push(format!("{stages} stages give an fc_ratio of {r:.3}, outside {low} to {high}"));
+            continue;
+        }
+        let worst = 3.0 * sigmas.iter().copied().fold(0.0, f64::max);
+        if worst > desc.offset_max {
+            reasons.push(format!("{stages} stages give an offset 3σ of {:.2} mV, over {} mV", worst * 1e3, desc.offset_max * 1e3));
+            continue;
+        }
+
+        // every rectangle the description allows
         let mut best: Option<Candidate> = None;
+        let mut any_fits = false;
+        let mut any_inside = false;
         for rows in range(desc.rows) {
             for columns in range(desc.columns) {
                 if both_auto && (columns < rows || columns > 2 * rows) {
                     continue;
                 }
-                let ref_rows = desc.ref_rows.unwrap_or_else(|| {
-                    let per_row = columns as f64 * unit_nominal;
-                    ((desc.ref_min / per_row) * (1.0 - 1e-9)).ceil().max(1.0) as u32
-                });
-                let (width, height) = bounding_box(mim, rows, columns, ref_rows);
-                if width * height > desc.area_max {
+                let (ref_rows, ref_l) = ref_array(desc, &model, mim, columns);
+                let cc = Mim { w: mim.w, l: mim.l, rows, columns };
+                let cref = Mim { w: mim.w, l: ref_l, rows: ref_rows, columns };
+                let (fold, area) = boxes.best(stages, cc, cref);
+                if area > desc.area_max {
                     continue;
                 }
                 any_fits = true;
-                let c = Candidate { stages: *stages, rows, columns, ref_rows, centre: centre_of(set, rows * columns), area: width * height };
+                let fcs: Vec<f64> = set.iter().map(|(unit, op)| op.fc((rows * columns) as f64 * unit)).collect();
+                let (low, high, centre) = spread(&fcs).expect("thirty points");
+                if low < desc.fc_min || high > desc.fc_max {
+                    continue;
+                }
+                any_inside = true;
+                let c = Candidate { stages, rows, columns, ref_rows, ref_l, fold, centre, area };
                 nearest = Some(nearest.map_or(c, |n| nearer(n, c, desc.fc_target)));
                 if centred(c.centre, desc.fc_target) {
                     best = Some(best.map_or(c, |b| better(b, c, desc.fc_target)));
                 }
             }
+        }
+        if !any_fits {
+            reasons.push(format!("with {stages} stages no array fits in {} um² of box", thousands(desc.area_max)));
+        } else if !any_inside {
+            reasons.push(format!("with {stages} stages no array inside {} um² holds fc within {} to {} Hz", thousands(desc.area_max), desc.fc_min, desc.fc_max));
         }
         if best.is_some() {
             chosen = best;
@@ -700,37 +831,36 @@ pub fn size(desc: &Description, cal: &Calibration) -> Result<Sizing> {
         ("hpf.mim.rows", desc.rows.is_none()),
         ("hpf.mim.columns", desc.columns.is_none()),
         ("hpf.ref_cap.rows", desc.ref_rows.is_none()),
+        ("hpf.ref_cap.unit_l", desc.ref_l.is_none()),
     ] {
         if auto {
             filled.push(name);
         }
     }
-    let sizes_auto = desc.stages.is_none() || desc.rows.is_none() || desc.columns.is_none() || desc.ref_rows.is_none();
+    let sizes_auto = desc.stages.is_none() || desc.rows.is_none() || desc.columns.is_none();
     let pick = match chosen {
         Some(c) => c,
         None if !sizes_auto => {
-            // everything given: predict it as it stands
-            let (stages, set) = &ops[0];
-            let (rows, columns, ref_rows) = (desc.rows.unwrap(), desc.columns.unwrap(), desc.ref_rows.unwrap());
-            let (width, height) = bounding_box(mim, rows, columns, ref_rows);
-            Candidate { stages: *stages, rows, columns, ref_rows, centre: centre_of(set, rows * columns), area: width * height }
+            // everything given: predict it as it stands, and refuse it below if it misses a row
+            let (stages, rows, columns) = (desc.stages.unwrap(), desc.rows.unwrap(), desc.columns.unwrap());
+            let (ref_rows, ref_l) = ref_array(desc, &model, mim, columns);
+            let cc = Mim { w: mim.w, l: mim.l, rows, columns };
+            let (fold, area) = boxes.best(stages, cc, Mim { w: mim.w, l: ref_l, rows: ref_rows, columns });
+            Candidate { stages, rows, columns, ref_rows, ref_l, fold, centre: 0.0, area }
         }
         None => {
             let autos: Vec<&str> = filled.iter().copied().filter(|f| !f.ends_with("unit")).collect();
-            let why = if !any_fits {
-                format!("no size fits in {} um² of bounding box", thousands(desc.area_max))
-            } else {
-                let n = nearest.expect("a candidate fits");
-                format!(
-                    "no size within {} um² puts the fc centre within {} % of {} Hz (the nearest is {:.3} Hz, {} stages, {} x {})",
-                    thousands(desc.area_max),
+            let why = match (reasons.is_empty(), nearest) {
+                (true, Some(n)) => format!(
+                    "no size within the limits puts the fc centre within {} % of {} Hz (the nearest is {:.3} Hz, {} stages, {} x {})",
                     CENTRE_TOLERANCE * 100.0,
                     desc.fc_target,
                     n.centre,
                     n.stages,
                     n.rows,
                     n.columns
-                )
+                ),
+                _ => format!("no size meets every binding row: {}", reasons.join("; ")),
             };
             return Err(Error::new(field(&autos.join(", ")), why));
         }
@@ -738,17 +868,22 @@ pub fn size(desc: &Description, cal: &Calibration) -> Result<Sizing> {
 
     let hpf = Hpf {
         name: desc.name.clone(),
-        divider: Bult { unit: ladder_unit, stages: pick.stages, rows: 1 },
+        divider: Bult { unit: ladder_unit, stages: pick.stages, rows: pick.fold },
         follower: follower_unit,
         follower_units: desc.follower_units,
         mim,
         rows: pick.rows,
         columns: pick.columns,
         ref_rows: pick.ref_rows,
-        ref_mim: mim,
+        ref_mim: MimUnit { w: mim.w, l: pick.ref_l },
     };
-    let hpf = Hpf { divider: Bult { rows: crate::cells::floorplan::fold(&hpf), ..hpf.divider }, ..hpf };
-    predict(desc, cal, hpf, filled)
+    let sizing = predict(desc, cal, hpf, filled)?;
+    let misses = binding_misses(desc, &sizing.predictions, 3.0 * sizing.offset_worst.0, sizing.area());
+    if let Some(first) = misses.first() {
+        let rows: Vec<&str> = misses.iter().map(|m| m.row).collect();
+        return Err(Error::new(field(&format!("hpf ({})", rows.join(", "))), format!("the design misses the specification: {}", first.text)));
+    }
+    Ok(sizing)
 }
 
 /// Predictions for a sized high-pass.
@@ -758,33 +893,40 @@ pub fn predict(desc: &Description, cal: &Calibration, hpf: Hpf, filled: Vec<&'st
     let stages = hpf.divider.stages;
     let wrap = |e: Error| Error::new(field(&e.field), e.message);
     let matching = vt_matching(&desc.kit).map_err(|e| Error::new(field("kit"), e.message))?;
-    let double = desc.bias * 2.0 <= cal.bias_na[1] * 1e-9 * (1.0 + 1e-9);
 
     let mut predictions = Vec::new();
+    let mut hot = Vec::new();
     let mut offsets = Vec::new();
     for corner in CORNERS {
         let unit = model.mim_unit(cap_corner(corner), hpf.mim);
         let cc = hpf.cc_units() as f64 * unit;
-        for (vdd, temp) in extremes(desc) {
+        let hot_points = [(desc.vdd.0, desc.hot_temp), (desc.vdd.1, desc.hot_temp)];
+        for (vdd, temp) in points(desc).into_iter().chain(hot_points) {
             let op = model.op(corner, temp, vdd, stages, desc.bias).map_err(wrap)?;
             let fc = op.fc(cc);
-            let fc_ratio = if double { Some(model.op(corner, temp, vdd, stages, 2.0 * desc.bias).map_err(wrap)?.fc(cc) / fc) } else { None };
-            predictions.push(Prediction { corner, vdd, temp, fc, fc_ratio });
+            let fc_ratio = model.op(corner, temp, vdd, stages, 2.0 * desc.bias).map_err(wrap)?.fc(cc) / fc;
+            let p = Prediction { corner, vdd, temp, fc, fc_ratio };
+            if temp == desc.hot_temp {
+                hot.push(p);
+                continue;
+            }
+            predictions.push(p);
             let o = offset(&op, matching, &cal.follower_unit, cal.follower_units, &cal.ladder_unit);
             offsets.push((o.total, format!("{corner}, {vdd} V, {temp} C")));
         }
     }
     let fcs: Vec<f64> = predictions.iter().map(|p| p.fc).collect();
-    let (low, high, centre) = spread(&fcs).expect("twenty extremes");
-    let offset_worst = greatest(&offsets).expect("twenty extremes");
+    let (low, high, centre) = spread(&fcs).expect("thirty points");
+    let offset_worst = greatest(&offsets).expect("thirty points");
 
     let nominal_vdd = (desc.vdd.0 + desc.vdd.1) / 2.0;
     let nominal_temp = 27.0_f64.clamp(desc.temp.0, desc.temp.1);
     let nominal = model.op("tt", nominal_temp, nominal_vdd, stages, desc.bias).map_err(wrap)?;
     let unit_c = model.mim_unit("nominal", hpf.mim);
+    let ref_unit_c = model.mim_unit("nominal", hpf.ref_mim);
     let cc = hpf.cc_units() as f64 * unit_c;
-    let cref = hpf.ref_units() as f64 * unit_c;
-    let (width_um, height_um) = bounding_box(hpf.mim, hpf.rows, hpf.columns, hpf.ref_rows);
+    let cref = hpf.ref_units() as f64 * ref_unit_c;
+    let edge = hpf.floorplan().edge();
     Ok(Sizing {
         matching,
         offset: offset(&nominal, matching, &cal.follower_unit, cal.follower_units, &cal.ladder_unit),
@@ -795,14 +937,16 @@ pub fn predict(desc: &Description, cal: &Calibration, hpf: Hpf, filled: Vec<&'st
         cc,
         cref,
         unit_c,
+        ref_unit_c,
         predictions,
+        hot,
         nominal,
         low,
         high,
         centre,
         offset_worst,
-        width_um,
-        height_um,
+        width_um: edge.width() as f64 / 1000.0,
+        height_um: edge.height() as f64 / 1000.0,
     })
 }
 
@@ -826,6 +970,12 @@ fn thousands(value: f64) -> String {
     }
 }
 
+/// A margin against a bound, as a signed percentage of the bound: positive inside.
+fn margin(value: f64, bound: f64, upper: bool) -> String {
+    let m = if upper { (bound - value) / bound } else { (value - bound) / bound };
+    format!("{:+.1} %", m * 100.0)
+}
+
 /// The table that `furl size` prints.
 pub fn report(desc: &Description, s: &Sizing) -> String {
     let h = &s.hpf;
@@ -833,7 +983,13 @@ pub fn report(desc: &Description, s: &Sizing) -> String {
     let mut out = String::new();
     out.push_str(&format!("{} from {}, calibration {}\n\n", h.name, desc.file, desc.calibration.display()));
     out.push_str("| value | size |\n|---|---|\n");
-    out.push_str(&format!("| divider stages | {}{} |\n", h.divider.stages, auto("hpf.divider.stages")));
+    out.push_str(&format!(
+        "| divider | {} stages{}, folded into {} row{} |\n",
+        h.divider.stages,
+        auto("hpf.divider.stages"),
+        h.divider.rows,
+        if h.divider.rows == 1 { "" } else { "s" }
+    ));
     out.push_str(&format!("| divider unit | W/L {}/{}{} |\n", um_text(h.divider.unit.w), um_text(h.divider.unit.l), auto("hpf.divider.unit")));
     out.push_str(&format!(
         "| follower unit | W/L {}/{}, {} a side{} |\n",
@@ -845,49 +1001,50 @@ pub fn report(desc: &Description, s: &Sizing) -> String {
     out.push_str(&format!("| MiM unit | {} x {} um, {:.3} pF{} |\n", um_text(h.mim.w), um_text(h.mim.l), s.unit_c * 1e12, auto("hpf.mim.unit")));
     let array_auto = if s.filled.contains(&"hpf.mim.rows") || s.filled.contains(&"hpf.mim.columns") { " (auto)" } else { "" };
     out.push_str(&format!("| Cc array | {} x {} = {} units, {:.1} pF{} |\n", h.rows, h.columns, h.cc_units(), s.cc * 1e12, array_auto));
-    out.push_str(&format!("| ref array | {} x {} = {} units, {:.1} pF{} |\n", h.ref_rows, h.columns, h.ref_units(), s.cref * 1e12, auto("hpf.ref_cap.rows")));
+    out.push_str(&format!(
+        "| ref array | {} x {} = {} units of {} x {} um, {:.1} pF{} |\n",
+        h.ref_rows,
+        h.columns,
+        h.ref_units(),
+        um_text(h.ref_mim.w),
+        um_text(h.ref_mim.l),
+        s.cref * 1e12,
+        if s.filled.contains(&"hpf.ref_cap.rows") || s.filled.contains(&"hpf.ref_cap.unit_l") { " (auto)" } else { "" }
+    ));
 
-    let ex = extremes(desc);
-    out.push_str(&format!("\nPredicted fc in Hz at {} nA", desc.bias * 1e9));
-    let has_ratio = s.predictions.iter().all(|p| p.fc_ratio.is_some());
-    if has_ratio {
-        out.push_str(", with fc at twice the bias over fc in parentheses");
-    }
-    out.push_str("\n\n| corner | cap |");
-    for (v, t) in ex {
+    // fc at every point, the stretch temperature last
+    let mut columns: Vec<(f64, f64)> = points(desc);
+    columns.extend([(desc.vdd.0, desc.hot_temp), (desc.vdd.1, desc.hot_temp)]);
+    out.push_str(&format!(
+        "\nPredicted fc in Hz at {} nA, with fc at twice the bias over fc in parentheses. The {} C columns are the stretch row fc_hot; a * marks a figure outside its limits.\n\n| corner | cap |",
+        desc.bias * 1e9,
+        desc.hot_temp
+    ));
+    for (v, t) in &columns {
         out.push_str(&format!(" {v} V {t} C |"));
     }
     out.push_str("\n|---|---|");
-    out.push_str(&"---|".repeat(ex.len()));
+    out.push_str(&"---|".repeat(columns.len()));
     out.push('\n');
+    let (ratio_low, ratio_high) = desc.fc_ratio;
     for corner in CORNERS {
         out.push_str(&format!("| {corner} | {} |", cap_corner(corner)));
-        for p in s.predictions.iter().filter(|p| p.corner == corner) {
-            match p.fc_ratio {
-                Some(r) => out.push_str(&format!(" {:.3} ({:.2}) |", p.fc, r)),
-                None => out.push_str(&format!(" {:.3} |", p.fc)),
-            }
+        for p in s.predictions.iter().chain(&s.hot).filter(|p| p.corner == corner) {
+            let fc_mark = if p.fc < desc.fc_min || p.fc > desc.fc_max { "*" } else { "" };
+            let binding = p.temp != desc.hot_temp;
+            let ratio_mark = if binding && !(ratio_low..=ratio_high).contains(&p.fc_ratio) { "*" } else { "" };
+            out.push_str(&format!(" {:.3}{fc_mark} ({:.3}{ratio_mark}) |", p.fc, p.fc_ratio));
         }
         out.push('\n');
     }
     out.push_str(&format!(
-        "\nThe spread is {:.3} to {:.3} Hz, so its geometric centre is {:.3} Hz against the target {} Hz ({:+.1} %), inside the window of {} to {} Hz.\n",
+        "\nThe spread is {:.3} to {:.3} Hz, so its geometric centre is {:.3} Hz against the target {} Hz ({:+.1} %).\n",
         s.low,
         s.high,
         s.centre,
         desc.fc_target,
-        (s.centre / desc.fc_target - 1.0) * 100.0,
-        desc.fc_min,
-        desc.fc_max
+        (s.centre / desc.fc_target - 1.0) * 100.0
     ));
-    let ratios: Vec<(f64, String)> = s
-        .predictions
-        .iter()
-        .filter_map(|p| p.fc_ratio.map(|r| (-r, format!("{}, {} V, {} C", p.corner, p.vdd, p.temp))))
-        .collect();
-    if let Some((least, at)) = greatest(&ratios) {
-        out.push_str(&format!("The least fc ratio is {:.3}, at {at}, because junction leakage does not scale with the bias.\n", -least));
-    }
     let n = &s.nominal;
     out.push_str(&format!(
         "At tt, {} C the tap sinks {:.2} pA and the follower carries {:.2} pA, κ = {:.3}, n = {:.3}, inversion coefficient {:.1e}, out at {:.3} V.\n",
@@ -900,36 +1057,72 @@ pub fn report(desc: &Description, s: &Sizing) -> String {
         n.source_v
     ));
 
-    out.push_str("\n| figure | prediction |\n|---|---|\n");
+    // every figure against its limit and our aim
+    let least_ratio = greatest(&s.predictions.iter().map(|p| (-p.fc_ratio, format!("{}, {} V, {} C", p.corner, p.vdd, p.temp))).collect::<Vec<_>>())
+        .expect("thirty points");
+    let most_ratio = s.predictions.iter().map(|p| p.fc_ratio).fold(f64::MIN, f64::max);
+    let offset = 3.0 * s.offset_worst.0;
+    let hot: Vec<f64> = s.hot.iter().map(|p| p.fc).collect();
+    let (hot_low, hot_high, _) = spread(&hot).expect("ten points");
+    let verdict = |inside: bool| if inside { "met" } else { "missed" };
+    out.push_str("\n| figure | prediction | limit | margin | aim | against the aim |\n|---|---|---|---|---|---|\n");
     out.push_str(&format!(
-        "| offset sigma, out minus ref, tt {} C | {:.3} mV (followers {:.3}, sinks {:.3}), 3σ {:.2} mV, Pelgrom with the kit's {:.3} mV·um |\n",
-        n.temp_c,
-        s.offset.total * 1e3,
+        "| fc, least | {:.3} Hz | at least {} Hz | {} | | |\n| fc, greatest | {:.3} Hz | at most {} Hz | {} | | |\n",
+        s.low,
+        desc.fc_min,
+        margin(s.low, desc.fc_min, false),
+        s.high,
+        desc.fc_max,
+        margin(s.high, desc.fc_max, true)
+    ));
+    out.push_str(&format!(
+        "| fc_ratio, least | {:.3} at {} | at least {ratio_low} | {} | at least {} | {} |\n",
+        -least_ratio.0,
+        least_ratio.1,
+        margin(-least_ratio.0, ratio_low, false),
+        desc.aims.fc_ratio_min,
+        verdict(-least_ratio.0 >= desc.aims.fc_ratio_min)
+    ));
+    out.push_str(&format!("| fc_ratio, greatest | {most_ratio:.3} | at most {ratio_high} | {} | | |\n", margin(most_ratio, ratio_high, true)));
+    out.push_str(&format!(
+        "| offset, 3σ of out minus ref | {:.2} mV at {} (σ {:.3} mV: followers {:.3}, sinks {:.3} at tt) | at most {} mV | {} | at most {} mV | {} |\n",
+        offset * 1e3,
+        s.offset_worst.1,
+        s.offset_worst.0 * 1e3,
         s.offset.followers * 1e3,
         s.offset.sinks * 1e3,
-        3.0 * s.offset.total * 1e3,
-        s.matching * 1e3
-    ));
-    out.push_str(&format!("| largest offset sigma | {:.3} mV at {} |\n", s.offset_worst.0 * 1e3, s.offset_worst.1));
-    out.push_str(&format!(
-        "| white noise κ·kT/C, all frequencies | out {:.1} µVrms, ref {:.1} µVrms |\n",
-        s.noise_out.0.sqrt() * 1e6,
-        s.noise_ref.0.sqrt() * 1e6
+        desc.offset_max * 1e3,
+        margin(offset, desc.offset_max, true),
+        desc.aims.offset * 1e3,
+        verdict(offset <= desc.aims.offset)
     ));
     out.push_str(&format!(
-        "| white noise in {} to {} Hz | out {:.1}, ref {:.1}, out minus ref {:.1} µVrms |\n",
+        "| bounding box | {:.2} x {:.2} um = {} um² | at most {} um² | {} | at most {} um² | {} |\n",
+        s.width_um,
+        s.height_um,
+        thousands(s.area()),
+        thousands(desc.area_max),
+        margin(s.area(), desc.area_max, true),
+        thousands(desc.aims.area),
+        verdict(s.area() <= desc.aims.area)
+    ));
+    out.push_str(&format!(
+        "| fc at {} C (stretch) | {:.3} to {:.3} Hz | {} to {} Hz | {} | | {} |\n",
+        desc.hot_temp,
+        hot_low,
+        hot_high,
+        desc.fc_min,
+        desc.fc_max,
+        margin(hot_high, desc.fc_max, true),
+        verdict(hot_low >= desc.fc_min && hot_high <= desc.fc_max)
+    ));
+    out.push_str(&format!(
+        "| white noise κ·kT/C in {} to {} Hz, tt | out {:.1}, ref {:.1}, out minus ref {:.1} µVrms | | | | |\n",
         NOISE_BAND.0,
         NOISE_BAND.1,
         s.noise_out.1.sqrt() * 1e6,
         s.noise_ref.1.sqrt() * 1e6,
         s.noise_band().sqrt() * 1e6
-    ));
-    out.push_str(&format!(
-        "| bounding box | {:.1} x {:.1} um = {} um² of {} |\n",
-        s.width_um,
-        s.height_um,
-        thousands(s.area()),
-        thousands(desc.area_max)
     ));
     out
 }
@@ -958,7 +1151,7 @@ mod tests {
 
     #[test]
     fn better_either_order() {
-        let c = |rows, columns, centre| Candidate { stages: 10, rows, columns, ref_rows: 2, centre, area: 1.0 };
+        let c = |rows, columns, centre| Candidate { stages: 10, rows, columns, ref_rows: 2, ref_l: 30000, fold: 2, centre, area: 1.0 };
         let (near, far) = (c(6, 7, 0.90), c(6, 8, 0.95));
         assert_eq!(better(near, far, 0.894), near);
         assert_eq!(better(far, near, 0.894), near);
@@ -970,7 +1163,7 @@ mod tests {
 
     #[test]
     fn nearer_and_greatest_either_order() {
-        let c = |centre| Candidate { stages: 10, rows: 5, columns: 9, ref_rows: 2, centre, area: 1.0 };
+        let c = |centre| Candidate { stages: 10, rows: 5, columns: 9, ref_rows: 2, ref_l: 30000, fold: 2, centre, area: 1.0 };
         let (near, far) = (c(0.91), c(0.80));
         assert_eq!(nearer(near, far, 0.894), near);
         assert_eq!(nearer(far, near, 0.894), near);

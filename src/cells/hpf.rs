@@ -15,9 +15,9 @@ use toml::Value;
 
 pub const MIM: &str = "sky130_fd_pr__cap_mim_m3_1";
 
-/// The kit's capm.1 and the most the architecture allows for one unit, in nm.
-pub const MIM_MIN: i64 = 1000;
-pub const MIM_MAX: i64 = 30000;
+/// The sides of one unit that the MiM array draws, in nm.
+pub const MIM_MIN: i64 = crate::prim::mim::MIN_SIDE;
+pub const MIM_MAX: i64 = crate::prim::mim::MAX_SIDE;
 
 /// The ladder's dump node is the bias pin.
 pub const PORTS: [&str; 7] = ["in", "out", "ref", "vcm", DUMP, "vdd", "vss"];
@@ -128,6 +128,13 @@ pub struct Description {
     pub temp: (f64, f64),
     /// um²
     pub area_max: f64,
+    /// the specification's fc_ratio window
+    pub fc_ratio: (f64, f64),
+    /// V, the bound on the offset's mean plus and minus three sigma
+    pub offset_max: f64,
+    /// C, where the stretch row fc_hot holds fc in the same window
+    pub hot_temp: f64,
+    pub aims: Aims,
     pub stages: Option<u32>,
     pub ladder_unit: Option<MosUnit>,
     pub follower_unit: Option<MosUnit>,
@@ -138,6 +145,18 @@ pub struct Description {
     /// F, the least ref capacitance at the nominal corner
     pub ref_min: f64,
     pub ref_rows: Option<u32>,
+    /// length of the ref unit, nm
+    pub ref_l: Option<i64>,
+}
+
+/// Our own margins inside the specification's limits: reported against, never enforced.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Aims {
+    pub fc_ratio_min: f64,
+    /// um²
+    pub area: f64,
+    /// V
+    pub offset: f64,
 }
 
 #[derive(Debug, Deserialize)]
@@ -159,10 +178,22 @@ struct HpfEntry {
     vdd: [f64; 2],
     temp: [f64; 2],
     area_max_um2: f64,
+    fc_ratio: [f64; 2],
+    offset_mv: f64,
+    hot_c: f64,
+    aims: AimsEntry,
     divider: DividerEntry,
     follower: FollowerEntry,
     mim: MimEntry,
     ref_cap: RefEntry,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct AimsEntry {
+    fc_ratio_min: f64,
+    area_um2: f64,
+    offset_mv: f64,
 }
 
 #[derive(Debug, Deserialize)]
@@ -192,6 +223,7 @@ struct MimEntry {
 struct RefEntry {
     min_pf: f64,
     rows: Value,
+    unit_l: Value,
 }
 
 /// True when a description holds a high-pass rather than a primitive catalogue.
@@ -257,6 +289,19 @@ fn mim_unit(field: &str, value: &Value) -> Result<Option<MimUnit>> {
     Ok(Some(MimUnit { w, l }))
 }
 
+/// One MiM side in um, or auto.
+fn side(field: &str, value: &Value) -> Result<Option<i64>> {
+    if is_auto(value) {
+        return Ok(None);
+    }
+    let um = value.as_float().or_else(|| value.as_integer().map(|i| i as f64)).ok_or_else(|| not_a_choice(field, value))?;
+    let nm = Nm::from_um(field, um)?.nm();
+    if !(MIM_MIN..=MIM_MAX).contains(&nm) {
+        return Err(Error::new(field, format!("{} um is outside {} to {} um", um_text(nm), um_text(MIM_MIN), um_text(MIM_MAX))));
+    }
+    Ok(Some(nm))
+}
+
 fn positive(field: &str, value: f64) -> Result<f64> {
     if !value.is_finite() || value <= 0.0 {
         return Err(Error::new(field, format!("{value} must be above zero")));
@@ -311,6 +356,17 @@ pub fn parse(file: &str, text: &str) -> Result<Description> {
     positive(&field("hpf.vdd"), vdd.0)?;
     let temp = ordered(&field("hpf.temp"), h.temp)?;
     let area_max = positive(&field("hpf.area_max_um2"), h.area_max_um2)?;
+    let fc_ratio = ordered(&field("hpf.fc_ratio"), h.fc_ratio)?;
+    positive(&field("hpf.fc_ratio"), fc_ratio.0)?;
+    let offset_max = positive(&field("hpf.offset_mv"), h.offset_mv)? * 1e-3;
+    if !(h.hot_c.is_finite() && h.hot_c > temp.1) {
+        return Err(Error::new(field("hpf.hot_c"), format!("{} C is not above the temperature range's top ({} C)", h.hot_c, temp.1)));
+    }
+    let aims = Aims {
+        fc_ratio_min: positive(&field("hpf.aims.fc_ratio_min"), h.aims.fc_ratio_min)?,
+        area: positive(&field("hpf.aims.area_um2"), h.aims.area_um2)?,
+        offset: positive(&field("hpf.aims.offset_mv"), h.aims.offset_mv)? * 1e-3,
+    };
 
     // sizes, each given or auto
     let stages = count(&field("hpf.divider.stages"), &h.divider.stages, MIN_STAGES as i64, MAX_STAGES as i64)?;
@@ -324,6 +380,7 @@ pub fn parse(file: &str, text: &str) -> Result<Description> {
     let columns = count(&field("hpf.mim.columns"), &h.mim.columns, 1, 100)?;
     let ref_min = positive(&field("hpf.ref_cap.min_pf"), h.ref_cap.min_pf)? * 1e-12;
     let ref_rows = count(&field("hpf.ref_cap.rows"), &h.ref_cap.rows, 1, 100)?;
+    let ref_l = side(&field("hpf.ref_cap.unit_l"), &h.ref_cap.unit_l)?;
 
     let folder = Path::new(file).parent().unwrap_or(Path::new(""));
     Ok(Description {
@@ -338,6 +395,10 @@ pub fn parse(file: &str, text: &str) -> Result<Description> {
         vdd,
         temp,
         area_max,
+        fc_ratio,
+        offset_max,
+        hot_temp: h.hot_c,
+        aims,
         stages,
         ladder_unit,
         follower_unit,
@@ -347,6 +408,7 @@ pub fn parse(file: &str, text: &str) -> Result<Description> {
         columns,
         ref_min,
         ref_rows,
+        ref_l,
     })
 }
 
