@@ -9,6 +9,7 @@ pub mod error;
 pub mod extracted;
 pub mod geom;
 pub mod prim;
+pub mod rules;
 pub mod size;
 pub mod tech;
 pub mod write;

@@ -3,7 +3,8 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage: furl build DESCRIPTION.toml [...] --out FOLDER
        furl size DESCRIPTION.toml
-       furl calibrate DESCRIPTION.toml [--work FOLDER]";
+       furl calibrate DESCRIPTION.toml [--work FOLDER]
+       furl rules [--core CELL ...] GDS [...]";
 
 fn build(args: &[String]) -> Result<(), String> {
     let mut files = Vec::new();
@@ -90,12 +91,55 @@ fn calibrate(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn rules(args: &[String]) -> Result<(), String> {
+    let mut files = Vec::new();
+    let mut core: Vec<String> = Vec::new();
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--core" => core.push(rest.next().ok_or(USAGE)?.clone()),
+            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
+            file => files.push(file.to_string()),
+        }
+    }
+    if files.is_empty() {
+        return Err(USAGE.into());
+    }
+
+    let mut failed = 0;
+    let mut cells = Vec::new();
+    for file in &files {
+        match furl::rules::read(Path::new(file)) {
+            Ok(layout) => {
+                let wants_core = furl::rules::CORE_RING_CELLS.contains(&layout.name.as_str()) || core.contains(&layout.name);
+                let report = furl::rules::check(&layout, wants_core);
+                println!("{}", report.line());
+                failed += usize::from(!report.passed());
+                cells.push(layout.name);
+            }
+            Err(e) => {
+                println!("{file}  ERROR  {}", e.message);
+                failed += 1;
+            }
+        }
+    }
+    for name in core.iter().filter(|n| !cells.contains(n)) {
+        println!("{name}  ERROR  --core names a cell that none of the files holds");
+        failed += 1;
+    }
+    if failed > 0 {
+        return Err(format!("rules: {failed} of {} cells failed", files.len() + core.iter().filter(|n| !cells.contains(n)).count()));
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
         Some("size") => size(&args[1..]),
         Some("calibrate") => calibrate(&args[1..]),
+        Some("rules") => rules(&args[1..]),
         _ => Err(USAGE.into()),
     };
     match result {
