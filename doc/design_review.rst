@@ -170,8 +170,10 @@ A second review of the plan found two more cases.
      - ``furl rules`` also requires a closed n-well ring tied to ``vdd`` around the core of ``furl_hpf``, and a
        second planted fault deletes that ring.
      - ``furl rules`` on ``furl_hpf``, and the planted fault that deletes the n-well ring.
-     - open: ``furl rules`` and the high-pass layout not built; the rule is in the pending row of the planted
-       ring fault
+     - partly met: ``furl rules`` requires of ``furl_hpf`` that every device, MiM capm included, lies inside
+       one closed n-well ring tied to ``vdd``, and its cases ``rules_core_*`` (``cargo test --release --test
+       rules``) fail a test cell whose core ring is deleted or open in nsdm. The high-pass layout and the two
+       planted ring faults are not built, so the rule stays in the pending row of the planted ring fault.
 
 Found while building
 --------------------

@@ -19,7 +19,7 @@ signed off in `signoff/primitives.toml`. The weak-inversion sizing of the high-p
 |---|---|
 | `make views` | builds the `furl` binary and writes `build/gds`, `build/spice` and `build/lef` for every cell in `designs/` |
 | `make` | `make views`, then `signoff run` on each configuration in `signoff/`, side by side |
-| `make test` | `make views`, `cargo test`, then the same sign-off runs; fails when any run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR` |
+| `make test` | `make views`, `furl rules` on every cell in `build/gds`, `cargo test`, then the same sign-off runs; fails when the rule fails or any run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR` |
 
 `furl build DESCRIPTION.toml --out FOLDER` checks the whole description before it draws anything, so a bad
 description gives one error that names the field and writes nothing. For the high-pass it writes only the SPICE
@@ -31,6 +31,37 @@ box. It reads `data/calibration.toml`, which `furl calibrate designs/hpf.toml` w
 ngspice runs on the kit, four at a time (about a minute). Calibrate again whenever a device unit, the follower
 count, the bias or the supply range of the description changes, because `furl size` refuses data taken with other
 values.
+
+## Guard-ring rule
+
+`furl rules GDS...` is our own layout rule for guard rings. Extraction carries no substrate, so a deleted or broken
+ring passes DRC, LVS and every extracted figure, and this rule is what fails it. It reads each GDS file on its own
+and prints one line per cell, and it exits non-zero when any cell fails or any file can't be read. It asks for the
+following.
+
+- Every NMOS gate (poly over diffusion under nsdm, outside nwell) lies inside a closed p+ substrate ring tied to
+  `vss`, and every PMOS gate (poly over diffusion under psdm, in nwell) inside a closed n-well ring tied to `vdd`
+  whose n-well is the gate's own.
+- No gate lies more than 15 µm from its ring, the tap distance of the kit's latch-up rules LU.2 and LU.3. Distances
+  are measured the way the kit's decks grow shapes, as the larger of the x and y distances, and the line of a
+  passing cell gives the farthest gate.
+- The cells listed in `CORE_RING_CELLS` in `src/rules.rs`, so far `furl_hpf` alone, also need every device (MiM
+  capm included) inside one closed n-well ring tied to `vdd`, although the high-pass holds no PMOS (R2-2 in the
+  design review). `--core CELL` asks the same of any other cell.
+
+A ring is closed only where its whole stack is. Tap, its implant (psdm outside nwell on a substrate ring, nsdm and
+nwell on an n-well ring), li1 and met1 must overlap all the way around the device, and the licon and mcon cuts
+inside that stack may leave no gap of more than 1 µm between neighbours. A ring is tied to a net when its met1
+reaches a label of that net, and of no other net, through li1, met1 to met5 and their contacts and vias. A failing
+line names the ring and the first device it fails, with their boxes in µm, and the box of the break where the
+ring is open. With the psdm of the top side deleted from `furl_bult10` (the case `rules_bult10_psdm_side_deleted`
+of `cargo test --release --test rules`) it prints
+
+    furl_bult10  FAIL  substrate ring (0.125, 0.125)-(303.335, 7.425) um is open in psdm at (0.125, 6.925)-(303.335, 7.425) um (33 devices): the first is NMOS gate (1.81, 3.655)-(9.81, 5.655) um
+
+On the built primitives the farthest gate is 5.523 µm from its ring, in `furl_ccpair` (`make views`, then
+`target/release/furl rules build/gds/*.gds`). The rule reads one flat structure of rectangles and rectilinear
+polygons, as furl writes it, and refuses instances, paths and diagonal edges.
 
 ## Tools
 
@@ -53,7 +84,7 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 
 | folder | holds |
 |---|---|
-| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `cells/hpf`, `design`, `size`, `calibrate`, `extracted`, `bin/furl.rs` |
+| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `cells/hpf`, `design`, `size`, `calibrate`, `extracted`, `rules`, `bin/furl.rs` |
 | `designs/` | the descriptions that `furl build` reads |
 | `data/` | calibration data that `furl calibrate` writes, committed |
 | `benches/` | ngspice decks that the sign-off runs |
