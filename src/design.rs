@@ -11,15 +11,18 @@ use crate::prim::mos::{MosUnit, Polarity};
 use crate::prim::pair::Pair;
 use crate::prim::ring::RingKind;
 use crate::prim::row::ring_kind;
+use crate::ratio::{Operating, REFERENCE_NA};
 use crate::tech::sky130::Bin;
 use crate::tech::Kit;
 use serde::Deserialize;
-use std::path::Path;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct FileEntry {
     kit: String,
+    composition: Option<String>,
     cell: Vec<CellEntry>,
 }
 
@@ -36,6 +39,7 @@ struct UnitEntry {
 struct BranchEntry {
     parallel: i64,
     series: i64,
+    drain_v: Option<f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -55,6 +59,8 @@ struct CellEntry {
     units: Option<i64>,
     rows: Option<i64>,
     columns: Option<i64>,
+    reference_na: Option<f64>,
+    drain_v: Option<f64>,
 }
 
 impl CellEntry {
@@ -73,6 +79,8 @@ impl CellEntry {
             ("units", self.units.is_some()),
             ("rows", self.rows.is_some()),
             ("columns", self.columns.is_some()),
+            ("reference_na", self.reference_na.is_some()),
+            ("drain_v", self.drain_v.is_some()),
         ]
         .into_iter()
         .filter(|(_, given)| *given)
@@ -113,6 +121,10 @@ impl Spec {
 pub struct Design {
     pub kit: Kit,
     pub cells: Vec<Spec>,
+    /// the data that `furl compose` writes, from the description's own folder
+    pub composition: Option<PathBuf>,
+    /// each mirror's reference current and drain voltages, by cell name
+    pub operating: BTreeMap<String, Operating>,
 }
 
 pub const MAX_FINGERS: i64 = 64;
@@ -195,18 +207,25 @@ pub fn parse(file: &str, text: &str) -> Result<Design> {
     })?;
     let kit = Kit::open(&entry.kit).map_err(|e| Error::new(format!("{file}: kit"), e.message))?;
     let mut cells = Vec::new();
+    let mut operating = BTreeMap::new();
     for c in &entry.cell {
         let field = format!("{file}: cell '{}': ", c.name);
         check_name(&format!("{field}name"), &c.name)?;
         if cells.iter().any(|s: &Spec| s.name() == c.name) {
             return Err(Error::new(format!("{field}name"), "appears twice"));
         }
-        cells.push(cell_spec(&field, c, &kit)?);
+        let spec = cell_spec(&field, c, &kit)?;
+        if matches!(spec, Spec::Mirror { .. }) {
+            operating.insert(c.name.clone(), mirror_operating(&field, c)?);
+        }
+        cells.push(spec);
     }
     if cells.is_empty() {
         return Err(Error::new(format!("{file}: cell"), "the description holds no cell"));
     }
-    Ok(Design { kit, cells })
+    let folder = Path::new(file).parent().unwrap_or(Path::new(""));
+    let composition = entry.composition.map(|c| crate::cells::hpf::tidy(&folder.join(c)));
+    Ok(Design { kit, cells, composition, operating })
 }
 
 fn polarity(field: &str, device: Option<&str>) -> Result<Polarity> {
@@ -240,7 +259,7 @@ fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
     let allowed: &[&str] = match c.primitive.as_str() {
         "nfet" | "pfet" => &["ring", "w", "l", "fingers"],
         "bult" => &["ring", "stages", "unit"],
-        "mirror" => &["device", "ring", "unit", "branches", "order"],
+        "mirror" => &["device", "ring", "unit", "branches", "order", "reference_na", "drain_v"],
         "pair" => &["ring", "unit", "units"],
         "mim" => &["unit", "rows", "columns"],
         other => {
@@ -322,6 +341,31 @@ fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
             Ok(Spec::Mim { name, mim: Mim { w, l, rows, columns } })
         }
     }
+}
+
+/// A drain voltage from the rail; the composition data refuse one outside their range.
+fn drain(field: &str, v: Option<f64>) -> Result<Option<f64>> {
+    match v {
+        Some(v) if !(v.is_finite() && v > 0.0) => Err(Error::new(field, format!("{v} V must be above zero"))),
+        other => Ok(other),
+    }
+}
+
+fn mirror_operating(field: &str, c: &CellEntry) -> Result<Operating> {
+    let reference_na = c.reference_na.unwrap_or(REFERENCE_NA);
+    if !(reference_na.is_finite() && reference_na > 0.0) {
+        return Err(Error::new(format!("{field}reference_na"), format!("{reference_na} nA must be above zero")));
+    }
+    let common = drain(&format!("{field}drain_v"), c.drain_v)?;
+    let entries = c.branches.as_deref().unwrap_or_default();
+    if entries.first().is_some_and(|b| b.drain_v.is_some()) {
+        return Err(Error::new(format!("{field}branches[0].drain_v"), "the reference's drain is its gate"));
+    }
+    let mut drain_v = vec![None];
+    for (i, b) in entries.iter().enumerate().skip(1) {
+        drain_v.push(drain(&format!("{field}branches[{i}].drain_v"), b.drain_v)?.or(common));
+    }
+    Ok(Operating { reference_na, drain_v })
 }
 
 pub fn load(path: &Path) -> Result<Design> {

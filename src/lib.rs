@@ -4,11 +4,13 @@
 pub mod calibrate;
 pub mod cell;
 pub mod cells;
+pub mod compose;
 pub mod design;
 pub mod error;
 pub mod extracted;
 pub mod geom;
 pub mod prim;
+pub mod ratio;
 pub mod size;
 pub mod tech;
 pub mod write;

@@ -3,7 +3,9 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage: furl build DESCRIPTION.toml [...] --out FOLDER
        furl size DESCRIPTION.toml
-       furl calibrate DESCRIPTION.toml [--work FOLDER]";
+       furl calibrate DESCRIPTION.toml [--work FOLDER]
+       furl compose DESCRIPTION.toml [...] [--work FOLDER]
+       furl ratio DESCRIPTION.toml [...]";
 
 fn build(args: &[String]) -> Result<(), String> {
     let mut files = Vec::new();
@@ -90,12 +92,58 @@ fn calibrate(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn designs(files: &[PathBuf]) -> Result<Vec<(String, furl::design::Design)>, String> {
+    if files.is_empty() {
+        return Err(USAGE.into());
+    }
+    files.iter().map(|f| furl::design::load(f).map(|d| (f.display().to_string(), d)).map_err(|e| e.to_string())).collect()
+}
+
+fn compose(args: &[String]) -> Result<(), String> {
+    let mut files = Vec::new();
+    let mut work = PathBuf::from("build/compose");
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--work" => work = rest.next().ok_or(USAGE)?.into(),
+            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
+            file => files.push(PathBuf::from(file)),
+        }
+    }
+    let designs = designs(&files)?;
+    let (path, keys) = furl::compose::keys(&designs).map_err(|e| e.to_string())?;
+    let data = furl::compose::compose(&designs[0].1.kit, &keys, &work).map_err(|e| e.to_string())?;
+    let command = format!("furl compose {}", files.iter().map(|f| f.display().to_string()).collect::<Vec<_>>().join(" "));
+    std::fs::write(&path, furl::compose::to_toml(&data, &command)).map_err(|e| format!("can't write {}: {e}", path.display()))?;
+    print!("{}", furl::compose::summary(&data));
+    println!("written to {}", path.display());
+    Ok(())
+}
+
+fn ratio(args: &[String]) -> Result<(), String> {
+    if let Some(flag) = args.iter().find(|a| a.starts_with('-')) {
+        return Err(format!("unknown option {flag}\n{USAGE}"));
+    }
+    let files: Vec<PathBuf> = args.iter().map(PathBuf::from).collect();
+    let mut out = String::new();
+    for (file, design) in designs(&files)? {
+        out.push_str(&furl::ratio::design_report(&file, &design).map_err(|e| e.to_string())?);
+    }
+    if out.is_empty() {
+        return Err("the descriptions hold no mirror".into());
+    }
+    print!("{out}");
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
         Some("size") => size(&args[1..]),
         Some("calibrate") => calibrate(&args[1..]),
+        Some("compose") => compose(&args[1..]),
+        Some("ratio") => ratio(&args[1..]),
         _ => Err(USAGE.into()),
     };
     match result {

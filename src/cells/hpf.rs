@@ -368,7 +368,7 @@ pub fn parse(file: &str, text: &str) -> Result<Description> {
 }
 
 /// Drops each `name/..` pair, so that messages show the path a user would type.
-fn tidy(path: &Path) -> PathBuf {
+pub fn tidy(path: &Path) -> PathBuf {
     let mut out: Vec<std::path::Component> = Vec::new();
     for part in path.components() {
         match (part, out.last()) {
