@@ -39,6 +39,19 @@ const CASES: &[harness::Case] = &[
     ("bult10_ngspice", bult10_ngspice),
     ("nmirror_ngspice", || mirror_ngspice("furl_nmirror")),
     ("pmirror_ngspice", || mirror_ngspice("furl_pmirror")),
+    ("nmirror_composed_ngspice", || composed_ngspice("designs/primitives.toml", "furl_nmirror")),
+    ("pmirror_composed_ngspice", || composed_ngspice("designs/primitives.toml", "furl_pmirror")),
+    ("pmirror_short_composed_ngspice", || composed_ngspice("designs/sizes.toml", "furl_pmirror_short")),
+    ("composed_check_limits", composed_check_limits),
+    ("ratio_refuses_missing_data", || ratio_refused("nodata", &data_path(), "\"/nonexistent/composition.toml\"", "/nonexistent/composition.toml")),
+    ("ratio_refuses_garbled_data", ratio_refuses_garbled_data),
+    ("ratio_refuses_other_unit", || ratio_refused("unit", "unit = { w = 2.0, l = 8.0 }\nbranches", "unit = { w = 2.5, l = 8.0 }\nbranches", "cell 'furl_nmirror': unit")),
+    ("ratio_refuses_other_reference", || ratio_refused("reference", "[{ parallel = 1, series = 1 }, { parallel = 4, series = 1 }, { parallel = 1, series = 4 }]\norder = \"row\"", "[{ parallel = 1, series = 2 }, { parallel = 4, series = 1 }, { parallel = 1, series = 4 }]\norder = \"row\"", "cell 'furl_nmirror': branches[0]")),
+    ("ratio_refuses_other_current", || ratio_refused("current", "order = \"row\"\n", "order = \"row\"\nreference_na = 20.0\n", "cell 'furl_nmirror': reference_na")),
+    ("ratio_refuses_drain_past_range", || ratio_refused("drain", "order = \"row\"\ndrain_v = 0.9", "order = \"row\"\ndrain_v = 1.801", "branches[1].drain_v")),
+    ("bad_mirror_drain_on_reference", || bad_description("drainref", &catalogue_with("{ parallel = 1, series = 1 }, { parallel = 4", "{ parallel = 1, series = 1, drain_v = 0.5 }, { parallel = 4"), "branches[0].drain_v")),
+    ("bad_mirror_drain_zero", || bad_description("drain0", &catalogue_with("drain_v = 0.9", "drain_v = 0.0"), "drain_v")),
+    ("bad_mirror_current_zero", || bad_description("current0", &catalogue_with("order = \"row\"", "order = \"row\"\nreference_na = 0.0"), "reference_na")),
     ("ratio_check_limits", ratio_check_limits),
     ("mirror_centroid_symmetric", mirror_centroid_symmetric),
     ("bad_mirror_zero_parallel", || bad_description("zero_par", &mirror_text("pfet", "4.0", "0", "1", "", "row"), "branches[1].parallel")),
@@ -325,6 +338,124 @@ fn mirror_ngspice(name: &str) -> Result<(), String> {
     .filter_map(Result::err)
     .collect();
     ensure(misses.is_empty(), || misses.join("; "))
+}
+
+/// The generated schematic at 10 nA, tt 27 C, in one run: one copy with every output at the diode's
+/// voltage, one at the drain voltages of the description, and three at drain voltages between the points
+/// of the composition data. Each branch must carry furl's predicted ratio within 0.5 % at the diode's
+/// voltage and within 2 % elsewhere.
+fn composed_ngspice(file: &str, name: &str) -> Result<(), String> {
+    use furl::ratio::Operating;
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(file);
+    let design = design::load(&path).map_err(|e| e.to_string())?;
+    let (_, mirror, described) =
+        furl::ratio::mirrors(&design).into_iter().find(|m| m.0 == name).ok_or(format!("{name} is not a mirror of {file}"))?;
+    let data = furl::ratio::data_for(file, &design).map_err(|e| e.to_string())?;
+    let cell = mirror.build(name);
+    let outputs = mirror.branches.len() - 1;
+    let reference = described.reference_na * 1e-9;
+
+    let fixed = |v: f64| Operating { drain_v: (0..=outputs).map(|b| (b > 0).then_some(v)).collect(), ..described.clone() };
+    let copies: Vec<(String, Operating, f64)> = vec![
+        ("at the diode's voltage".into(), Operating { drain_v: vec![None; outputs + 1], ..described.clone() }, 0.005),
+        ("at the described drain voltages".into(), described.clone(), 0.02),
+        ("at 0.15 V".into(), fixed(0.15), 0.02),
+        ("at 0.55 V".into(), fixed(0.55), 0.02),
+        ("at 1.65 V".into(), fixed(1.65), 0.02),
+    ];
+    let n = mirror.unit.polarity == Polarity::N;
+    let rail = if n { "0" } else { "vdd" };
+    let mut body = String::from(if n { "" } else { "vdd vdd 0 1.8\n" });
+    let mut prints = Vec::new();
+    for (c, (_, operating, _)) in copies.iter().enumerate() {
+        let nets: Vec<String> = (1..=outputs).map(|b| format!("c{c}o{b}")).collect();
+        body.push_str(&format!("x{c} c{c}in {} {rail} {name}\n", nets.join(" ")));
+        body.push_str(&if n { format!("i{c} 0 c{c}in {reference:e}\n") } else { format!("i{c} c{c}in 0 {reference:e}\n") });
+        for b in 1..=outputs {
+            let source = match (operating.drain_v[b], n) {
+                (None, _) => format!("e{c}_{b} c{c}o{b} 0 c{c}in 0 1"),
+                (Some(v), true) => format!("v{c}_{b} c{c}o{b} 0 {v:.4}"),
+                (Some(v), false) => format!("v{c}_{b} c{c}o{b} 0 {:.4}", 1.8 - v),
+            };
+            body.push_str(&format!("{source}\n"));
+            prints.push(format!("r{c}_{b}"));
+        }
+    }
+    body.push_str(".control\nset num_threads=1\nset numdgt=8\nop\n");
+    let sign = if n { "-" } else { "" };
+    for (c, (_, operating, _)) in copies.iter().enumerate() {
+        for b in 1..=outputs {
+            let source = if operating.drain_v[b].is_none() { 'e' } else { 'v' };
+            body.push_str(&format!("let r{c}_{b} = {sign}i({source}{c}_{b}) / {reference:e}\nprint r{c}_{b}\n"));
+        }
+    }
+    body.push_str(".endc\n");
+    let log = ngspice(&format!("composed_{name}"), &[&cell], &body)?;
+    let names: Vec<&str> = prints.iter().map(String::as_str).collect();
+    let measured = read_values(&log, &names)?;
+
+    let mut misses = Vec::new();
+    for (c, (what, operating, tolerance)) in copies.iter().enumerate() {
+        let predicted = data.ratios(mirror, operating, "tt", 27.0).map_err(|e| format!("{what}: {e}"))?;
+        let mut line = Vec::new();
+        for b in 1..=outputs {
+            let simulated = measured[&format!("r{c}_{b}")];
+            let drain = operating.drain_v[b].filter(|_| c == 1).map_or(String::new(), |v| format!(" at {v} V"));
+            line.push(format!("out{b}{drain} {:.4} / {simulated:.4} ({:+.3} %)", predicted[b], (simulated / predicted[b] - 1.0) * 100.0));
+            if let Err(e) = check_ratio(&format!("out{b} {what}"), simulated, predicted[b], *tolerance) {
+                misses.push(e);
+            }
+        }
+        println!("        {name} {what}, predicted / ngspice: {}", line.join(", "));
+    }
+    ensure(misses.is_empty(), || misses.join("; "))
+}
+
+/// The limits of the composed cross-check, just inside and just past 2 % and 0.5 %, high and low.
+fn composed_check_limits() -> Result<(), String> {
+    let predicted = 0.2948;
+    for (tolerance, inside, past) in [(0.02, 0.0199, 0.0201), (0.005, 0.0049, 0.0051)] {
+        for sign in [1.0, -1.0] {
+            let at = |error: f64| predicted * (1.0 + sign * error);
+            check_ratio("case", at(inside), predicted, tolerance).map_err(|e| format!("inside: {e}"))?;
+            ensure(check_ratio("case", at(past), predicted, tolerance).is_err(), || format!("{} passed {tolerance}", at(past)))?;
+        }
+    }
+    ensure(check_ratio("case", f64::INFINITY, predicted, 0.02).is_err(), || "infinity passed".into())
+}
+
+/// The committed composition data, quoted as a description names them.
+fn data_path() -> String {
+    format!("\"{}\"", Path::new(env!("CARGO_MANIFEST_DIR")).join("data/composition.toml").display())
+}
+
+/// `furl ratio` on the catalogue with one edit must refuse, in one line that names `field`.
+fn ratio_refused(name: &str, from: &str, to: &str, field: &str) -> Result<(), String> {
+    let dir = scratch(&format!("ratio-{name}"));
+    let text = catalogue_with("\"../data/composition.toml\"", &data_path());
+    ensure(text.contains(from), || format!("the catalogue holds no '{from}'"))?;
+    let description = dir.join("catalogue.toml");
+    std::fs::write(&description, text.replacen(from, to, 1)).map_err(|e| e.to_string())?;
+    let run = Command::new(env!("CARGO_BIN_EXE_furl")).arg("ratio").arg(&description).output().map_err(|e| e.to_string())?;
+    harness::refused("furl ratio", &run, field)
+}
+
+/// A data file cut short, one with a row of the wrong length and one with a corner missing.
+fn ratio_refuses_garbled_data() -> Result<(), String> {
+    let good = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("data/composition.toml")).map_err(|e| e.to_string())?;
+    let cut = good[..good.len() / 2].to_string();
+    let row = good.replacen("\n  [", "\n  [1.0, ", 1);
+    let corner = good.replacen("corner = \"ss\"", "corner = \"tt\"", 1);
+    for (name, text, field) in [("cut", cut, "composition.toml:"), ("row", row, "at_drain"), ("corner", corner, "2 points for tt")] {
+        let dir = scratch(&format!("ratio-garbled-{name}"));
+        let data = dir.join("composition.toml");
+        std::fs::write(&data, text).map_err(|e| e.to_string())?;
+        let description = dir.join("catalogue.toml");
+        std::fs::write(&description, catalogue_with("\"../data/composition.toml\"", &format!("\"{}\"", data.display()))).map_err(|e| e.to_string())?;
+        let run = Command::new(env!("CARGO_BIN_EXE_furl")).arg("ratio").arg(&description).output().map_err(|e| e.to_string())?;
+        harness::refused(&format!("furl ratio with data {name}"), &run, field)?;
+    }
+    Ok(())
 }
 
 fn ratio_check_limits() -> Result<(), String> {
