@@ -5,9 +5,9 @@ The first plan went through one round of design review in which the reviewers ha
 plan, and each looked for one kind of failure (normal operation, limits and mode changes, budgets). We checked
 every finding against the kit before the plan was fixed, for instance by running the ladder study again at 0 and 70
 C, and no requirement was eased to close a finding. The status column reflects what is built so far: the crate, the
-unit nfet and pfet, the substrate and n-well guard rings, the series-parallel mirrors, the common-centroid pair,
-the Bult dividers, the MiM array with its shield, and the sizing model with the high-pass
-schematic.
+unit nfet and pfet, the substrate and n-well guard rings, the series-parallel mirrors with their measured
+composition, the common-centroid pair, the Bult dividers, the MiM array with its shield, and the sizing model with
+the high-pass schematic.
 
 First plan
 ----------
@@ -178,23 +178,35 @@ Found while building
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 36 26 16 16
+   :widths: 6 8 32 24 16 16
 
    * - id
+     - severity
      - case
      - consequence
      - test or run
      - status
    * - B-1
+     - serious
      - The kit's models do not compose series units exactly in weak inversion. At 10 nA, four W/L 2/8 nfet
        units in series carry 0.295 of a unit's current instead of 0.25 (two carry 0.561), and four W/L 4/8
        pfet units carry 0.340, also with the drain at the diode's voltage. The same effect is why the
        ten-stage ladder divides by about 800 and not by 1022.
      - A series branch of a mirror can't be sized by its hand ratio. Its ratio has to come from simulation,
        as the divider's does from calibration.
-     - ``nmirror_ngspice`` and ``pmirror_ngspice`` in ``cargo test``, listed in ``tests/misses``.
-     - open: no fix in the primitive; the ratio is a property of the models
+     - ``nmirror_ngspice`` and ``pmirror_ngspice`` in ``cargo test`` hold the hand ratios and stay listed in
+       ``tests/misses``. ``nmirror_composed_ngspice``, ``pmirror_composed_ngspice`` and
+       ``pmirror_short_composed_ngspice`` hold each generated schematic to the ratios that ``furl ratio``
+       predicts, within 0.5 % at the diode's voltage and 2 % elsewhere.
+     - met: ``furl compose`` measures strings of 1 to 8 units against one unit on the gate of each mirror's own
+       reference, at every corner for 0, 27 and 70 C, with the drain at the diode's voltage and from 0.1 to 1.8 V,
+       and ``furl ratio`` predicts every branch from those data. At 10 nA, tt 27 C, the three mirrors of the
+       catalogue and of the edge sizes carry the predicted ratios within 0.05 % at every branch, at the diode's
+       voltage, at 0.15, 0.55 and 1.65 V, and at the drain voltages of the descriptions (0.9 V, and 0.6 and
+       1.2 V in ``furl_pmirror_short``), in ``cargo test --release --test furl composed``. Four nfet units in
+       series carry 0.2911 at the diode's voltage and 0.2948 at 0.9 V.
    * - B-2
+     - serious
      - The ladder's junctions leak at 70 C. With every junction as furl writes it, the ten-stage divider
        divides by 692 at tt 70 C, with the junctions of the last branches alone by 715, and with none by 762.
        The output unit's drain alone (0.72 µm² at 0.5 V) leaks about 0.27 pA against 13 pA of tap current.
@@ -203,6 +215,7 @@ Found while building
      - Stretch row ``bult10_ratio_temp`` of ``signoff/primitives.toml``.
      - open: held by the high-pass rows once the cell is built
    * - B-3
+     - minor
      - Magic counts met4 over a MiM top plate as coupling to the met3 bottom plate below, although the capm lies
        between them. With one met4 sheet over every unit, the extracted capacitance between ``top`` and ``bot``
        came out 4.5 % over the hand value.

@@ -20,6 +20,7 @@ signed off in `signoff/primitives.toml`. The weak-inversion sizing of the high-p
 | `make views` | builds the `furl` binary and writes `build/gds`, `build/spice` and `build/lef` for every cell in `designs/` |
 | `make` | `make views`, then `signoff run` on each configuration in `signoff/`, side by side |
 | `make test` | `make views`, `cargo test`, then the same sign-off runs; fails when any run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR` |
+| `furl ratio designs/primitives.toml designs/sizes.toml` | prints, for each mirror, every branch's current over the reference's as the kit's models give it, at tt 27 C and at its least and greatest over the corners and 0 to 70 C |
 
 `furl build DESCRIPTION.toml --out FOLDER` checks the whole description before it draws anything, so a bad
 description gives one error that names the field and writes nothing. For the high-pass it writes only the SPICE
@@ -30,6 +31,16 @@ each process corner and each extreme of supply and temperature, the offset sigma
 box. It reads `data/calibration.toml`, which `furl calibrate designs/hpf.toml` writes from 23 single-threaded
 ngspice runs on the kit, four at a time (about a minute). Calibrate again whenever a device unit, the follower
 count, the bias or the supply range of the description changes, because `furl size` refuses data taken with other
+values.
+
+A mirror branch of p strings of s units does not carry p/s of the reference on the kit's models. Four W/L 2/8 nfet
+units in series carry 0.291 of one unit, not 0.25 (`furl compose`, 10 nA, tt 27 C, drain at the diode's voltage).
+`furl ratio` therefore takes each branch from `data/composition.toml`, which `furl compose designs/primitives.toml
+designs/sizes.toml` writes from 45 single-threaded ngspice runs, two at a time (about two and a half minutes). The
+data hold strings of 1 to 8 units on the gate of each mirror's own reference branch at its current, at every corner
+for 0, 27 and 70 C, with the drain at the diode's voltage and from 0.1 to 1.8 V from the rail. A mirror cell may
+give `drain_v` for all its outputs or for one branch, and `reference_na` (10 nA if not given). Compose again
+whenever a mirror's unit, reference branch or current changes, because `furl ratio` refuses data taken with other
 values.
 
 ## Tools
@@ -53,9 +64,9 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 
 | folder | holds |
 |---|---|
-| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `cells/hpf`, `design`, `size`, `calibrate`, `extracted`, `bin/furl.rs` |
+| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `cells/hpf`, `design`, `size`, `calibrate`, `ratio`, `compose`, `extracted`, `bin/furl.rs` |
 | `designs/` | the descriptions that `furl build` reads |
-| `data/` | calibration data that `furl calibrate` writes, committed |
+| `data/` | the data that `furl calibrate` and `furl compose` write, committed |
 | `benches/` | ngspice decks that the sign-off runs |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `tests/` | cargo tests; `tests/misses` lists cases that fail and stay in |
