@@ -35,6 +35,15 @@ const CASES: &[harness::Case] = &[
     ("size_bad_calibration_missing", || bad("nodata", &with("data/calibration.toml", "data/nothing.toml"), "nothing.toml")),
     ("size_bad_calibration_garbled", bad_calibration_garbled),
     ("size_harness_owns_misses", harness_owns_misses),
+    ("size_points_take_27", points_take_27),
+    ("size_noise_adds_mean_squares", noise_adds_mean_squares),
+    ("size_misses_just_past_each_limit", misses_just_past_each_limit),
+    ("size_misses_either_order", misses_either_order),
+    ("size_ref_array_least_length", ref_array_least_length),
+    ("size_box_is_the_layout", box_is_the_layout),
+    ("size_limits_are_the_specification", limits_are_the_specification),
+    ("size_bad_stages_deep", || bad("deep", &with("stages = \"auto\"", "stages = 12"), "fc_ratio")),
+    ("size_bad_fixed_array", bad_fixed_array),
 ];
 
 fn main() {
@@ -300,7 +309,10 @@ fn design_centred() -> Result<(), String> {
     let (desc, _, sizing) = sized()?;
     ensure(size::centred(sizing.centre, desc.fc_target), || format!("centre {:.3} Hz", sizing.centre))?;
     ensure(sizing.low >= desc.fc_min && sizing.high <= desc.fc_max, || format!("spread {:.3} to {:.3} Hz", sizing.low, sizing.high))?;
-    ensure(sizing.predictions.len() == 20, || format!("{} predictions", sizing.predictions.len()))?;
+    let expected = size::CORNERS.len() * size::points(&desc).len();
+    ensure(sizing.predictions.len() == expected && sizing.hot.len() == 2 * size::CORNERS.len(), || {
+        format!("{} predictions and {} at {} C", sizing.predictions.len(), sizing.hot.len(), desc.hot_temp)
+    })?;
     let h = &sizing.hpf;
     ensure(h.columns >= h.rows && h.columns <= 2 * h.rows, || format!("{} x {} is not near square", h.rows, h.columns))?;
     ensure(sizing.cref >= desc.ref_min, || format!("ref {:.1} pF", sizing.cref * 1e12))
@@ -397,4 +409,126 @@ fn harness_owns_misses() -> Result<(), String> {
     let theirs = harness::owned(misses, &["bult_b", "gds_read_back"]);
     ensure(mine.keys().collect::<Vec<_>>() == ["size_a"], || format!("{mine:?}"))?;
     ensure(theirs.keys().collect::<Vec<_>>() == ["bult_b"], || format!("{theirs:?}"))
+}
+
+// the sizing's own figures
+
+fn points_take_27() -> Result<(), String> {
+    let (desc, _, _) = sized()?;
+    let temps: Vec<f64> = size::points(&desc).iter().map(|p| p.1).collect();
+    ensure(temps.iter().filter(|t| **t == 27.0).count() == 2, || format!("points at {temps:?}"))?;
+    let mut narrow = desc.clone();
+    narrow.temp = (27.0, 70.0);
+    let temps: Vec<f64> = size::points(&narrow).iter().map(|p| p.1).collect();
+    ensure(temps == [27.0, 70.0, 27.0, 70.0], || format!("a range starting at 27 C gives {temps:?}"))
+}
+
+fn noise_adds_mean_squares() -> Result<(), String> {
+    // out 6.1 and ref 10.8 uVrms: sqrt(6.1² + 10.8²) = 12.40, where adding mean squares as amplitudes gives 11.1
+    let (out, reference) = (6.1e-6_f64.powi(2), 10.8e-6_f64.powi(2));
+    for (a, b) in [(out, reference), (reference, out)] {
+        let total = size::difference_noise(a, b).sqrt();
+        ensure((total - 12.403e-6).abs() < 0.005e-6, || format!("{total:e} Vrms"))?;
+    }
+    Ok(())
+}
+
+fn prediction(fc: f64, fc_ratio: f64) -> size::Prediction {
+    size::Prediction { corner: "tt", vdd: 1.8, temp: 27.0, fc, fc_ratio }
+}
+
+fn rows(misses: &[size::Miss]) -> Vec<&'static str> {
+    misses.iter().map(|m| m.row).collect()
+}
+
+fn misses_just_past_each_limit() -> Result<(), String> {
+    let (desc, _, _) = sized()?;
+    let check = |what: &str, p: Vec<size::Prediction>, offset: f64, area: f64, expected: &[&str]| -> Result<(), String> {
+        let got = size::binding_misses(&desc, &p, offset, area);
+        ensure(rows(&got) == expected, || format!("{what}: {:?}, expected {expected:?}", rows(&got)))
+    };
+    let good = || vec![prediction(1.0, 2.0)];
+    check("inside", good(), 5.999e-3, 79_999.0, &[])?;
+    check("at the limits", vec![prediction(0.4, 1.8), prediction(2.0, 2.2)], 6.0e-3, 80_000.0, &[])?;
+    check("fc low", vec![prediction(0.3999, 2.0)], 0.0, 0.0, &["fc"])?;
+    check("fc high", vec![prediction(2.0001, 2.0)], 0.0, 0.0, &["fc"])?;
+    check("ratio low", vec![prediction(1.0, 1.7999)], 0.0, 0.0, &["fc_ratio"])?;
+    check("ratio high", vec![prediction(1.0, 2.2001)], 0.0, 0.0, &["fc_ratio"])?;
+    check("offset", good(), 6.001e-3, 0.0, &["offset"])?;
+    check("area", good(), 0.0, 80_000.5, &["area"])?;
+    check("not a number", vec![prediction(1.0, 2.0)], f64::NAN, f64::NAN, &["offset", "area"])?;
+    let hot = size::hot_misses(&desc, &[prediction(2.0, 1.3), prediction(2.0001, 1.3), prediction(0.3999, 1.3)]);
+    ensure(hot.len() == 2 && hot.iter().all(|m| m.row == "fc_hot"), || format!("{hot:?}"))
+}
+
+/// A miss among good predictions is found wherever it stands.
+fn misses_either_order() -> Result<(), String> {
+    let (desc, _, _) = sized()?;
+    let (good, bad) = (prediction(1.0, 2.0), prediction(2.5, 1.5));
+    for set in [vec![good.clone(), bad.clone()], vec![bad.clone(), good.clone()]] {
+        let got = size::binding_misses(&desc, &set, 0.0, 0.0);
+        ensure(rows(&got) == ["fc", "fc_ratio"], || format!("{:?}", rows(&got)))?;
+        ensure(got[0].text.contains("2.500") && got[1].text.contains("1.500"), || format!("{got:?}"))?;
+    }
+    Ok(())
+}
+
+/// The ref unit is the shortest on the grid that holds the minimum, and 5 nm less would not.
+fn ref_array_least_length() -> Result<(), String> {
+    let (desc, cal, sizing) = sized()?;
+    let model = Model::new(&cal);
+    let h = &sizing.hpf;
+    let (rows, l) = size::ref_array(&desc, &model, h.mim, h.columns);
+    let total = |l: i64| (rows * h.columns) as f64 * model.mim_unit("nominal", hpf::MimUnit { w: h.mim.w, l });
+    ensure(rows == h.ref_rows && l == h.ref_mim.l, || format!("{rows} rows of {l} nm"))?;
+    ensure(total(l) >= desc.ref_min && total(l - 5) < desc.ref_min, || {
+        format!("{:.4} pF at {l} nm, {:.4} pF at 5 nm less, against {} pF", total(l) * 1e12, total(l - 5) * 1e12, desc.ref_min * 1e12)
+    })
+}
+
+/// The box that furl size reports is the laid-out cell's.
+fn box_is_the_layout() -> Result<(), String> {
+    let (_, _, sizing) = sized()?;
+    let b = sizing.hpf.layout().bbox().ok_or("the layout is empty")?;
+    let drawn = (b.width() as f64 / 1000.0, b.height() as f64 / 1000.0);
+    ensure(drawn == (sizing.width_um, sizing.height_um), || {
+        format!("furl size gives {} x {} um, the layout {} x {} um", sizing.width_um, sizing.height_um, drawn.0, drawn.1)
+    })?;
+    println!("        box {:.2} x {:.2} um = {:.0} um²", drawn.0, drawn.1, drawn.0 * drawn.1);
+    Ok(())
+}
+
+/// The limits that furl size holds the design to are the specification's, as the locked table states them.
+fn limits_are_the_specification() -> Result<(), String> {
+    let (desc, _, _) = sized()?;
+    let text = std::fs::read_to_string(root().join("signoff/hpf.limits.toml")).map_err(|e| e.to_string())?;
+    let table: toml::Table = text.parse().map_err(|e: toml::de::Error| e.to_string())?;
+    let spec = |name: &str| -> Result<toml::Table, String> {
+        table["spec"].as_array().and_then(|rows| rows.iter().find(|r| r["name"].as_str() == Some(name))).and_then(|r| r.as_table().cloned()).ok_or(format!("no row {name}"))
+    };
+    let number = |row: &toml::Table, key: &str| -> Result<f64, String> {
+        row.get(key).and_then(|v| v.as_float().or_else(|| v.as_integer().map(|i| i as f64))).ok_or(format!("no {key}"))
+    };
+    let (fc, ratio, offset, area, hot) = (spec("fc")?, spec("fc_ratio")?, spec("offset")?, spec("area")?, spec("fc_hot")?);
+    let pairs = [
+        ("fc min", number(&fc, "min")?, desc.fc_min),
+        ("fc max", number(&fc, "max")?, desc.fc_max),
+        ("fc_ratio min", number(&ratio, "min")?, desc.fc_ratio.0),
+        ("fc_ratio max", number(&ratio, "max")?, desc.fc_ratio.1),
+        ("offset max", number(&offset, "max")?, desc.offset_max * 1e3),
+        ("area max", number(&area, "max")?, desc.area_max),
+        ("fc_hot temperature", number(hot["at"].as_table().ok_or("fc_hot has no at")?, "temp")?, desc.hot_temp),
+    ];
+    for (what, locked, described) in pairs {
+        ensure((locked - described).abs() < 1e-9, || format!("{what}: the specification gives {locked}, designs/hpf.toml {described}"))?;
+    }
+    Ok(())
+}
+
+/// Every size given, and an array too small: refused with the fc row named.
+fn bad_fixed_array() -> Result<(), String> {
+    let (_, _, sizing) = sized()?;
+    let text = with("stages = \"auto\"", &format!("stages = {}", sizing.hpf.divider.stages))
+        .replacen("rows = \"auto\"\ncolumns = \"auto\"", "rows = 1\ncolumns = 4", 1);
+    bad("fixed", &text, "fc")
 }
