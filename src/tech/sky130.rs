@@ -28,9 +28,15 @@ pub enum Layer {
     Psdm,
     Npc,
     Capm,
+    /// the 2 kOhm/sq implant of res_xhigh_po
+    Urpm,
+    /// resistor body marker
+    PolyRes,
+    /// marks an n-well as a pnp base
+    PnpId,
 }
 
-pub const LAYERS: [Layer; 20] = [
+pub const LAYERS: [Layer; 23] = [
     Layer::Nwell,
     Layer::Diff,
     Layer::Tap,
@@ -51,6 +57,9 @@ pub const LAYERS: [Layer; 20] = [
     Layer::Psdm,
     Layer::Npc,
     Layer::Capm,
+    Layer::Urpm,
+    Layer::PolyRes,
+    Layer::PnpId,
 ];
 
 impl Layer {
@@ -76,6 +85,9 @@ impl Layer {
             Layer::Psdm => (94, 20),
             Layer::Npc => (95, 20),
             Layer::Capm => (89, 44),
+            Layer::Urpm => (79, 20),
+            Layer::PolyRes => (66, 13),
+            Layer::PnpId => (82, 44),
         }
     }
 
@@ -224,6 +236,17 @@ pub const MET5_SPACE: Rule = klayout("m5.2", 1600);
 pub const MET5_ENCLOSE_VIA4: Rule = klayout("m5.3", 310);
 pub const MET5_AREA: Rule = klayout("m5.4", 4_000_000);
 
+// precision poly resistor
+pub const XRES_WIDTH: Rule = magic("P+ poly.1a", 350);
+pub const XRES_SPACE: Rule = magic("poly.2", 210);
+pub const XRES_POLY_DIFF_SPACE: Rule = magic("poly.9", 480);
+pub const XRES_CONTACT_WIDTH: Rule = magic("licon.1b + 2 * li.5", 350);
+pub const XRES_CONTACT_AREA: Rule = magic("licon.1c", 700_000);
+pub const XRES_HEAD: Rule = magic("licon.1c + li.5", 2160);
+pub const XRES_NDIFF_SPACE: Rule = magic("rpm.3 + rpm.6 + nsd.5a", 525);
+pub const URPM_WIDTH: Rule = klayout("urpm.1a", 1270);
+pub const URPM_SPACE: Rule = klayout("urpm.2", 840);
+
 pub const RULES: &[Rule] = &[
     DIFF_WIDTH,
     DIFF_SPACE,
@@ -299,11 +322,35 @@ pub const RULES: &[Rule] = &[
     MET5_SPACE,
     MET5_ENCLOSE_VIA4,
     MET5_AREA,
+    XRES_WIDTH,
+    XRES_SPACE,
+    XRES_POLY_DIFF_SPACE,
+    XRES_CONTACT_WIDTH,
+    XRES_CONTACT_AREA,
+    XRES_HEAD,
+    XRES_NDIFF_SPACE,
+    URPM_WIDTH,
+    URPM_SPACE,
 ];
 
 pub const NFET_01V8: &str = "sky130_fd_pr__nfet_01v8";
 pub const PFET_01V8: &str = "sky130_fd_pr__pfet_01v8";
 pub const CAP_MIM_M3_1: &str = "sky130_fd_pr__cap_mim_m3_1";
+
+/// The widths of res_xhigh_po in nm, each a model of its own.
+pub const RES_XHIGH_PO: [(i64, &str); 5] = [
+    (350, "sky130_fd_pr__res_xhigh_po_0p35"),
+    (690, "sky130_fd_pr__res_xhigh_po_0p69"),
+    (1410, "sky130_fd_pr__res_xhigh_po_1p41"),
+    (2850, "sky130_fd_pr__res_xhigh_po_2p85"),
+    (5730, "sky130_fd_pr__res_xhigh_po_5p73"),
+];
+
+/// The sizes of pnp_05v5: the size in the model's name, the emitter side in nm, and the model.
+pub const PNP_05V5: [(&str, i64, &str); 2] = [
+    ("W0p68L0p68", 680, "sky130_fd_pr__pnp_05v5_W0p68L0p68"),
+    ("W3p40L3p40", 3400, "sky130_fd_pr__pnp_05v5_W3p40L3p40"),
+];
 
 /// The kits furl can draw for; each is a folder under `$PDK_ROOT`.
 pub const KITS: &[&str] = &["sky130A"];
@@ -412,6 +459,126 @@ impl Kit {
         magic_overlap(&text, layers)
             .ok_or_else(|| Error::new("kit", format!("no defaultoverlap {layers} in {}", self.magic_tech().display())))
     }
+}
+
+/// The size parameters that a model's subcircuit takes. The width of a res_xhigh_po and the size of a
+/// pnp_05v5 are in the model's name, as Magic extracts them.
+pub fn size_parameters(model: &str) -> &'static [&'static str] {
+    if PNP_05V5.iter().any(|(_, _, name)| *name == model) {
+        &[]
+    } else if RES_XHIGH_PO.iter().any(|(_, name)| *name == model) {
+        &["l"]
+    } else {
+        &["w", "l"]
+    }
+}
+
+/// The typical res_xhigh_po at small signal and 27 C: a body over the kit's effective length and width,
+/// and a head at each end. The body's voltage and substrate terms are left out; at 0.1 V over a
+/// 10 um segment they move it by under 0.1 %.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct XhighModel {
+    /// ohm a square
+    pub sheet: f64,
+    /// um, the poly's critical-dimension shift
+    pub polycd: f64,
+    /// the head's corner factor
+    pub head_scale: f64,
+}
+
+/// The terms of the kit's res_xhigh_po that `XhighModel` computes, with spaces removed.
+const XHIGH_TERMS: [&str; 8] = [
+    "leff={l-0.0592}",
+    "weff={w-0.056+2*sw_polycd}",
+    "rhead0={188.2/(weff-0.0672*max(0.69-w,0)+1.41)}",
+    "rbody0={sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}",
+    "rhead={rhead0*sw_poly_head_res*(1+",
+    "rend1r0t1resheadr={rhead}",
+    "rend2t2r1resheadr={rhead}",
+    "rbodyt1t2resbodyr={rbody*(",
+];
+
+impl XhighModel {
+    /// Resistance in ohm of one segment of w x l nm.
+    pub fn resistance(&self, w: i64, l: i64) -> f64 {
+        let (w, l) = (w as f64 / 1000.0, l as f64 / 1000.0);
+        let width = w - 0.056 + 2.0 * self.polycd - 0.0672 * (0.69 - w).max(0.0);
+        self.sheet * (l - 0.0592) / width + 2.0 * self.head_scale * 188.2 / (width + 1.41)
+    }
+}
+
+impl Kit {
+    pub fn magic_tcl(&self) -> PathBuf {
+        self.root.join(format!("libs.tech/magic/{}.tcl", self.name))
+    }
+
+    /// The typical res_xhigh_po, refused if the kit's model no longer has the terms furl computes.
+    pub fn xhigh_model(&self) -> Result<XhighModel> {
+        let continuous = self.root.join("libs.tech/combined/continuous");
+        let models = continuous.join("models_resistors.spice");
+        let text = read(&models)?;
+        let start = text
+            .find(".subckt  sky130_fd_pr__res_xhigh_po ")
+            .or_else(|| text.find(".subckt sky130_fd_pr__res_xhigh_po "))
+            .ok_or_else(|| Error::new("kit", format!("no sky130_fd_pr__res_xhigh_po in {}", models.display())))?;
+        if let Some(term) = missing_xhigh_term(&text[start..]) {
+            return Err(Error::new("kit", format!("sky130_fd_pr__res_xhigh_po in {} has no term {term}", models.display())));
+        }
+        let value = |file: &str, name: &str| -> Result<f64> {
+            let path = continuous.join(file);
+            param_value(&read(&path)?, name).ok_or_else(|| Error::new("kit", format!("no readable {name} in {}", path.display())))
+        };
+        Ok(XhighModel {
+            sheet: value("parameters_res_nom.spice", "sw_sky130_fd_pr__res_xhigh_po_rs")?,
+            polycd: value("parameters_fet_tt.spice", "sw_polycd")?,
+            head_scale: value("parameters_res_nom.spice", "sw_poly_head_res")?,
+        })
+    }
+
+    /// The shortest body of `model` that the kit's own device generator allows (`lmin`), in nm.
+    pub fn least_length(&self, model: &str) -> Result<i64> {
+        let path = self.magic_tcl();
+        generator_default(&read(&path)?, model, "lmin")
+            .map(|um| (um * 1000.0).round() as i64)
+            .ok_or_else(|| Error::new("kit", format!("no readable lmin of {model} in {}", path.display())))
+    }
+
+    /// The bounds of `key` (w, a1) inside which Magic's extraction names a device `model`.
+    pub fn extraction_window(&self, model: &str, key: &str) -> Result<(f64, f64)> {
+        let path = self.magic_tech();
+        extraction_window(&read(&path)?, model, key)
+            .ok_or_else(|| Error::new("kit", format!("no {key} window of {model} in the extract section of {}", path.display())))
+    }
+}
+
+/// The first term of `XHIGH_TERMS` that the subcircuit starting `text` lacks.
+fn missing_xhigh_term(text: &str) -> Option<&'static str> {
+    let body: String = text[..text.find(".ends").unwrap_or(text.len())].split_whitespace().collect();
+    XHIGH_TERMS.iter().copied().find(|t| !body.contains(t))
+}
+
+/// A value of the dictionary that `proc sky130::MODEL_defaults` returns.
+fn generator_default(text: &str, model: &str, key: &str) -> Option<f64> {
+    let head = format!("proc sky130::{model}_defaults ");
+    let rest = &text[text.find(&head)? + head.len()..];
+    let body = &rest[..rest.find("\n}").unwrap_or(rest.len())];
+    let words: Vec<&str> = body.split_whitespace().collect();
+    let at = words.iter().position(|w| *w == key)?;
+    words.get(at + 1)?.parse().ok().filter(|v: &f64| v.is_finite() && *v > 0.0)
+}
+
+/// `KEY>LO KEY<HI` of the first device statement of `model` in the extract section.
+fn extraction_window(text: &str, model: &str, key: &str) -> Option<(f64, f64)> {
+    let extract = &text[text.find("\nextract")?..];
+    let joined = extract.replace("\\\n", " ");
+    let statement = joined.lines().find(|l| {
+        let words: Vec<&str> = l.split_whitespace().collect();
+        words.first() == Some(&"device") && words.get(2) == Some(&model)
+    })?;
+    let bound = |op: &str| -> Option<f64> {
+        statement.split_whitespace().find_map(|w| w.strip_prefix(&format!("{key}{op}"))).and_then(|v| v.parse().ok())
+    };
+    Some((bound(">")?, bound("<")?))
 }
 
 /// The leading number of `.param NAME = {2e-15+corner_factor*0.0} ...`.
@@ -600,6 +767,50 @@ li.output("li.6", "li.6 : min. li area : 0.0561um²")
         let tech = "drc\n defaultoverlap allm5 metal5 allm4 metal4 1.0\nend\nextract\n defaultoverlap allm5 metal5 allm4 metal4 68.33\n defaultoverlap allm5 metal5 allm4 metal4 60.0\nend\n";
         assert_eq!(magic_overlap(tech, "allm5 metal5 allm4 metal4"), Some(68.33));
         assert_eq!(magic_overlap(tech, "allm5 metal5 allm3 metal3"), None);
+    }
+
+    const XHIGH: &str = ".subckt  sky130_fd_pr__res_xhigh_po r0 r1 sub mult=1\n+ w=1 l=1\n.param  leff = {l-0.0592}\n\
+        + weff = {w-0.056+2*sw_polycd}\n+ rhead0 = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)}\n\
+        + rbody0 = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))} ;  crowding\n\
+        + rhead = {rhead0*sw_poly_head_res*(1+0)}\nrend1 r0 t1 reshead r = {rhead}\nrend2 t2 r1 reshead r = {rhead}\n\
+        rbody t1 t2 resbody r = {rbody*(1)}\n.ends sky130_fd_pr__res_xhigh_po\n";
+
+    #[test]
+    fn xhigh_terms_checked() {
+        assert_eq!(missing_xhigh_term(XHIGH), None);
+        assert_eq!(missing_xhigh_term(&XHIGH.replace("0.0592", "0.06")), Some("leff={l-0.0592}"));
+        assert!(missing_xhigh_term(&XHIGH.replace("rend2", "rend3")).is_some());
+        let cut = XHIGH.replace("rbody t1", ".ends\nrbody t1");
+        assert!(missing_xhigh_term(&cut).is_some());
+        let model = XhighModel { sheet: 2000.0, polycd: 0.0, head_scale: 1.0 };
+        let narrow = model.resistance(350, 10000);
+        assert!((narrow - 73_546.6).abs() < 0.1, "{narrow}");
+        let wide = model.resistance(5730, 10000);
+        assert!((wide - (2000.0 * 9.9408 / 5.674 + 2.0 * 188.2 / 7.084)).abs() < 1e-6, "{wide}");
+    }
+
+    #[test]
+    fn generator_and_extraction_read() {
+        let tcl = "proc sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults {} {\n    return {w 0.350 l 0.50 m 1 wmin 0.350 lmin 0.50 \\\n\t\tsnake 0}\n}\n\
+                   proc sky130::sky130_fd_pr__res_xhigh_po_0p69_defaults {} {\n    return {w 0.690 lmin abc}\n}\n";
+        assert_eq!(generator_default(tcl, "sky130_fd_pr__res_xhigh_po_0p35", "lmin"), Some(0.5));
+        assert_eq!(generator_default(tcl, "sky130_fd_pr__res_xhigh_po_0p69", "lmin"), None);
+        assert_eq!(generator_default(tcl, "sky130_fd_pr__res_xhigh_po_1p41", "lmin"), None);
+        assert_eq!(generator_default(tcl, "sky130_fd_pr__res_xhigh_po_0p35", "lmax"), None);
+        let tech = "drc\n device msubcircuit sky130_fd_pr__pnp_05v5_W0p68L0p68 pnp a1>9 a1<10\nend\nextract\n\
+                    device msubcircuit sky130_fd_pr__pnp_05v5_W0p68L0p68 pnp *pdiff \\\n\tpwell,space/w a1>0.45 a1<0.47\n\
+                    device bjt sky130_fd_pr__pnp_05v5_W0p68L0p68 pnp *pdiff a1>0.45 a1<0.48\n\
+                    device rsubcircuit sky130_fd_pr__res_xhigh_po_0p35 uhrpoly \\\n\txpc error w>0.34 l=l+0.16\nend\n";
+        assert_eq!(extraction_window(tech, "sky130_fd_pr__pnp_05v5_W0p68L0p68", "a1"), Some((0.45, 0.47)));
+        assert_eq!(extraction_window(tech, "sky130_fd_pr__res_xhigh_po_0p35", "w"), None);
+        assert_eq!(extraction_window(tech, "sky130_fd_pr__pnp_05v5_W3p40L3p40", "a1"), None);
+    }
+
+    #[test]
+    fn sizes_in_the_name() {
+        assert!(size_parameters(PNP_05V5[1].2).is_empty());
+        assert_eq!(size_parameters(RES_XHIGH_PO[4].1), ["l"]);
+        assert_eq!(size_parameters(NFET_01V8), ["w", "l"]);
     }
 
     #[test]

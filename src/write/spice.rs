@@ -3,6 +3,7 @@
 
 use crate::cell::Cell;
 use crate::geom::um_text;
+use crate::tech::sky130::size_parameters;
 
 fn um2_text(nm2: i64) -> String {
     let value = nm2 as f64 / 1e6;
@@ -15,7 +16,10 @@ pub fn subcircuit(cell: &Cell) -> String {
     out.push_str(&format!("* {} (written by furl build)\n", cell.name));
     out.push_str(&format!(".subckt {} {}\n", cell.name, cell.ports().join(" ")));
     for d in &cell.devices {
-        out.push_str(&format!("X{} {} {} w={} l={}", d.name, d.terminals.join(" "), d.model, um_text(d.w), um_text(d.l)));
+        out.push_str(&format!("X{} {} {}", d.name, d.terminals.join(" "), d.model));
+        for &parameter in size_parameters(d.model) {
+            out.push_str(&format!(" {parameter}={}", um_text(if parameter == "w" { d.w } else { d.l })));
+        }
         if let Some(j) = &d.junctions {
             out.push_str(&format!(
                 " ad={} as={} pd={} ps={}",
