@@ -9,9 +9,11 @@ use crate::prim::mim::{self, Mim};
 use crate::prim::mirror::{Branch, Mirror, Order};
 use crate::prim::mos::{MosUnit, Polarity};
 use crate::prim::pair::Pair;
+use crate::prim::pnp::{self, PnpArray};
+use crate::prim::rxhigh::{self, Serpentine};
 use crate::prim::ring::RingKind;
 use crate::prim::row::ring_kind;
-use crate::tech::sky130::Bin;
+use crate::tech::sky130::{Bin, PNP_05V5, RES_XHIGH_PO};
 use crate::tech::Kit;
 use serde::Deserialize;
 use std::path::Path;
@@ -55,6 +57,10 @@ struct CellEntry {
     units: Option<i64>,
     rows: Option<i64>,
     columns: Option<i64>,
+    segments: Option<i64>,
+    size: Option<String>,
+    groups: Option<Vec<i64>>,
+    dummies: Option<bool>,
 }
 
 impl CellEntry {
@@ -73,6 +79,10 @@ impl CellEntry {
             ("units", self.units.is_some()),
             ("rows", self.rows.is_some()),
             ("columns", self.columns.is_some()),
+            ("segments", self.segments.is_some()),
+            ("size", self.size.is_some()),
+            ("groups", self.groups.is_some()),
+            ("dummies", self.dummies.is_some()),
         ]
         .into_iter()
         .filter(|(_, given)| *given)
@@ -89,12 +99,15 @@ pub enum Spec {
     Mirror { name: String, mirror: Mirror },
     Pair { name: String, pair: Pair },
     Mim { name: String, mim: Mim },
+    Rxhigh { name: String, serpentine: Serpentine },
+    Pnp { name: String, pnp: PnpArray },
 }
 
 impl Spec {
     pub fn name(&self) -> &str {
         match self {
             Spec::Unit { name, .. } | Spec::Bult { name, .. } | Spec::Mirror { name, .. } | Spec::Pair { name, .. } | Spec::Mim { name, .. } => name,
+            Spec::Rxhigh { name, .. } | Spec::Pnp { name, .. } => name,
         }
     }
 
@@ -105,6 +118,8 @@ impl Spec {
             Spec::Mirror { name, mirror } => mirror.build(name),
             Spec::Pair { name, pair } => pair.build(name),
             Spec::Mim { name, mim } => mim.build(name),
+            Spec::Rxhigh { name, serpentine } => serpentine.build(name),
+            Spec::Pnp { name, pnp } => pnp.build(name),
         }
     }
 }
@@ -243,8 +258,13 @@ fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
         "mirror" => &["device", "ring", "unit", "branches", "order"],
         "pair" => &["ring", "unit", "units"],
         "mim" => &["unit", "rows", "columns"],
+        "rxhigh" => &["w", "l", "segments"],
+        "pnp" => &["size", "groups", "rows", "columns", "order", "dummies"],
         other => {
-            return Err(Error::new(format!("{field}primitive"), format!("unknown primitive '{other}' (nfet, pfet, bult, mirror, pair, mim)")))
+            return Err(Error::new(
+                format!("{field}primitive"),
+                format!("unknown primitive '{other}' (nfet, pfet, bult, mirror, pair, mim, rxhigh, pnp)"),
+            ))
         }
     };
     if let Some(key) = c.given().into_iter().find(|key| !allowed.contains(key)) {
@@ -310,6 +330,8 @@ fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
             }
             Ok(Spec::Pair { name, pair: Pair { unit, units: units as u32 } })
         }
+        "rxhigh" => Ok(Spec::Rxhigh { name, serpentine: serpentine(field, c, kit)? }),
+        "pnp" => Ok(Spec::Pnp { name, pnp: pnp_array(field, c, kit)? }),
         _ => {
             let u = unit_entry()?;
             if u.fingers.is_some() {
@@ -322,6 +344,97 @@ fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
             Ok(Spec::Mim { name, mim: Mim { w, l, rows, columns } })
         }
     }
+}
+
+fn serpentine(field: &str, c: &CellEntry, kit: &Kit) -> Result<Serpentine> {
+    let kit_error = |e: Error| Error::new(format!("{field}kit"), e.message);
+    let w = c.w.ok_or_else(|| Error::new(format!("{field}w"), "missing"))?;
+    let w = Nm::from_um(&format!("{field}w"), w)?.nm();
+    let Some(model) = rxhigh::model(w) else {
+        let widths: Vec<String> = RES_XHIGH_PO.iter().map(|(w, _)| um_text(*w)).collect();
+        return Err(Error::new(format!("{field}w"), format!("{} um is not a width of res_xhigh_po ({} um)", um_text(w), widths.join(", "))));
+    };
+    let (low, high) = kit.extraction_window(model, "w").map_err(kit_error)?;
+    if !(low..high).contains(&(w as f64 / 1000.0)) {
+        return Err(Error::new(format!("{field}kit"), format!("Magic extracts {model} only for w from {low} to {high} um")));
+    }
+
+    let l = c.l.ok_or_else(|| Error::new(format!("{field}l"), "missing"))?;
+    let l = Nm::from_um(&format!("{field}l"), l)?.nm();
+    let least = kit.least_length(model).map_err(kit_error)?;
+    if l < least {
+        return Err(Error::new(format!("{field}l"), format!("{} um is under the kit's minimum length of {model} ({} um)", um_text(l), um_text(least))));
+    }
+    if l < rxhigh::least_length() {
+        return Err(Error::new(
+            format!("{field}l"),
+            format!("{} um is under {} um, the shortest body that keeps Magic's uhrpoly width rule (P+ poly.1a)", um_text(l), um_text(rxhigh::least_length())),
+        ));
+    }
+    if l > rxhigh::MAX_LENGTH {
+        return Err(Error::new(format!("{field}l"), format!("{} um is over the longest segment furl draws ({} um)", um_text(l), um_text(rxhigh::MAX_LENGTH))));
+    }
+
+    let segments = c.segments.ok_or_else(|| Error::new(format!("{field}segments"), "missing"))?;
+    if !(1..=rxhigh::MAX_SEGMENTS as i64).contains(&segments) {
+        return Err(Error::new(format!("{field}segments"), format!("{segments} is outside 1 to {}", rxhigh::MAX_SEGMENTS)));
+    }
+    Ok(Serpentine { w, l, segments: segments as u32 })
+}
+
+fn pnp_array(field: &str, c: &CellEntry, kit: &Kit) -> Result<PnpArray> {
+    let size = c.size.as_deref().ok_or_else(|| Error::new(format!("{field}size"), "missing"))?;
+    let Some(index) = PNP_05V5.iter().position(|(name, _, _)| *name == size) else {
+        let sizes: Vec<&str> = PNP_05V5.iter().map(|(name, _, _)| *name).collect();
+        return Err(Error::new(format!("{field}size"), format!("unknown pnp size '{size}' ({})", sizes.join(", "))));
+    };
+    let (_, side, model) = PNP_05V5[index];
+    let (low, high) = kit.extraction_window(model, "a1").map_err(|e| Error::new(format!("{field}kit"), e.message))?;
+    let area = (side as f64 / 1000.0).powi(2);
+    if !(area > low && area < high) {
+        return Err(Error::new(format!("{field}kit"), format!("Magic extracts {model} only for an emitter of {low} to {high} um², not {area} um²")));
+    }
+
+    let entries = c.groups.as_ref().ok_or_else(|| Error::new(format!("{field}groups"), "missing"))?;
+    if !(1..=2).contains(&entries.len()) {
+        return Err(Error::new(format!("{field}groups"), format!("{} groups: an array has one or two", entries.len())));
+    }
+    let most = (pnp::MAX_COUNT * pnp::MAX_COUNT) as i64;
+    if let Some(n) = entries.iter().find(|&&n| !(1..=most).contains(&n)) {
+        return Err(Error::new(format!("{field}groups"), format!("a group of {n} units is outside 1 to {most}")));
+    }
+    let rows = grid_count(&format!("{field}rows"), c.rows, pnp::MAX_COUNT)?;
+    let columns = grid_count(&format!("{field}columns"), c.columns, pnp::MAX_COUNT)?;
+    let groups: Vec<u32> = entries.iter().map(|&n| n as u32).collect();
+    let units: u32 = groups.iter().sum();
+    if units != rows * columns {
+        return Err(Error::new(format!("{field}groups"), format!("the groups hold {units} units, {rows} x {columns} places hold {}", rows * columns)));
+    }
+    let order = match c.order.as_deref() {
+        None | Some("row") => pnp::Order::Row,
+        Some("centroid") => pnp::Order::Centroid,
+        Some(other) => return Err(Error::new(format!("{field}order"), format!("unknown order '{other}' (row, centroid)"))),
+    };
+    let array = PnpArray { size: index, groups, rows, columns, order, dummies: c.dummies.unwrap_or(false) };
+    if array.pattern().is_none() {
+        let counts: Vec<String> = array.groups.iter().map(u32::to_string).collect();
+        return Err(Error::new(
+            format!("{field}order"),
+            format!(
+                "groups of {} units can't be centred on {rows} x {columns} places: only one group may be odd, and it takes the middle place of an odd grid",
+                counts.join(" and ")
+            ),
+        ));
+    }
+    Ok(array)
+}
+
+fn grid_count(field: &str, count: Option<i64>, most: u32) -> Result<u32> {
+    let count = count.ok_or_else(|| Error::new(field, "missing"))?;
+    if !(1..=most as i64).contains(&count) {
+        return Err(Error::new(field, format!("{count} is outside 1 to {most}")));
+    }
+    Ok(count as u32)
 }
 
 pub fn load(path: &Path) -> Result<Design> {

@@ -3,9 +3,11 @@ pub mod mirror;
 pub mod mim;
 pub mod mos;
 pub mod pair;
+pub mod pnp;
 pub mod ring;
 pub mod route;
 pub mod row;
+pub mod rxhigh;
 
 use crate::cell::{Cell, PinUse};
 use crate::prim::mos::{MosUnit, Nets, Polarity, Terminal};
