@@ -24,13 +24,25 @@ fn build(args: &[String]) -> Result<(), String> {
     // every description is checked and drawn before the first file is written
     let mut cells = Vec::new();
     let mut netlists = Vec::new();
+    let mut named: Vec<(String, &Path)> = Vec::new();
     for file in &files {
+        let mut claim = |name: &str| match named.iter().find(|(n, _)| n == name) {
+            Some((_, first)) => Err(format!("cell '{name}' is named in both {} and {}", first.display(), file.display())),
+            None => {
+                named.push((name.to_string(), file));
+                Ok(())
+            }
+        };
         if is_hpf(file) {
             let sizing = sized(file)?;
+            claim(&sizing.hpf.name)?;
             netlists.push((sizing.hpf.name.clone(), sizing.hpf.netlist()));
             continue;
         }
         let design = furl::design::load(file).map_err(|e| e.to_string())?;
+        for spec in &design.cells {
+            claim(spec.name())?;
+        }
         cells.extend(design.cells.iter().map(|spec| spec.build()));
     }
     if !cells.is_empty() {
