@@ -1,8 +1,9 @@
-//! Extracted netlists as `signoff extract` writes them, and the MiM array's capacitance read from one.
+//! Extracted netlists as `signoff extract` writes them, and the figures read from them: the MiM array's
+//! capacitance, the serpentine's resistance and the pnp array's emitter areas.
 
 use crate::error::{Error, Result};
 use crate::prim::mim::{Mim, BOT, TOP};
-use crate::tech::sky130::{MimModel, CAP_MIM_M3_1};
+use crate::tech::sky130::{MimModel, CAP_MIM_M3_1, PNP_05V5};
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -171,4 +172,85 @@ pub fn check_mim(figures: &MimFigures, hand: f64) -> Result<()> {
         return Err(Error::new("", format!("top to other nets is {:e} F, {:.3} % of the capacitor", figures.elsewhere, share * 100.0)));
     }
     Ok(())
+}
+
+/// Largest difference between two figures of one resistance.
+pub const RESISTANCE_LIMIT: f64 = 0.03;
+
+/// A resistance against a second figure of it, within `RESISTANCE_LIMIT`.
+pub fn check_resistance(what: &str, value: f64, reference: f64) -> Result<()> {
+    if !(value.is_finite() && reference.is_finite() && value > 0.0 && reference > 0.0) {
+        return Err(Error::new(what, format!("{value:e} ohm against {reference:e} ohm is not two positive resistances")));
+    }
+    let error = value / reference - 1.0;
+    if error.abs() > RESISTANCE_LIMIT {
+        return Err(Error::new(what, format!("{value:.1} ohm is {:+.2} % off {reference:.1} ohm", error * 100.0)));
+    }
+    Ok(())
+}
+
+/// Emitter area of each group in um², from the pnp devices of an extracted array. A device with all three
+/// terminals on one net is a dummy; every other must join `collector`, `base` and one of `emitters`.
+pub fn pnp_areas(netlist: &Netlist, emitters: &[String], base: &str, collector: &str) -> Result<Vec<f64>> {
+    let mut areas = vec![0.0; emitters.len()];
+    for device in &netlist.instances {
+        let Some(&(_, side, _)) = PNP_05V5.iter().find(|(_, _, model)| *model == device.model) else {
+            return Err(Error::new(&device.name, format!("{} is not a pnp_05v5", device.model)));
+        };
+        let [c, b, e] = &device.nodes[..] else {
+            return Err(Error::new(&device.name, format!("has {} terminals, not three", device.nodes.len())));
+        };
+        if c == b && b == e {
+            continue;
+        }
+        let group = emitters.iter().position(|name| name == e);
+        match group {
+            Some(g) if c == collector && b == base => areas[g] += (side as f64 / 1000.0).powi(2),
+            _ => return Err(Error::new(&device.name, format!("joins {c} {b} {e}, not {collector} {base} and an emitter of {emitters:?}"))),
+        }
+    }
+    if let Some(g) = areas.iter().position(|&a| a == 0.0) {
+        return Err(Error::new("", format!("no pnp has its emitter on {}", emitters[g])));
+    }
+    Ok(areas)
+}
+
+/// Largest difference between an extracted emitter area, or the ratio of two, and the description's.
+pub const AREA_LIMIT: f64 = 0.001;
+
+pub fn check_pnp_areas(extracted: &[f64], described: &[f64]) -> Result<()> {
+    if extracted.len() != described.len() || extracted.is_empty() {
+        return Err(Error::new("", format!("{} groups extracted, {} described", extracted.len(), described.len())));
+    }
+    let close = |a: f64, b: f64| a.is_finite() && b.is_finite() && a > 0.0 && b > 0.0 && (a / b - 1.0).abs() <= AREA_LIMIT;
+    for (g, (&a, &d)) in extracted.iter().zip(described).enumerate() {
+        if !close(a, d) {
+            return Err(Error::new("", format!("group {g} has {a} um² of emitter, the description {d} um²")));
+        }
+    }
+    if let ([a0, a1], [d0, d1]) = (extracted, described) {
+        if !close(a1 / a0, d1 / d0) {
+            return Err(Error::new("", format!("emitter ratio {:.4}, the description {:.4}", a1 / a0, d1 / d0)));
+        }
+    }
+    Ok(())
+}
+
+/// The body length in um of every device of a serpentine, in netlist order. Any other device, or one
+/// without its length, is refused.
+pub fn resistor_lengths(netlist: &Netlist, model: &str) -> Result<Vec<f64>> {
+    let mut lengths = Vec::new();
+    for device in &netlist.instances {
+        if device.model != model {
+            return Err(Error::new(&device.name, format!("{} is not {model}", device.model)));
+        }
+        if device.nodes.len() != 3 {
+            return Err(Error::new(&device.name, format!("has {} terminals, not three", device.nodes.len())));
+        }
+        lengths.push(device.parameters.get("l").copied().ok_or_else(|| Error::new(&device.name, "has no l"))?);
+    }
+    if lengths.is_empty() {
+        return Err(Error::new("", format!("the netlist holds no {model}")));
+    }
+    Ok(lengths)
 }

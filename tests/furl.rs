@@ -4,7 +4,7 @@ use harness::{ensure, scratch};
 
 use furl::cell::Cell;
 use furl::design::{self, Spec};
-use furl::extracted::{self, MimFigures};
+use furl::extracted::{self, MimFigures, Netlist};
 use furl::geom::Rect;
 use furl::prim::bult::Bult;
 use furl::prim::mos::{MosUnit, Polarity};
@@ -65,6 +65,37 @@ const CASES: &[harness::Case] = &[
     ("mim_check_limits", mim_check_limits),
     ("mim_netlist_refuses_garble", mim_netlist_refuses_garble),
     ("mim_2x3_extracted", mim_2x3_extracted),
+    ("rxhigh_devices", rxhigh_devices),
+    ("bad_rxhigh_width", || bad_description("rxw05", &rxhigh_text("0.5", "10.0", "8"), "w")),
+    ("bad_rxhigh_width_near", || bad_description("rxw036", &rxhigh_text("0.36", "10.0", "8"), "w")),
+    ("bad_rxhigh_under_kit_length", || bad_description("rxl0495", &rxhigh_text("0.35", "0.495", "8"), "l")),
+    ("bad_rxhigh_under_body", || bad_description("rxl0505", &rxhigh_text("0.35", "0.505", "8"), "l")),
+    ("bad_rxhigh_over_length", || bad_description("rxl200005", &rxhigh_text("0.35", "200.005", "8"), "l")),
+    ("bad_rxhigh_segments_zero", || bad_description("rxs0", &rxhigh_text("0.35", "10.0", "0"), "segments")),
+    ("bad_rxhigh_segments_over", || bad_description("rxs65", &rxhigh_text("0.35", "10.0", "65"), "segments")),
+    ("bad_rxhigh_segments_missing", || bad_description("rxsmissing", &rxhigh_text("0.35", "10.0", "8").replace("segments = 8\n", ""), "segments")),
+    ("bad_rxhigh_ring", || bad_description("rxring", &format!("{}ring = \"substrate\"\n", rxhigh_text("0.35", "10.0", "8")), "ring")),
+    ("rxhigh_edges_accepted", rxhigh_edges_accepted),
+    ("rxhigh_check_limits", rxhigh_check_limits),
+    ("rxhigh_netlist_refuses_garble", rxhigh_netlist_refuses_garble),
+    ("rxhigh_hand", rxhigh_hand),
+    ("rxhigh_extracted", rxhigh_extracted),
+    ("pnp_devices", pnp_devices),
+    ("pnp_groups_centred", pnp_groups_centred),
+    ("bad_pnp_size", || bad_description("pnpsize", &pnp_text("W1p00L1p00", "[1, 8]", 3, 3, "centroid"), "size")),
+    ("bad_pnp_size_missing", || bad_description("pnpnosize", &pnp_text("W0p68L0p68", "[1, 8]", 3, 3, "centroid").replace("size = \"W0p68L0p68\"\n", ""), "size")),
+    ("bad_pnp_uncentred", || bad_description("pnp35", &pnp_text("W0p68L0p68", "[3, 5]", 2, 4, "centroid"), "order")),
+    ("bad_pnp_odd_without_centre", || bad_description("pnp17", &pnp_text("W0p68L0p68", "[1, 7]", 2, 4, "centroid"), "order")),
+    ("bad_pnp_count", || bad_description("pnp18", &pnp_text("W0p68L0p68", "[1, 8]", 2, 4, "centroid"), "groups")),
+    ("bad_pnp_three_groups", || bad_description("pnp123", &pnp_text("W0p68L0p68", "[1, 2, 3]", 2, 3, "row"), "groups")),
+    ("bad_pnp_empty_group", || bad_description("pnp08", &pnp_text("W0p68L0p68", "[0, 8]", 2, 4, "row"), "groups")),
+    ("bad_pnp_rows_over", || bad_description("pnprows9", &pnp_text("W0p68L0p68", "[9]", 9, 1, "row"), "rows")),
+    ("bad_pnp_order", || bad_description("pnporder", &pnp_text("W0p68L0p68", "[1, 8]", 3, 3, "spiral"), "order")),
+    ("pnp_edges_accepted", pnp_edges_accepted),
+    ("pnp_check_limits", pnp_check_limits),
+    ("pnp_netlist_refuses_garble", pnp_netlist_refuses_garble),
+    ("pnp_1x8_extracted", pnp_1x8_extracted),
+    ("build_same_cell_twice", build_same_cell_twice),
 ];
 
 fn main() {
@@ -584,4 +615,279 @@ fn mim_2x3_extracted() -> Result<(), String> {
     );
     println!("        furl_mim_2x3: top to other nets {:.3} fF, {:.4} % of top to bot", f.elsewhere * 1e15, f.elsewhere / f.between() * 100.0);
     extracted::check_mim(&f, hand).map_err(|e| e.to_string())
+}
+
+// the res_xhigh_po serpentine
+
+fn rxhigh_text(w: &str, l: &str, segments: &str) -> String {
+    format!("kit = \"sky130A\"\n\n[[cell]]\nname = \"furl_rxhigh_case\"\nprimitive = \"rxhigh\"\nw = {w}\nl = {l}\nsegments = {segments}\n")
+}
+
+fn catalogue_spec(name: &str) -> Result<(Kit, Spec), String> {
+    let design = design::load(&catalogue_path()).map_err(|e| e.to_string())?;
+    let spec = design.cells.iter().find(|s| s.name() == name).ok_or(format!("no {name} in the catalogue"))?;
+    Ok((design.kit.clone(), spec.clone()))
+}
+
+fn rxhigh() -> Result<(Kit, furl::prim::rxhigh::Serpentine, Cell), String> {
+    let (kit, spec) = catalogue_spec("furl_rxhigh")?;
+    let Spec::Rxhigh { serpentine, .. } = &spec else { return Err("furl_rxhigh is not a rxhigh cell".into()) };
+    Ok((kit, *serpentine, spec.build()))
+}
+
+/// Eight device lines in series from a to b, each with its body on vss, no m= and no w=.
+fn rxhigh_devices() -> Result<(), String> {
+    let (_, serpentine, cell) = rxhigh()?;
+    let spice = furl::write::spice::subcircuit(&cell);
+    ensure(spice.lines().nth(1) == Some(".subckt furl_rxhigh a b vss"), || format!("ports:\n{spice}"))?;
+    let lines: Vec<&str> = spice.lines().filter(|l| l.starts_with('X')).collect();
+    ensure(lines.len() == serpentine.segments as usize, || format!("{} device lines", lines.len()))?;
+    let mut node = "a".to_string();
+    for line in &lines {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        ensure(words.len() == 6 && words[1] == node && words[3] == "vss", || format!("'{line}' does not continue from {node}"))?;
+        ensure(words[4] == "sky130_fd_pr__res_xhigh_po_0p35" && words[5] == "l=10", || format!("'{line}'"))?;
+        node = words[2].to_string();
+    }
+    ensure(node == "b", || format!("the chain ends on {node}"))?;
+    ensure(!spice.contains(" m=") && !spice.contains(" w="), || "a resistor line carries m= or w=".into())
+}
+
+fn rxhigh_edges_accepted() -> Result<(), String> {
+    for (w, l, segments) in [("0.35", "0.51", "1"), ("5.73", "0.51", "64"), ("0.69", "200.0", "1"), ("1.41", "0.5100", "2"), ("2.85", "3.0", "3")] {
+        design::parse("edge.toml", &rxhigh_text(w, l, segments)).map_err(|e| format!("refused w {w}, l {l}, {segments} segments: {e}"))?;
+    }
+    Ok(())
+}
+
+fn rxhigh_check_limits() -> Result<(), String> {
+    let reference = 588_372.8;
+    // just inside and just past 3 %, high and low
+    for factor in [1.0299, 0.9701] {
+        extracted::check_resistance("case", reference * factor, reference).map_err(|e| format!("inside 3 %: {e}"))?;
+    }
+    for factor in [1.0301, 0.9699] {
+        ensure(extracted::check_resistance("case", reference * factor, reference).is_err(), || format!("{factor} of the reference passed"))?;
+    }
+    for (value, against) in [(0.0, reference), (reference, 0.0), (-reference, -reference), (f64::NAN, reference), (reference, f64::INFINITY)] {
+        ensure(extracted::check_resistance("case", value, against).is_err(), || format!("{value} against {against} passed"))?;
+    }
+    Ok(())
+}
+
+fn rxhigh_netlist_refuses_garble() -> Result<(), String> {
+    const MODEL: &str = "sky130_fd_pr__res_xhigh_po_0p35";
+    let good = ".subckt x a b vss\nX0 a n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10\nX1 n1 b vss sky130_fd_pr__res_xhigh_po_0p35 l=10\nC0 a vss 1f\n.ends x\n";
+    let read = |text: &str| extracted::parse("case", text).and_then(|n| extracted::resistor_lengths(&n, MODEL));
+    ensure(read(good) == Ok(vec![10.0, 10.0]), || format!("the good netlist gives {:?}", read(good)))?;
+    for (what, text) in [
+        ("an empty file", String::new()),
+        ("a cut file", good.replace(".ends x\n", "")),
+        ("a garbled length", good.replace("l=10\nX1", "l=ten\nX1")),
+        ("a device with no l", good.replace(" l=10\nX1", "\nX1")),
+        ("another width", good.replace("X1 n1 b vss sky130_fd_pr__res_xhigh_po_0p35", "X1 n1 b vss sky130_fd_pr__res_xhigh_po_0p69")),
+        ("a device with two terminals", good.replace("X1 n1 b vss", "X1 n1 b")),
+        ("no resistor", ".subckt x a b vss\nC0 a vss 1f\n.ends x\n".to_string()),
+    ] {
+        ensure(read(&text).is_err(), || format!("{what} was read"))?;
+    }
+    ensure(extracted::read(Path::new("/nonexistent/furl_rxhigh.spice")).is_err(), || "a missing netlist was read".into())
+}
+
+/// By hand from the kit's model: the 0.35 um line is 0.35 - 0.056 - 0.0672 x 0.34 = 0.271152 um wide in
+/// effect, so a 10 um segment is (10 - 0.0592) / 0.271152 = 36.661 squares of 2000 ohm, 73,322.7 ohm,
+/// and its two heads add 2 x 188.2 / (0.271152 + 1.41) = 223.9 ohm. Eight segments make 588,373 ohm.
+const RXHIGH_HAND: f64 = 588_373.0;
+
+fn rxhigh_hand() -> Result<(), String> {
+    let (kit, serpentine, _) = rxhigh()?;
+    let furl = serpentine.resistance(&kit.xhigh_model().map_err(|e| e.to_string())?);
+    println!("        furl_rxhigh: furl {:.1} ohm, by hand {RXHIGH_HAND:.1} ohm, {:+.3} %", furl, (furl / RXHIGH_HAND - 1.0) * 100.0);
+    extracted::check_resistance("furl against the hand value", furl, RXHIGH_HAND).map_err(|e| e.to_string())
+}
+
+/// Writes one cell's views into build/ and extracts it with `signoff extract`.
+fn signoff_extract(cell: Cell) -> Result<Netlist, String> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let name = cell.name.clone();
+    design::write_views(&[cell], &root.join("build")).map_err(|e| e.to_string())?;
+    let run = Command::new("signoff")
+        .args(["extract", "signoff/primitives.toml", &name])
+        .current_dir(root)
+        .output()
+        .map_err(|e| format!("signoff: {e}"))?;
+    ensure(run.status.success(), || format!("signoff extract failed: {}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr)))?;
+    extracted::read(&root.join(format!("build/extracted/{name}.spice"))).map_err(|e| e.to_string())
+}
+
+/// The extracted serpentine at tt 27 C with 0.1 V from a to b, against furl's figure.
+fn rxhigh_extracted() -> Result<(), String> {
+    let (kit, serpentine, cell) = rxhigh()?;
+    let netlist = signoff_extract(cell)?;
+    let lengths = extracted::resistor_lengths(&netlist, serpentine.model()).map_err(|e| e.to_string())?;
+    let described = serpentine.l as f64 / 1000.0;
+    ensure(lengths.len() == serpentine.segments as usize && lengths.iter().all(|&l| (l - described).abs() < 1e-6), || {
+        format!("extracted lengths {lengths:?}, described {} x {described}", serpentine.segments)
+    })?;
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/extracted/furl_rxhigh.spice");
+    let body = format!(
+        ".include {}\nxdut a 0 0 furl_rxhigh\nva a 0 0.1\n.control\nset num_threads=1\nop\nlet ohm = 0.1/(-i(va))\nprint ohm\n.endc\n",
+        path.display()
+    );
+    let log = ngspice("rxhigh_extracted", &[], &body)?;
+    let measured = read_values(&log, &["ohm"])?["ohm"];
+    let furl = serpentine.resistance(&kit.xhigh_model().map_err(|e| e.to_string())?);
+    println!("        furl_rxhigh: extracted, ngspice tt 27 C {:.1} ohm, furl {:.1} ohm, {:+.3} %", measured, furl, (measured / furl - 1.0) * 100.0);
+    extracted::check_resistance("extracted against furl", measured, furl).map_err(|e| e.to_string())
+}
+
+// the pnp_05v5 array
+
+fn pnp_text(size: &str, groups: &str, rows: i64, columns: i64, order: &str) -> String {
+    format!(
+        "kit = \"sky130A\"\n\n[[cell]]\nname = \"furl_pnp_case\"\nprimitive = \"pnp\"\nsize = \"{size}\"\ngroups = {groups}\n\
+         rows = {rows}\ncolumns = {columns}\norder = \"{order}\"\ndummies = true\n"
+    )
+}
+
+fn pnp_1x8() -> Result<(furl::prim::pnp::PnpArray, Cell), String> {
+    let (_, spec) = catalogue_spec("furl_pnp_1x8")?;
+    let Spec::Pnp { pnp, .. } = &spec else { return Err("furl_pnp_1x8 is not a pnp cell".into()) };
+    Ok((pnp.clone(), spec.build()))
+}
+
+/// One unit on ea, eight on eb, all on one base and collector, and a ring of sixteen dummies shorted to c.
+fn pnp_devices() -> Result<(), String> {
+    let (_, cell) = pnp_1x8()?;
+    let spice = furl::write::spice::subcircuit(&cell);
+    ensure(spice.lines().nth(1) == Some(".subckt furl_pnp_1x8 ea eb b c"), || format!("ports:\n{spice}"))?;
+    let count = |line: &str| spice.lines().filter(|l| l.split_once(' ').map(|(_, rest)| rest) == Some(line)).count();
+    let model = "sky130_fd_pr__pnp_05v5_W0p68L0p68";
+    let found = [count(&format!("c b ea {model}")), count(&format!("c b eb {model}")), count(&format!("c c c {model}"))];
+    ensure(found == [1, 8, 16], || format!("ea, eb and dummy units {found:?}:\n{spice}"))?;
+    ensure(spice.lines().filter(|l| l.starts_with('X')).count() == 25, || "other device lines".into())?;
+    ensure(spice.lines().any(|l| l == format!("Xq2_2 c b ea {model}")), || "the ea unit is not in the middle".into())
+}
+
+/// Every group's units average to the array's centre, in both group orders and on odd and even grids.
+fn pnp_groups_centred() -> Result<(), String> {
+    use furl::prim::pnp::{Order, PnpArray};
+    for (groups, rows, columns) in [(vec![1, 8], 3, 3), (vec![8, 1], 3, 3), (vec![4, 4], 2, 4), (vec![2, 7], 3, 3), (vec![8, 56], 8, 8), (vec![24, 1], 5, 5), (vec![6], 2, 3)] {
+        let array = PnpArray { size: 0, groups: groups.clone(), rows, columns, order: Order::Centroid, dummies: false };
+        let pattern = array.pattern().ok_or(format!("{groups:?} on {rows} x {columns} refused"))?;
+        for (g, &n) in groups.iter().enumerate() {
+            let places: Vec<usize> = (0..pattern.len()).filter(|&p| pattern[p] == g).collect();
+            ensure(places.len() == n as usize, || format!("{groups:?}: group {g} has {} units", places.len()))?;
+            let (mut r, mut c) = (0, 0);
+            for p in &places {
+                r += 2 * (p / columns as usize) as i64 - (rows as i64 - 1);
+                c += 2 * (p % columns as usize) as i64 - (columns as i64 - 1);
+            }
+            ensure(r == 0 && c == 0, || format!("{groups:?} on {rows} x {columns}: group {g} is off centre by ({r}, {c}) half pitches"))?;
+        }
+    }
+    Ok(())
+}
+
+fn pnp_edges_accepted() -> Result<(), String> {
+    for (size, groups, rows, columns, order) in [
+        ("W0p68L0p68", "[1]", 1, 1, "row"),
+        ("W3p40L3p40", "[64]", 8, 8, "row"),
+        ("W3p40L3p40", "[1, 63]", 8, 8, "row"),
+        ("W0p68L0p68", "[1, 8]", 3, 3, "centroid"),
+        ("W0p68L0p68", "[2, 6]", 2, 4, "centroid"),
+        ("W0p68L0p68", "[1, 1]", 1, 2, "row"),
+    ] {
+        design::parse("edge.toml", &pnp_text(size, groups, rows, columns, order)).map_err(|e| format!("refused {size} {groups} on {rows} x {columns}: {e}"))?;
+    }
+    Ok(())
+}
+
+fn pnp_check_limits() -> Result<(), String> {
+    let unit = 0.68 * 0.68;
+    let described = [unit, 8.0 * unit];
+    extracted::check_pnp_areas(&described, &described).map_err(|e| format!("equal areas: {e}"))?;
+
+    // each group just inside and just past 0.1 %, high and low
+    for g in 0..2 {
+        for (factor, passes) in [(1.00099, true), (0.99901, true), (1.00101, false), (0.99899, false)] {
+            let mut areas = described;
+            areas[g] *= factor;
+            ensure(extracted::check_pnp_areas(&areas, &described).is_ok() == passes, || format!("group {g} at {factor} judged wrongly"))?;
+        }
+    }
+
+    // the ratio alone just past 0.1 % while each group stays inside
+    ensure(extracted::check_pnp_areas(&[unit * 0.9995, 8.0 * unit * 1.0006], &described).is_err(), || "a ratio 0.11 % off passed".into())?;
+    ensure(extracted::check_pnp_areas(&[8.0 * unit, unit], &described).is_err(), || "swapped groups passed".into())?;
+    ensure(extracted::check_pnp_areas(&[unit], &described).is_err(), || "a missing group passed".into())?;
+    ensure(extracted::check_pnp_areas(&[], &[]).is_err(), || "no groups passed".into())?;
+    ensure(extracted::check_pnp_areas(&[f64::NAN, 8.0 * unit], &described).is_err(), || "nan passed".into())
+}
+
+fn pnp_netlist_refuses_garble() -> Result<(), String> {
+    let model = "sky130_fd_pr__pnp_05v5_W0p68L0p68";
+    let good = format!(".subckt x ea eb b c\nX0 c c c {model}\nX1 c b eb {model}\nX2 c b ea {model}\nX3 c b eb {model}\nC0 ea c 1f\n.ends x\n");
+    let emitters = ["ea".to_string(), "eb".to_string()];
+    let read = |text: &str| extracted::parse("case", text).and_then(|n| extracted::pnp_areas(&n, &emitters, "b", "c"));
+    let areas = read(&good).map_err(|e| format!("the good netlist: {e}"))?;
+    let unit = 0.68 * 0.68;
+    ensure((areas[0] - unit).abs() < 1e-9 && (areas[1] - 2.0 * unit).abs() < 1e-9, || format!("areas {areas:?}"))?;
+    let big = good.replace("X3 c b eb sky130_fd_pr__pnp_05v5_W0p68L0p68", "X3 c b eb sky130_fd_pr__pnp_05v5_W3p40L3p40");
+    let areas = read(&big).map_err(|e| format!("a large unit: {e}"))?;
+    ensure((areas[1] - unit - 11.56).abs() < 1e-9, || format!("areas with a large unit {areas:?}"))?;
+    for (what, text) in [
+        ("an empty file", String::new()),
+        ("a cut file", good.replace(".ends x\n", "")),
+        ("an unknown device", good.replace("X3 c b eb sky130_fd_pr__pnp_05v5_W0p68L0p68", "X3 c b eb sky130_fd_pr__npn_05v5_W1p00L1p00")),
+        ("an emitter on no group", good.replace("X2 c b ea", "X2 c b ec")),
+        ("a base on the collector", good.replace("X1 c b eb", "X1 c c eb")),
+        ("collector and base swapped", good.replace("X1 c b eb", "X1 b c eb")),
+        ("a device with two terminals", good.replace("X1 c b eb", "X1 c eb")),
+        ("no unit on ea", good.replace("X2 c b ea", "X2 c c c")),
+    ] {
+        ensure(read(&text).is_err(), || format!("{what} was read"))?;
+    }
+    Ok(())
+}
+
+/// The extracted 1:8 array holds the emitter areas of its description.
+fn pnp_1x8_extracted() -> Result<(), String> {
+    let (pnp, cell) = pnp_1x8()?;
+    let netlist = signoff_extract(cell)?;
+    let emitters: Vec<String> = (0..pnp.groups.len()).map(|g| furl::prim::pnp::emitter(pnp.groups.len(), g)).collect();
+    let areas = extracted::pnp_areas(&netlist, &emitters, furl::prim::pnp::BASE, furl::prim::pnp::COLLECTOR).map_err(|e| e.to_string())?;
+    let described = pnp.emitter_areas();
+    println!(
+        "        furl_pnp_1x8: extracted emitters {:.4} and {:.4} um², ratio {:.4}; described {:.4} and {:.4} um², ratio {:.4}",
+        areas[0],
+        areas[1],
+        areas[1] / areas[0],
+        described[0],
+        described[1],
+        described[1] / described[0]
+    );
+    extracted::check_pnp_areas(&areas, &described).map_err(|e| e.to_string())
+}
+
+// two descriptions that name one cell
+
+fn build_same_cell_twice() -> Result<(), String> {
+    let dir = scratch("twice");
+    let out = dir.join("out");
+    std::fs::create_dir_all(&out).map_err(|e| e.to_string())?;
+    let catalogue = catalogue_path();
+    let run = Command::new(env!("CARGO_BIN_EXE_furl")).arg("build").arg(&catalogue).arg(&catalogue).arg("--out").arg(&out).output().map_err(|e| e.to_string())?;
+    harness::refused("furl build of one file twice", &run, "furl_nfet_unit")?;
+    harness::left_empty(&out)?;
+
+    let first = dir.join("first.toml");
+    let second = dir.join("second.toml");
+    std::fs::write(&first, bult_text(8, "2.0", "8.0")).map_err(|e| e.to_string())?;
+    std::fs::write(&second, bult_text(10, "2.0", "8.0")).map_err(|e| e.to_string())?;
+    let run = Command::new(env!("CARGO_BIN_EXE_furl")).arg("build").arg(&first).arg(&second).arg("--out").arg(&out).output().map_err(|e| e.to_string())?;
+    harness::refused("furl build of two files", &run, "furl_bult_case")?;
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    ensure(stderr.contains("first.toml") && stderr.contains("second.toml"), || format!("the error does not name both files: {stderr}"))?;
+    harness::left_empty(&out)
 }
