@@ -6,8 +6,8 @@ plan, and each looked for one kind of failure (normal operation, limits and mode
 every finding against the kit before the plan was fixed, for instance by running the ladder study again at 0 and 70
 C, and no requirement was eased to close a finding. The status column reflects what is built so far: the crate, the
 unit nfet and pfet, the substrate and n-well guard rings, the series-parallel mirrors, the common-centroid pair,
-the Bult dividers, the MiM array with its shield, and the sizing model with the high-pass
-schematic.
+the Bult dividers, the MiM array with its shield, the res_xhigh_po serpentine, the pnp_05v5 array, and the sizing
+model with the high-pass schematic.
 
 First plan
 ----------
@@ -79,9 +79,10 @@ First plan
        resistance extraction can fail on cells without MOS, and pex would then fail because of the tool.
      - ``parasitics = "c"`` on those cells and ``rc`` on cells with MOS, stated in the configuration.
      - ``signoff run signoff/primitives.toml``
-     - partly met: ``rc`` on the cells with MOS and ``c`` on ``furl_mim_2x3`` in signoff/primitives.toml, and
-       ``signoff run signoff/primitives.toml`` ends in SIGNOFF PASS with pex on every cell. The serpentine and
-       pnp array that take ``c`` are not built.
+     - met: ``rc`` on the cells with MOS and ``c`` on the MiM arrays, the serpentines (``furl_rxhigh``,
+       ``furl_rxhigh_wide``, ``furl_rxhigh_long``) and the pnp arrays (``furl_pnp_1x8``, ``furl_pnp_single``,
+       ``furl_pnp_large``) in signoff/primitives.toml, and ``signoff run signoff/primitives.toml`` ends in
+       SIGNOFF PASS with pex on every cell.
    * - DR-7
      - serious
      - ``make`` used to write the views and also run sign-off. A fault built with ``make`` would then start a

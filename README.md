@@ -6,8 +6,9 @@ change of ratio, stage count or size is one edit in `designs/` and a rebuild. Th
 blocks of a sub-hertz gm-C high-pass for ECG front ends and of a nanoamp relaxation oscillator.
 
 Built so far: the unit `nfet_01v8` and `pfet_01v8`, the p+ substrate and n-well guard rings, series-parallel
-mirrors of either polarity, the common-centroid pair, the Bult divider with any stage count from 2 to 16, and the
-MiM capacitor array with its met5 shield tied to the bottom plate. `designs/primitives.toml` holds one cell of
+mirrors of either polarity, the common-centroid pair, the Bult divider with any stage count from 2 to 16, the
+MiM capacitor array with its met5 shield tied to the bottom plate, the `res_xhigh_po` serpentine and the
+`pnp_05v5` array. `designs/primitives.toml` holds one cell of
 each, and `designs/sizes.toml` the same primitives at the edges of the sizes a description allows; both are
 signed off in `signoff/primitives.toml`. The weak-inversion sizing of the high-pass writes its schematic
 `furl_hpf` from `designs/hpf.toml`; its layout is not drawn yet. What is not built yet is listed in
@@ -24,6 +25,22 @@ signed off in `signoff/primitives.toml`. The weak-inversion sizing of the high-p
 `furl build DESCRIPTION.toml --out FOLDER` checks the whole description before it draws anything, so a bad
 description gives one error that names the field and writes nothing. For the high-pass it writes only the SPICE
 subcircuit, sized as below.
+
+Two description files that name one cell are refused in the same way, with the cell and both files named.
+
+A serpentine (`primitive = "rxhigh"`) takes one of the kit's widths (`w` = 0.35, 0.69, 1.41, 2.85 or 5.73 µm),
+the body length of a segment between its contact slots (`l`) and the number of segments. Each segment is one
+device, and the segments are joined in series on met1 at their heads. The shortest segment is 0.51 µm rather than
+the kit's 0.5 µm, because Magic reads the body as the marked poly less 0.08 µm at each end and asks for 0.35 µm
+of it (P+ poly.1a). The catalogue's `furl_rxhigh`, eight segments of 0.35 × 10 µm, is 588.4 kΩ by the kit's
+typical model, and its extracted netlist gives 588.36 kΩ in ngspice at tt 27 C (`cargo test --release --test
+furl rxhigh`).
+
+A pnp array (`primitive = "pnp"`) takes the kit's size (`size = "W0p68L0p68"` or `"W3p40L3p40"`), the units of
+one or two emitter groups (`groups = [1, 8]`), the grid that holds them (`rows`, `columns`), `order = "row"` or
+`"centroid"`, and `dummies = true` for a ring of dummy units around the grid. One group comes out on pin `e`,
+two on `ea` and `eb`; the bases share `b` and the collector ring is `c`. A centroid pattern places every group
+symmetric about the centre, so at most one group may have an odd count, and only on a grid with a middle place.
 
 `furl size designs/hpf.toml` fills in every `auto` of the high-pass description and prints the predicted fc at
 each process corner and each extreme of supply and temperature, the offset sigma, the white noise and the bounding
