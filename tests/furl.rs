@@ -95,6 +95,7 @@ const CASES: &[harness::Case] = &[
     ("pnp_check_limits", pnp_check_limits),
     ("pnp_netlist_refuses_garble", pnp_netlist_refuses_garble),
     ("pnp_1x8_extracted", pnp_1x8_extracted),
+    ("sizes_extracted", sizes_extracted),
     ("build_same_cell_twice", build_same_cell_twice),
 ];
 
@@ -868,6 +869,35 @@ fn pnp_1x8_extracted() -> Result<(), String> {
         described[1] / described[0]
     );
     extracted::check_pnp_areas(&areas, &described).map_err(|e| e.to_string())
+}
+
+/// Every serpentine and pnp array of designs/sizes.toml, extracted: the count and length of the segments,
+/// and the emitter areas, against the description. LVS merges the segments in series before it compares
+/// them, so only this holds each segment's length.
+fn sizes_extracted() -> Result<(), String> {
+    let design = design::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/sizes.toml")).map_err(|e| e.to_string())?;
+    let mut checked = 0;
+    for spec in &design.cells {
+        match spec {
+            Spec::Rxhigh { name, serpentine } => {
+                let netlist = signoff_extract(spec.build())?;
+                let lengths = extracted::resistor_lengths(&netlist, serpentine.model()).map_err(|e| format!("{name}: {e}"))?;
+                let described = serpentine.l as f64 / 1000.0;
+                ensure(lengths.len() == serpentine.segments as usize && lengths.iter().all(|&l| (l - described).abs() < 1e-6), || {
+                    format!("{name}: extracted lengths {lengths:?}, described {} x {described}", serpentine.segments)
+                })?;
+            }
+            Spec::Pnp { name, pnp } => {
+                let netlist = signoff_extract(spec.build())?;
+                let emitters: Vec<String> = (0..pnp.groups.len()).map(|g| furl::prim::pnp::emitter(pnp.groups.len(), g)).collect();
+                let areas = extracted::pnp_areas(&netlist, &emitters, furl::prim::pnp::BASE, furl::prim::pnp::COLLECTOR).map_err(|e| format!("{name}: {e}"))?;
+                extracted::check_pnp_areas(&areas, &pnp.emitter_areas()).map_err(|e| format!("{name}: {e}"))?;
+            }
+            _ => continue,
+        }
+        checked += 1;
+    }
+    ensure(checked == 4, || format!("{checked} serpentines and pnp arrays in designs/sizes.toml, expected 4"))
 }
 
 // two descriptions that name one cell
