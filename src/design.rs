@@ -10,9 +10,9 @@ use crate::prim::mirror::{Branch, Mirror, Order};
 use crate::prim::mos::{MosUnit, Polarity};
 use crate::prim::pair::Pair;
 use crate::prim::pnp::{self, PnpArray};
-use crate::prim::rxhigh::{self, Serpentine};
 use crate::prim::ring::RingKind;
 use crate::prim::row::ring_kind;
+use crate::prim::rxhigh::{self, Serpentine};
 use crate::tech::sky130::{Bin, PNP_05V5, RES_XHIGH_PO};
 use crate::tech::Kit;
 use serde::Deserialize;
@@ -355,7 +355,8 @@ fn serpentine(field: &str, c: &CellEntry, kit: &Kit) -> Result<Serpentine> {
         return Err(Error::new(format!("{field}w"), format!("{} um is not a width of res_xhigh_po ({} um)", um_text(w), widths.join(", "))));
     };
     let (low, high) = kit.extraction_window(model, "w").map_err(kit_error)?;
-    if !(low..high).contains(&(w as f64 / 1000.0)) {
+    let um = w as f64 / 1000.0;
+    if !(um > low && um < high) {
         return Err(Error::new(format!("{field}kit"), format!("Magic extracts {model} only for w from {low} to {high} um")));
     }
 
