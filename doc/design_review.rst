@@ -146,14 +146,16 @@ A second review of the plan found two more cases.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 36 26 16 16
+   :widths: 6 8 32 24 16 16
 
    * - id
+     - severity
      - failing case
      - fix
      - test or run
      - status
    * - R2-1
+     - minor (stretch)
      - The next stage uses ``out`` minus ``ref``, and ``ref`` has no filter, so it passes the full-band noise
        of MF4 and sink B. At 12.55 pA, gms = I/(κ·φt) ≈ 0.44 nS turns the shot noise of MF4 alone,
        sqrt(2qI) ≈ 2.0 fA/√Hz, into ≈ 4.6 µV/√Hz, or ≈ 56 µVrms from 0.5 to 150 Hz against the 20 µVrms
@@ -165,6 +167,7 @@ A second review of the plan found two more cases.
        16.6 µVrms on ``out`` minus ``ref`` with 25 pF, so the case holds and 25 pF leaves a thin margin.
      - open: hpf cell not built; the rule is in the pending row of the high-pass cell
    * - R2-2
+     - serious
      - Deleting the n-well ring that surrounds the whole high-pass core (tied to ``vdd``) passes every check. The
        planned own layout rule asks for an n-well ring only around PMOS gates, of which the high-pass has none,
        and the ring is not a device, so DRC, LVS and extraction never see it.
@@ -175,6 +178,67 @@ A second review of the plan found two more cases.
        one closed n-well ring tied to ``vdd``, and its cases ``rules_core_*`` (``cargo test --release --test
        rules``) fail a test cell whose core ring is deleted or open in nsdm. The high-pass layout and the two
        planted ring faults are not built, so the rule stays in the pending row of the planted ring fault.
+
+Review of the revised high-pass plan
+------------------------------------
+
+One reviewer who had no part in the revision read the requirements, the revised plan, this table and the
+calibration data, and ran ``furl size`` on copies of the description. The sizing to margin that answers it is
+``studies/hpf_margin.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 24 16 16
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - RV-1
+     - serious
+     - The revised floorplan put the ten-stage ladder (303.5 x 7.55 µm) along the long side of a nine-column
+       array (281.9 µm with its fence), a box of about 82,400 µm², while ``furl size`` still estimated
+       79,624 µm² from another floorplan.
+     - ``furl size`` computes the box from the floorplan that draws the cell (``src/cells/floorplan.rs``): the
+       ladder folds into the rows that give the smallest box, beside the follower pair in a strip under the
+       arrays, and the ref units are cut to the 25 pF that the ref array needs.
+     - ``size_box_is_the_layout`` (the box that ``furl size`` prints equals the laid-out cell's), and the
+       ``area`` row.
+     - met in the sizing: 288.48 x 237.42 µm = 68,491 µm² for the chosen design, equal to the drawn cell.
+   * - RV-2
+     - minor (stretch)
+     - At 100 C the tap leaked 19.6 pA and the follower sources 14.9 pA against a 13.5 pA tap, so fc at 100 C
+       was 2.70 Hz at tt and 3.06 Hz at ff with cap low, not near 1.8 Hz.
+     - ``furl size`` prints fc at 100 C, and the margin study tried the follower sources as a lever beside the
+       ladder. Followers of W/L 1/10 and ladder units of W/L 1.4/11.4 were chosen.
+     - ``fc_hot`` stretch row; ``studies/hpf_margin.rst``.
+     - predicted inside: 1.563 to 1.998 Hz at every corner and both supplies (``furl size designs/hpf.toml``),
+       with 0.1 % left at ff with cap low.
+   * - RV-3
+     - minor
+     - ``noise_band`` took ``hypot`` of two mean squares, so out minus ref printed 11.1 µVrms instead of
+       12.4 µVrms.
+     - The two nodes' mean squares add (``difference_noise`` in ``src/size.rs``).
+     - ``size_noise_adds_mean_squares`` (6.1 and 10.8 µVrms in both orders give 12.40 µVrms), and
+       ``size_noise`` against ngspice's ``.noise`` of the schematic.
+     - met: the chosen design predicts 14.15 µVrms of white noise, and ngspice gives 12.77 µVrms
+       (10.85 channel, 6.74 flicker) at tt 27 C.
+   * - RV-4
+     - minor
+     - The only fc_ratio lever with a number, W/L 1/4 ladder units, raised the sink sigma to 1.59 mV and
+       ``|mean| + 3σ`` to about 5 mV.
+     - Narrower ladder units at the same gate area, and narrower follower sources, each calibrated.
+     - ``studies/hpf_margin.rst`` (trials T1 to T10).
+     - met: T1 gives 4.98 mV; the chosen design gives 3.92 mV with the sinks at 0.76 mV a sigma.
+   * - RV-5
+     - minor
+     - fc is lowest inside the temperature range (0.767 Hz at ss, cap high, 27 C), below what the sizing
+       centred on.
+     - The points that the sizing centres and checks include 27 C at both supplies.
+     - ``size_points_take_27``, ``size_design_centred``.
+     - met: the least predicted fc is 0.744 Hz at ss, 1.98 V, 27 C.
 
 Found while building
 --------------------

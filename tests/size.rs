@@ -31,7 +31,7 @@ const CASES: &[harness::Case] = &[
     ("size_bad_target_below", || bad("below", &with("fc_target_hz = 0.894", "fc_target_hz = 0.3999"), "hpf.fc_target_hz")),
     ("size_bad_area", || bad("area", &with("stages = \"auto\"", "stages = 8"), "hpf.mim.rows, hpf.mim.columns")),
     ("size_bad_kit", || bad("kit", &with("kit = \"sky130A\"", "kit = \"nokit\""), "kit")),
-    ("size_bad_stale_unit", || bad("stale", &with("w = 4.0, l = 10.0", "w = 4.0, l = 8.0"), "hpf.follower.unit")),
+    ("size_bad_stale_unit", || bad("stale", &with("w = 1.0, l = 10.0", "w = 1.0, l = 8.0"), "hpf.follower.unit")),
     ("size_bad_calibration_missing", || bad("nodata", &with("data/calibration.toml", "data/nothing.toml"), "nothing.toml")),
     ("size_bad_calibration_garbled", bad_calibration_garbled),
     ("size_harness_owns_misses", harness_owns_misses),
