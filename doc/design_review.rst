@@ -32,11 +32,12 @@ First plan
        ``Cc``.
      - Locked rows ``passband`` (-0.1 dB or better) and ``sine_at_fc`` on the extracted netlist, and the
        ``ecg`` stretch row.
-     - partly met: the MiM array ties its met5 plane and fence to ``bot``. In ``furl_mim_2x3`` (6 units of
-       30 × 30 µm) the extracted ``top`` couples 8.04 fF to the substrate and nothing else, 0.073 % of its
-       11.02 pF to ``bot``, and that capacitance is 0.81 % over the hand value with the shield counted
-       (``cargo test --release --test furl mim_2x3_extracted``, doc/mim_check.rst). The hpf cell and its rows
-       are not built.
+     - partly met: the MiM array ties its met5 plane and fence to ``bot``, which is ``in`` in ``furl_hpf``. In
+       ``furl_mim_2x3`` (6 units of 30 × 30 µm) the extracted ``top`` couples 8.04 fF to the substrate and nothing
+       else, 0.073 % of its 11.02 pF to ``bot``, 0.81 % over the hand value with the shield counted (``cargo test
+       --release --test furl mim_2x3_extracted``, doc/mim_check.rst). The ``passband`` row is met on the extracted
+       ``furl_hpf`` at every corner and point, -0.0119 dB at worst (``signoff run signoff/hpf.toml``). The
+       ``sine_at_fc`` row and the ``ecg`` stretch row wait for their benches.
    * - DR-2
      - serious
      - The toggle stage halves the ramp rate. With ``Ct·Vth`` = 1 pC at 10 nA a ramp takes 100 µs, and ``clk``
@@ -90,7 +91,8 @@ First plan
      - ``make views`` only writes views and is the ``build`` of every fault, and ``make`` and ``make test`` run
        sign-off once for each configuration.
      - The Makefile, and the ``[[fault]]`` entries with ``build = "make views"``.
-     - met by the Makefile
+     - met: the seven ``[[fault]]`` entries of ``signoff/hpf.toml`` build with ``make views``, and the fault run
+       of ``signoff run signoff/hpf.toml`` catches all seven.
    * - DR-8
      - minor
      - Because 43 is prime the array could only be one row of 43 units, 1,326 µm long. The area was also a sum of
@@ -98,9 +100,9 @@ First plan
      - The sizing chooses the array's rows and columns (42 units as 6 × 7, 76.4 pF), and the area is budgeted
        as a bounding box of about 50,000 µm².
      - ``area`` row.
-     - partly met: ``furl size`` picks the rows and columns. Leakage lifts fc at 70 C, so the centred design
-       needs more capacitance than the plan's 42 units, and with the 25 pF ref array of R2-1 it is 5 × 9 units
-       (81.8 pF) over 2 × 9 ref units, an estimated box of 79,624 µm². The area row waits for the layout.
+     - met: ``furl size`` picks the rows and columns and computes the bounding box from the drawn floorplan
+       (RV-1). The design holds 5 × 9 units (81.8 pF) over 2 × 9 ref units cut to 25.0 pF, and the ``area`` row
+       measures 68,491 µm² on the laid-out cell (``signoff run signoff/hpf.toml``).
    * - DR-9
      - minor
      - ``set rndseed`` inside an ngspice loop does not pin the draw (reruns gave σ from 0.57 to 0.72 mV), and
@@ -165,7 +167,9 @@ A second review of the plan found two more cases.
      - ``noise`` stretch row on ``out`` minus ``ref``. The study ``studies/run studies/ref_noise.sp`` (tt,
        27 C, mirror sinks so that their noise is modelled) gives 77.8 µVrms on ``ref`` with 50 fF and
        16.6 µVrms on ``out`` minus ``ref`` with 25 pF, so the case holds and 25 pF leaves a thin margin.
-     - open: hpf cell not built; the rule is in the pending row of the high-pass cell
+     - partly met: ``furl_hpf`` carries 2 × 9 ref units of 30 × 22.885 µm, 25.0 pF at the nominal corner, from
+       ``ref`` to ``vss``, with their own met5 shield on ``vss``. The noise bench on ``out`` minus ``ref`` is not
+       built, so the rule stays in the pending row of the high-pass cell.
    * - R2-2
      - serious
      - Deleting the n-well ring that surrounds the whole high-pass core (tied to ``vdd``) passes every check. The
@@ -206,7 +210,8 @@ calibration data, and ran ``furl size`` on copies of the description. The sizing
        arrays, and the ref units are cut to the 25 pF that the ref array needs.
      - ``size_box_is_the_layout`` (the box that ``furl size`` prints equals the laid-out cell's), and the
        ``area`` row.
-     - met in the sizing: 288.48 x 237.42 µm = 68,491 µm² for the chosen design, equal to the drawn cell.
+     - met: 288.48 x 237.42 µm = 68,491 µm² for the chosen design, equal to the drawn cell and to the ``area``
+       figure of ``signoff run signoff/hpf.toml``.
    * - RV-2
      - minor (stretch)
      - At 100 C the tap leaked 19.6 pA and the follower sources 14.9 pA against a 13.5 pA tap, so fc at 100 C
@@ -239,6 +244,17 @@ calibration data, and ran ``furl size`` on copies of the description. The sizing
      - The points that the sizing centres and checks include 27 C at both supplies.
      - ``size_points_take_27``, ``size_design_centred``.
      - met: the least predicted fc is 0.744 Hz at ss, 1.98 V, 27 C.
+   * - RV-6
+     - minor
+     - The plan put the high-pass layout and its fc row in one step and the faults that test them two steps
+       later, so for a while a moved tap or a quartered array would have passed CI.
+     - tap_moved, mim_quarter_fc, mim_quarter_lvs, follower_short and metal_spacing land with the layout, and
+       the two ring faults with ``furl rules``.
+     - The ``[[fault]]`` entries of ``signoff/hpf.toml``.
+     - met: all seven are caught in ``signoff run signoff/hpf.toml``. tap_moved takes fc to 1.70 to 2.44 Hz,
+       out of the window at 10 of the 20 points; mim_quarter_fc to 2.75 to 3.65 Hz; mim_quarter_lvs and
+       follower_short fail lvs; metal_spacing fails m1.2; the ring faults make ``furl rules`` print "in no
+       substrate ring" and "core: in no n-well ring".
 
 Found while building
 --------------------
@@ -279,8 +295,11 @@ Found while building
        The output unit's drain alone (0.72 µm² at 0.5 V) leaks about 0.27 pA against 13 pA of tap current.
      - The sink drains on ``out`` and ``ref`` add leakage that does not scale with the bias, which lowers
        fc_ratio at 70 C (DR-10).
-     - Stretch row ``bult10_ratio_temp`` of ``signoff/primitives.toml``.
-     - open: held by the high-pass rows once the cell is built
+     - Stretch row ``bult10_ratio_temp`` of ``signoff/primitives.toml``; the margin study; the ``fc`` row and
+       the ``fc_hot`` stretch row of ``signoff/hpf.toml``.
+     - partly met: the margin study (``studies/hpf_margin.rst``) narrowed the follower sources to W = 1 µm and
+       the ladder units to W = 1.4 µm, which lifts the predicted least fc_ratio to 1.885 and holds fc at 100 C
+       inside the window (1.545 to 1.976 Hz on the extracted cell). The ``fc_ratio`` row waits for its bench.
    * - B-3
      - minor
      - Magic counts met4 over a MiM top plate as coupling to the met3 bottom plate below, although the capm lies
@@ -289,4 +308,31 @@ Found while building
      - The array reaches its top plates through narrow met4 runners, one a column, so the extracted value
        stays within 1 % of the hand value. A full-sheet top plate would read a few percent high.
      - ``mim_2x3_extracted`` in ``cargo test``.
-     - met for the MiM array; the hpf cell must keep its top-plate wiring as runners
+     - met: both arrays of ``furl_hpf`` keep the runners, and the extracted fc at tt 27 C is 0.15 % under the
+       sizing model's (``size_fc_extracted``).
+   * - B-4
+     - minor
+     - Two substrate rings placed side by side at their drawn boxes leave their taps 0.25 µm apart, because each
+       box includes the psdm that encloses its tap by 0.125 µm, and difftap.3 asks 0.27 µm.
+     - The floorplan overlaps the ladder's and the pair's boxes by both enclosures, so that the taps touch and
+       merge into one 1 µm wide side.
+     - ``signoff run signoff/hpf.toml`` (drc).
+     - met
+   * - B-5
+     - minor
+     - The gate track ``gb`` of an A B B A pair holds one rise, so it is one via pad long and no via2 fits on it
+       clear of the via1. The first layout left it, and one ladder output, unconnected, which LVS caught.
+     - A primitive carries the tracks that a cell will reach to given points (``reach`` in ``src/prim/row.rs``):
+       the pair's gate tracks to its last unit, the ladder's outputs past the end dummy.
+     - ``signoff run signoff/hpf.toml`` (lvs).
+     - met
+   * - B-6
+     - minor
+     - The tap_moved fault raises fc 2.3 to 2.4 times on the extracted cell (1.70 to 2.44 Hz against 0.75 to
+       1.01 Hz), not the 4 times of two ideal halvings, and leaves the window at 10 of the 20 points. The two
+       stages past the new tap stay in the ladder, and the 2R branch of the ninth stage still feeds the tapped node
+       through r8.
+     - None: the fault is caught by the ``fc`` row as planted, and the design is not weakened to catch it more
+       widely.
+     - The tap_moved ``[[fault]]`` of ``signoff/hpf.toml``.
+     - met

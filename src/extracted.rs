@@ -254,3 +254,50 @@ pub fn resistor_lengths(netlist: &Netlist, model: &str) -> Result<Vec<f64>> {
     }
     Ok(lengths)
 }
+
+/// Junction area (um²) and perimeter (um) that the MOS devices put on one net.
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct Junction {
+    pub area: f64,
+    pub perimeter: f64,
+}
+
+/// The net of a node: an extracted net's pieces are named `NET__piece`.
+pub fn net_of(node: &str) -> &str {
+    node.split("__").next().unwrap_or(node)
+}
+
+/// Junctions by net: each MOS device's `ad` and `pd` on its drain's net, `as` and `ps` on its source's.
+/// A device with no junction parameters is refused, because it would count as none.
+pub fn junctions(netlist: &Netlist) -> Result<BTreeMap<String, Junction>> {
+    let mut nets: BTreeMap<String, Junction> = BTreeMap::new();
+    for mos in netlist.instances.iter().filter(|i| i.model.contains("fet_")) {
+        if mos.nodes.len() != 4 {
+            return Err(Error::new(&mos.name, format!("has {} nodes, not drain, gate, source and body", mos.nodes.len())));
+        }
+        for (node, area, perimeter) in [(&mos.nodes[0], "ad", "pd"), (&mos.nodes[2], "as", "ps")] {
+            let get = |key: &str| mos.parameters.get(key).copied().ok_or_else(|| Error::new(&mos.name, format!("has no {key}")));
+            let j = nets.entry(net_of(node).to_string()).or_default();
+            j.area += get(area)?;
+            j.perimeter += get(perimeter)?;
+        }
+    }
+    Ok(nets)
+}
+
+/// Every named net carries no more junction in the extracted netlist than in the schematic, and is in both.
+pub fn check_junctions(schematic: &BTreeMap<String, Junction>, extracted: &BTreeMap<String, Junction>, nets: &[String]) -> Result<()> {
+    const SLACK: f64 = 1e-6;
+    for net in nets {
+        let (Some(s), Some(e)) = (schematic.get(net), extracted.get(net)) else {
+            return Err(Error::new(net, "is not in both netlists"));
+        };
+        if e.area > s.area + SLACK || e.perimeter > s.perimeter + SLACK {
+            return Err(Error::new(
+                net,
+                format!("extracted {:.4} um² and {:.3} um, the schematic {:.4} um² and {:.3} um", e.area, e.perimeter, s.area, s.perimeter),
+            ));
+        }
+    }
+    Ok(())
+}

@@ -44,6 +44,10 @@ const CASES: &[harness::Case] = &[
     ("size_limits_are_the_specification", limits_are_the_specification),
     ("size_bad_stages_deep", || bad("deep", &with("stages = \"auto\"", "stages = 12"), "fc_ratio")),
     ("size_bad_fixed_array", bad_fixed_array),
+    ("size_junctions_summed", junctions_summed),
+    ("size_junction_check_limits", junction_check_limits),
+    ("size_junctions_extracted", junctions_extracted),
+    ("size_fc_extracted", fc_extracted),
 ];
 
 fn main() {
@@ -531,4 +535,95 @@ fn bad_fixed_array() -> Result<(), String> {
     let text = with("stages = \"auto\"", &format!("stages = {}", sizing.hpf.divider.stages))
         .replacen("rows = \"auto\"\ncolumns = \"auto\"", "rows = 1\ncolumns = 4", 1);
     bad("fixed", &text, "fc")
+}
+
+// the drawn cell against its schematic
+
+/// Writes the views of the committed design under build/ and extracts the cell with `signoff extract`.
+fn extract_hpf(sizing: &Sizing) -> Result<String, String> {
+    furl::design::write_views(&[sizing.hpf.layout()], &root().join("build")).map_err(|e| e.to_string())?;
+    let run = Command::new("signoff")
+        .args(["extract", "signoff/hpf.toml", "furl_hpf"])
+        .current_dir(root())
+        .output()
+        .map_err(|e| format!("signoff: {e}"))?;
+    ensure(run.status.success(), || format!("signoff extract failed: {}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr)))?;
+    std::fs::read_to_string(root().join("build/extracted/furl_hpf.spice")).map_err(|e| e.to_string())
+}
+
+fn junctions_summed() -> Result<(), String> {
+    use furl::extracted::{junctions, parse};
+    let lines = ["Xa n__p1 g s b sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.2 ps=1 w=1 l=1", "Xb s g n__p2 b sky130_fd_pr__nfet_01v8 ad=0.1 pd=0.5 as=0.25 ps=2 w=1 l=1"];
+    for order in [[0, 1], [1, 0]] {
+        let text = format!(".subckt x n s g b\n{}\n{}\n.ends x\n", lines[order[0]], lines[order[1]]);
+        let j = junctions(&parse("case", &text).map_err(|e| e.to_string())?).map_err(|e| e.to_string())?;
+        ensure((j["n"].area - 0.75).abs() < 1e-12 && (j["n"].perimeter - 5.0).abs() < 1e-12, || format!("n: {:?}", j["n"]))?;
+        ensure((j["s"].area - 0.3).abs() < 1e-12 && (j["s"].perimeter - 1.5).abs() < 1e-12, || format!("s: {:?}", j["s"]))?;
+    }
+    let missing = ".subckt x n s g b\nXa n g s b sky130_fd_pr__nfet_01v8 pd=3 as=0.2 ps=1 w=1 l=1\n.ends x\n";
+    ensure(junctions(&parse("case", missing).map_err(|e| e.to_string())?).is_err(), || "a device with no ad was read".into())?;
+    let short = ".subckt x n s g\nXa n g s sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.2 ps=1 w=1 l=1\n.ends x\n";
+    ensure(junctions(&parse("case", short).map_err(|e| e.to_string())?).is_err(), || "a device with three nodes was read".into())?;
+    ensure(parse("case", "Xa n g s b sky130_fd_pr__nfet_01v8 ad=x\n").is_err(), || "a garbled netlist was read".into())
+}
+
+fn junction_check_limits() -> Result<(), String> {
+    use furl::extracted::{check_junctions, Junction};
+    let schematic: std::collections::BTreeMap<String, Junction> = [("out".to_string(), Junction { area: 0.72, perimeter: 5.44 })].into_iter().collect();
+    let with = |area: f64, perimeter: f64| -> std::collections::BTreeMap<String, Junction> { [("out".to_string(), Junction { area, perimeter })].into_iter().collect() };
+    let nets = ["out".to_string()];
+    check_junctions(&schematic, &with(0.72, 5.44), &nets).map_err(|e| format!("equal: {e}"))?;
+    check_junctions(&schematic, &with(0.36, 2.72), &nets).map_err(|e| format!("less: {e}"))?;
+    ensure(check_junctions(&schematic, &with(0.72002, 5.44), &nets).is_err(), || "more area passed".into())?;
+    ensure(check_junctions(&schematic, &with(0.72, 5.44002), &nets).is_err(), || "more perimeter passed".into())?;
+    ensure(check_junctions(&schematic, &with(0.72, 5.44), &["ref".to_string()]).is_err(), || "a missing net passed".into())
+}
+
+/// `out`, `ref` and every node of the ladder carry no more junction in the extracted netlist than in the
+/// schematic, because Magic takes the areas and perimeters from the drawn diffusion.
+fn junctions_extracted() -> Result<(), String> {
+    use furl::extracted::{check_junctions, junctions, parse};
+    let (_, _, sizing) = sized()?;
+    let extracted = junctions(&parse("furl_hpf extracted", &extract_hpf(&sizing)?).map_err(|e| e.to_string())?).map_err(|e| e.to_string())?;
+    let schematic = junctions(&parse("furl_hpf schematic", &sizing.hpf.netlist()).map_err(|e| e.to_string())?).map_err(|e| e.to_string())?;
+    let ladder: Vec<String> = sizing
+        .hpf
+        .divider
+        .build("ladder")
+        .devices
+        .iter()
+        .flat_map(|d| [d.terminals[0].clone(), d.terminals[2].clone()])
+        .filter(|n| !["ibias", "vss", "outa", "outb"].contains(&n.as_str()))
+        .collect::<std::collections::BTreeSet<_>>()
+        .into_iter()
+        .collect();
+    let mut nets = vec!["out".to_string(), "ref".to_string()];
+    nets.extend(ladder);
+    println!("        | net | schematic um² | extracted um² | schematic um | extracted um |");
+    for net in &nets {
+        let (s, e) = (schematic.get(net).copied().unwrap_or_default(), extracted.get(net).copied().unwrap_or_default());
+        println!("        | {net} | {:.4} | {:.4} | {:.3} | {:.3} |", s.area, e.area, s.perimeter, e.perimeter);
+    }
+    check_junctions(&schematic, &extracted, &nets).map_err(|e| e.to_string())
+}
+
+/// furl size's fc at tt 27 C against the .ac of the extracted netlist.
+fn fc_extracted() -> Result<(), String> {
+    let (_, cal, sizing) = sized()?;
+    let netlist = extract_hpf(&sizing)?;
+    let dir = scratch("fc_extracted");
+    let deck = format!(
+        "* furl_hpf extracted, fc at tt, 27 C, 1.8 V\n{}\
+         .control\nset num_threads=1\nset numdgt=8\nac dec 100 0.01 1k\n\
+         meas ac gain_db find vdb(out) at=100\nlet edge = gain_db - 3\nmeas ac fc when vdb(out)=edge\n\
+         let fc_hz = fc\nprint fc_hz gain_db\n.endc\n.end\n",
+        header("tt", 27.0, "")
+    );
+    let jobs = [job(&dir, &netlist, deck)?];
+    let log = calibrate::run(&jobs, 1).remove(0).map_err(|e| e.to_string())?;
+    let measured = value(&read_values(&log), "fc_hz").map_err(|e| e.to_string())?;
+    let op = Model::new(&cal).op("tt", 27.0, 1.8, sizing.hpf.divider.stages, 10e-9).map_err(|e| e.to_string())?;
+    let predicted = op.fc(sizing.cc);
+    println!("        extracted, tt 27 C: model {predicted:.4} Hz, ngspice .ac {measured:.4} Hz, {:+.2} %", (predicted / measured - 1.0) * 100.0);
+    within(predicted, measured, 0.05)
 }

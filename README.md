@@ -6,13 +6,12 @@ change of ratio, stage count or size is one edit in `designs/` and a rebuild. Th
 blocks of a sub-hertz gm-C high-pass for ECG front ends and of a nanoamp relaxation oscillator.
 
 Built so far: the unit `nfet_01v8` and `pfet_01v8`, the p+ substrate and n-well guard rings, series-parallel
-mirrors of either polarity, the common-centroid pair, the Bult divider with any stage count from 2 to 16, the
-MiM capacitor array with its met5 shield tied to the bottom plate, the `res_xhigh_po` serpentine and the
-`pnp_05v5` array. `designs/primitives.toml` holds one cell of
-each, and `designs/sizes.toml` the same primitives at the edges of the sizes a description allows; both are
-signed off in `signoff/primitives.toml`. The weak-inversion sizing of the high-pass writes its schematic
-`furl_hpf` from `designs/hpf.toml`; its layout is not drawn yet. What is not built yet is listed in
-`signoff/pending`.
+mirrors of either polarity, the common-centroid pair, the Bult divider with any stage count from 2 to 16 in one to
+four rows, the MiM capacitor array with its met5 shield tied to the bottom plate, the `res_xhigh_po` serpentine
+and the `pnp_05v5` array. `designs/primitives.toml` holds one cell of each, and `designs/sizes.toml` the same
+primitives at the edges of the sizes a description allows; both are signed off in `signoff/primitives.toml`. The
+high-pass `furl_hpf` is sized by `furl size` and drawn whole from `designs/hpf.toml`, and `signoff/hpf.toml` signs
+it off. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -21,11 +20,15 @@ signed off in `signoff/primitives.toml`. The weak-inversion sizing of the high-p
 | `make views` | builds the `furl` binary and writes `build/gds`, `build/spice` and `build/lef` for every cell in `designs/` |
 | `make` | `make views`, then `signoff run` on each configuration in `signoff/`, side by side |
 | `make test` | `make views`, `furl rules` on every cell in `build/gds`, `cargo test`, then the same sign-off runs; fails when the rule fails or any run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR` |
+| `furl size designs/hpf.toml` | sizes the high-pass and prints its predicted figures against the specification's limits and our own aims |
+| `furl calibrate designs/hpf.toml` | writes `data/calibration.toml` from ngspice runs on the kit |
 | `furl ratio designs/primitives.toml designs/sizes.toml` | prints, for each mirror, every branch's current over the reference's as the kit's models give it, at tt 27 C and at its least and greatest over the corners and 0 to 70 C |
+| `furl compose designs/primitives.toml designs/sizes.toml` | writes `data/composition.toml`, the series composition that `furl ratio` reads |
+| `furl rules build/gds/*.gds` | furl's own guard-ring rule on written GDS |
 
 `furl build DESCRIPTION.toml --out FOLDER` checks the whole description before it draws anything, so a bad
-description gives one error that names the field and writes nothing. For the high-pass it writes only the SPICE
-subcircuit, sized as below.
+description gives one error that names the field and writes nothing. For the high-pass it sizes the description
+first and refuses it when a predicted figure misses a binding row of the specification.
 
 Two description files that name one cell are refused in the same way, with the cell and both files named.
 
@@ -43,12 +46,24 @@ one or two emitter groups (`groups = [1, 8]`), the grid that holds them (`rows`,
 two on `ea` and `eb`; the bases share `b` and the collector ring is `c`. A centroid pattern places every group
 symmetric about the centre, so at most one group may have an odd count, and only on a grid with a middle place.
 
+## The high-pass
+
 `furl size designs/hpf.toml` fills in every `auto` of the high-pass description and prints the predicted fc at
-each process corner and each extreme of supply and temperature, the offset sigma, the white noise and the bounding
-box. It reads `data/calibration.toml`, which `furl calibrate designs/hpf.toml` writes from 23 single-threaded
-ngspice runs on the kit, four at a time (about a minute). Calibrate again whenever a device unit, the follower
-count, the bias or the supply range of the description changes, because `furl size` refuses data taken with other
-values.
+every process corner, at 1.62 and 1.98 V and at 0, 27 and 70 C, and at 100 C for the stretch row fc_hot, with fc
+at twice the bias over fc beside each. It then gives each figure against the specification's limit and against our
+own aim: fc_ratio at least 1.85, a box of at most 70,000 µm² and an offset `|mean| + 3σ` of at most 4 mV. The box
+is the bounding box of the floorplan that draws the cell. A description whose fixed sizes miss a binding row, or
+for which no automatic size meets them all, is refused with the row named. The sizing reads
+`data/calibration.toml`, which `furl calibrate designs/hpf.toml` writes from 23 single-threaded ngspice runs on
+the kit, four at a time (about a minute). Calibrate again whenever a device unit, the follower count, the bias or
+the supply range of the description changes, because `furl size` refuses data taken with other values.
+
+The committed design has ten stages of W/L 1.4/11.4 ladder units folded into three rows, followers of W/L 1/10 two
+a side, `Cc` of 5 x 9 units of 30 x 30 µm (81.8 pF) and `ref` of 2 x 9 units cut to 25.0 pF. `studies/hpf_margin.rst`
+gives the trials that led to it. On its extracted netlist `signoff run signoff/hpf.toml` measures fc from 0.753 to
+1.007 Hz over every corner, supply and temperature, a passband gain of -0.012 dB at worst, 0.030 nA on the vdd pin
+and a box of 68,491 µm², and catches its seven planted faults. `doc/hpf_layout.rst` describes the floorplan and
+holds the extracted junctions against the schematic's.
 
 A mirror branch of p strings of s units does not carry p/s of the reference on the kit's models. Four W/L 2/8 nfet
 units in series carry 0.291 of one unit, not 0.25 (`furl compose`, 10 nA, tt 27 C, drain at the diode's voltage).
@@ -115,11 +130,11 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 | `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `cells/{hpf,floorplan}`, `design`, `size`, `calibrate`, `ratio`, `compose`, `extracted`, `rules`, `bin/furl.rs` |
 | `designs/` | the descriptions that `furl build` reads |
 | `data/` | the data that `furl calibrate` and `furl compose` write, committed |
-| `benches/` | ngspice decks that the sign-off runs |
+| `benches/` | ngspice decks that the sign-off runs, the high-pass's under `benches/hpf/` |
 | `signoff/` | configurations, the locked limits copies and `pending` |
-| `tests/` | cargo tests; `tests/misses` lists cases that fail and stay in |
-| `studies/` | decks run outside CI with `studies/run DECK.sp`, and their notes |
-| `doc/` | the design review table and the MiM array's capacitance check |
+| `tests/` | cargo tests; `tests/misses` lists cases that fail and stay in; `tests/faults` holds the planted faults |
+| `studies/` | decks run outside CI with `studies/run DECK.sp`, the margin study of the high-pass, and their notes |
+| `doc/` | the design review table, the MiM array's capacitance check and the high-pass layout |
 
 The rule values that the generators draw to are in `src/tech/sky130.rs`, each under the kit's rule name. `Kit::open`
 reads the kit's KLayout deck and Magic technology file and refuses to draw if any value differs from the kit's.
