@@ -178,10 +178,10 @@ A second review of the plan found two more cases.
      - ``furl rules`` also requires a closed n-well ring tied to ``vdd`` around the core of ``furl_hpf``, and a
        second planted fault deletes that ring.
      - ``furl rules`` on ``furl_hpf``, and the planted fault that deletes the n-well ring.
-     - partly met: ``furl rules`` requires of ``furl_hpf`` that every device, MiM capm included, lies inside
-       one closed n-well ring tied to ``vdd``, and its cases ``rules_core_*`` (``cargo test --release --test
-       rules``) fail a test cell whose core ring is deleted or open in nsdm. The high-pass layout and the two
-       planted ring faults are not built, so the rule stays in the pending row of the planted ring fault.
+     - met: ``furl rules`` requires of ``furl_hpf`` that every device, MiM capm included, lies inside one closed
+       n-well ring tied to ``vdd``, and the built cell passes it. The fault nwell_ring_deleted leaves the loop out
+       of the layout and the rule prints "core: in no n-well ring"; ring_deleted leaves out the substrate rings and
+       it prints "in no substrate ring" (``signoff run signoff/hpf.toml``, faults).
 
 Review of the revised high-pass plan
 ------------------------------------

@@ -141,14 +141,14 @@ reads the kit's KLayout deck and Magic technology file and refuses to draw if an
 
 ## CI time
 
-Wall time of `.ci/run` on a clean clone with an empty HOME (so cargo fetches every crate), and of each sign-off
-run after it, on this machine's 8 cores and again with our own processes held to two cores by `taskset -c 0,1`.
+Wall time of `.ci/run` on a clean clone with an empty HOME (so cargo fetches every crate), with our own processes
+held to two cores by `taskset -c 0,1` on this 8-core machine.
 
-| run | 8 cores | 2 cores |
-|---|---|---|
-| `.ci/run`, whole | 82 s | 155 s |
-| `signoff run signoff/primitives.toml` | 9 s | 20 s |
-| `signoff run signoff/hpf.toml` (every row pending) | 1 s | under 1 s |
+| run | 2 cores |
+|---|---|
+| `.ci/run`, whole | 9 min 23 s |
+| `signoff run signoff/primitives.toml`, its slowest check (pex) | 48 s |
+| `signoff run signoff/hpf.toml`, its spec check and its seven faults | 57 s and 182 s |
 
-Most of the rest is the build and `cargo test`, whose sizing cases run about 40 ngspice decks. The figures will
-grow with the high-pass benches, about 370 ngspice runs or 35 CPU-minutes.
+The rest is the build and `cargo test`, whose sizing cases run about 60 ngspice decks and two extractions of the
+high-pass.
