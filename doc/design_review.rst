@@ -36,8 +36,9 @@ First plan
        ``furl_mim_2x3`` (6 units of 30 × 30 µm) the extracted ``top`` couples 8.04 fF to the substrate and nothing
        else, 0.073 % of its 11.02 pF to ``bot``, 0.81 % over the hand value with the shield counted (``cargo test
        --release --test furl mim_2x3_extracted``, doc/mim_check.rst). The ``passband`` row is met on the extracted
-       ``furl_hpf`` at every corner and point, -0.0119 dB at worst (``signoff run signoff/hpf.toml``). The
-       ``sine_at_fc`` row and the ``ecg`` stretch row wait for their benches.
+       ``furl_hpf`` at every corner and point, -0.0119 dB at worst, a sine at the measured fc comes out at 0.7083
+       of its input at tt (``sine_at_fc``), and the ECG triangles' peak error is 0.53 to 0.68 % over the five
+       corners (``ecg``, stretch), all in ``signoff run signoff/hpf.toml``.
    * - DR-2
      - serious
      - The toggle stage halves the ramp rate. With ``Ct·Vth`` = 1 pC at 10 nA a ramp takes 100 µs, and ``clk``
@@ -73,7 +74,9 @@ First plan
        the typical and both extreme corners (240 runs) and stretch rows at each corner, all inside
        100 CPU-min timed on two cores.
      - CI time measured with ``taskset -c 0,1``, in the CI time table of the README.
-     - met: CI time table of the README, timed again as the hpf rows land
+     - met: every row of ``signoff/hpf.limits.toml`` is measured at its corners and points, 361 ngspice runs on
+       the extracted cell with the offset's 240, and ``.ci/run`` ends within the time that the README's CI table
+       gives for two cores.
    * - DR-6
      - serious
      - Extracting ``rc`` everywhere takes in the MiM array, the serpentine, the pnp array and lone rings. Magic's
@@ -110,8 +113,10 @@ First plan
      - Our Monte Carlo starts one process per sample with ``.option seed=K``. A test runs one seed twice and
        checks that σ is above zero for the set, and the 0.6 mV of the study is given as an estimate.
      - Own mismatch test (``size_offset_monte_carlo``).
-     - met: 20 samples at tt_mm, one ngspice process each with ``.option seed=K``, give 0.835 mV against the
-       0.840 mV Pelgrom prediction, and seed 7 run again gives the same offset.
+     - met: for the design of the time, 20 samples at tt_mm, one ngspice process each with ``.option seed=K``,
+       gave 0.835 mV against the 0.840 mV Pelgrom prediction, and for the chosen design 1.093 mV against
+       1.304 mV; seed 7 run again gives the same offset. The ``offset`` row of the sign-off draws its 20 samples
+       with the tool's own fixed seeds.
    * - DR-10
      - minor
      - Under the kit's ``.option scale=1.0u``, ``ad=0.58p`` means no junction at all, and the studies had none.
@@ -119,9 +124,10 @@ First plan
      - Junction areas and perimeters in plain µm² and µm, small diffusions on ``out`` and the deep ladder nodes,
        and fc_ratio at 70 C with fc_hot in the crossings study.
      - ``fc_ratio`` row, crossings study.
-     - partly met: the generated SPICE of the unit nfet gives junctions in µm² and µm, while the fc_ratio row
-       and the crossings study are not built. With those junctions the ten-stage divider divides by 692
-       at tt 70 C instead of 762 (``signoff sim signoff/primitives.toml bult --schematic --at temp=70``).
+     - partly met: junctions go out in µm² and µm, the extracted cell carries no more junction on ``out``,
+       ``ref`` and the ladder's nodes than the schematic (``size_junctions_extracted``, doc/hpf_layout.rst),
+       and the ``fc_ratio`` row is met on the extracted cell at every corner and point, 1.8826 at worst (ss with
+       cap high, 70 C, 1.62 V; ``signoff run signoff/hpf.toml``). The crossings study is not run.
    * - DR-11
      - minor
      - An ABBA pair leaves two end diffusions on ``out`` and one shared diffusion on ``ref``. At 70 C that is
@@ -130,8 +136,11 @@ First plan
      - Both followers get the same source diffusion geometry, and the offset budget becomes 3.7 mV.
      - ``offset`` row; the own test ``pair_order_and_sources`` checks the ABBA order and that both sides'
        sources have the same junction area and perimeter.
-     - partly met: ``furl_ccpair`` draws every unit on its own diffusion and is signed off in
-       ``signoff/primitives.toml``; the offset row waits for the hpf cell
+     - met: every unit of the pair has its own diffusion, so ``out`` and ``ref`` carry the same junction
+       (1.224 µm² and 8.96 µm each, extracted). The ``offset`` row's 20 samples give a mean of -0.12 mV and a
+       sigma of 1.41 mV at every corner and point it names, ``|mean| + 3σ`` = 4.34 mV against the 6 mV limit
+       (``signoff run signoff/hpf.toml``). Our own aim of 4 mV is missed by 0.34 mV; the sizing predicted
+       3.92 mV with a sigma of 1.307 mV.
    * - DR-12
      - minor
      - The studies took ``κ`` from W/L 2/10 devices and the offset from W/L 4/10, so they did not describe the
@@ -167,9 +176,10 @@ A second review of the plan found two more cases.
      - ``noise`` stretch row on ``out`` minus ``ref``. The study ``studies/run studies/ref_noise.sp`` (tt,
        27 C, mirror sinks so that their noise is modelled) gives 77.8 µVrms on ``ref`` with 50 fF and
        16.6 µVrms on ``out`` minus ``ref`` with 25 pF, so the case holds and 25 pF leaves a thin margin.
-     - partly met: ``furl_hpf`` carries 2 × 9 ref units of 30 × 22.885 µm, 25.0 pF at the nominal corner, from
-       ``ref`` to ``vss``, with their own met5 shield on ``vss``. The noise bench on ``out`` minus ``ref`` is not
-       built, so the rule stays in the pending row of the high-pass cell.
+     - met: ``furl_hpf`` carries 2 × 9 ref units of 30 × 22.885 µm, 25.0 pF at the nominal corner, from ``ref``
+       to ``vss``, with their own met5 shield on ``vss``, and the ``noise`` bench integrates ``out`` minus
+       ``ref`` from 0.5 to 150 Hz: 11.99 to 13.46 µVrms over the five corners on the extracted cell against the
+       20 µVrms stretch limit (``signoff run signoff/hpf.toml``).
    * - R2-2
      - serious
      - Deleting the n-well ring that surrounds the whole high-pass core (tied to ``vdd``) passes every check. The
@@ -297,9 +307,10 @@ Found while building
        fc_ratio at 70 C (DR-10).
      - Stretch row ``bult10_ratio_temp`` of ``signoff/primitives.toml``; the margin study; the ``fc`` row and
        the ``fc_hot`` stretch row of ``signoff/hpf.toml``.
-     - partly met: the margin study (``studies/hpf_margin.rst``) narrowed the follower sources to W = 1 µm and
+     - met: the margin study (``studies/hpf_margin.rst``) narrowed the follower sources to W = 1 µm and
        the ladder units to W = 1.4 µm, which lifts the predicted least fc_ratio to 1.885 and holds fc at 100 C
-       inside the window (1.545 to 1.976 Hz on the extracted cell). The ``fc_ratio`` row waits for its bench.
+       inside the window (1.545 to 1.976 Hz on the extracted cell). The ``fc_ratio`` row is met at every corner and
+       point of the extracted cell, 1.8826 at worst.
    * - B-3
      - minor
      - Magic counts met4 over a MiM top plate as coupling to the met3 bottom plate below, although the capm lies

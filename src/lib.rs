@@ -9,6 +9,7 @@ pub mod design;
 pub mod error;
 pub mod extracted;
 pub mod geom;
+pub mod measure;
 pub mod prim;
 pub mod rules;
 pub mod ratio;

@@ -6,7 +6,8 @@ const USAGE: &str = "usage: furl build DESCRIPTION.toml [...] --out FOLDER
        furl calibrate DESCRIPTION.toml [--work FOLDER]
        furl rules [--core CELL ...] GDS [...]
        furl compose DESCRIPTION.toml [...] [--work FOLDER]
-       furl ratio DESCRIPTION.toml [...]";
+       furl ratio DESCRIPTION.toml [...]
+       furl measure sine|thd|ecg WAVE [FC]";
 
 fn build(args: &[String]) -> Result<(), String> {
     let mut files = Vec::new();
@@ -182,6 +183,32 @@ fn ratio(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+/// The figures of the sine, thd and ecg benches, from the waveform a deck wrote with wrdata.
+fn measure(args: &[String]) -> Result<(), String> {
+    use furl::measure;
+    let err = |e: furl::Error| e.to_string();
+    match args {
+        [kind, wave, fc] if kind == "sine" => {
+            let text = std::fs::read_to_string(fc).map_err(|e| format!("{fc}: can't read: {e}"))?;
+            let expected = measure::printed(fc, &text, "fc_hz").map_err(err)?;
+            let (gain, f) = measure::sine_gain(&measure::read(Path::new(wave), 2).map_err(err)?, expected).map_err(|e| format!("{wave}: {}", e.message))?;
+            println!("gain_at_fc = {gain:.6}\nsine_hz = {f:.6}");
+        }
+        [kind, wave] if kind == "thd" => {
+            let (thd, f) = measure::thd_pct(&measure::read(Path::new(wave), 2).map_err(err)?).map_err(|e| format!("{wave}: {}", e.message))?;
+            println!("thd_pct = {thd:.6}\nthd_hz = {f:.4}");
+        }
+        [kind, wave] if kind == "ecg" => {
+            let peaks = measure::triangles(&measure::read(Path::new(wave), 2).map_err(err)?).map_err(|e| format!("{wave}: {}", e.message))?;
+            let [small, large] = measure::last_two(&peaks).map_err(|e| format!("{wave}: {}", e.message))?;
+            println!("peak_error_pct = {:.4}", measure::worse(small.error_pct(), large.error_pct()));
+            println!("small_error_pct = {:.4}\nlarge_error_pct = {:.4}", small.error_pct(), large.error_pct());
+        }
+        _ => return Err(USAGE.into()),
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
@@ -191,6 +218,7 @@ fn main() -> ExitCode {
         Some("rules") => rules(&args[1..]),
         Some("compose") => compose(&args[1..]),
         Some("ratio") => ratio(&args[1..]),
+        Some("measure") => measure(&args[1..]),
         _ => Err(USAGE.into()),
     };
     match result {

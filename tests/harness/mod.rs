@@ -1,5 +1,7 @@
 //! Runs named cases and judges them against `tests/misses`: a listed miss that fails is reported and
 //! passes, an unlisted failure fails, and a listed miss that now passes fails so that the list stays true.
+// Each test binary uses only part of the harness.
+#![allow(dead_code)]
 
 use std::collections::BTreeMap;
 use std::panic::{catch_unwind, AssertUnwindSafe};
@@ -58,7 +60,7 @@ pub fn judge(results: &[(&str, Result<(), String>)], misses: &BTreeMap<String, S
 
 /// Test binaries whose cases all start with one of these prefixes own the misses that start with it;
 /// every other miss belongs to the binary whose cases have no such prefix.
-pub const PREFIXES: &[&str] = &["size_", "rules_"];
+pub const PREFIXES: &[&str] = &["size_", "rules_", "bench_"];
 
 /// The misses that the binary running `cases` judges.
 pub fn owned(misses: BTreeMap<String, String>, cases: &[&str]) -> BTreeMap<String, String> {

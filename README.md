@@ -25,6 +25,7 @@ it off. What is not built yet is listed in `signoff/pending`.
 | `furl ratio designs/primitives.toml designs/sizes.toml` | prints, for each mirror, every branch's current over the reference's as the kit's models give it, at tt 27 C and at its least and greatest over the corners and 0 to 70 C |
 | `furl compose designs/primitives.toml designs/sizes.toml` | writes `data/composition.toml`, the series composition that `furl ratio` reads |
 | `furl rules build/gds/*.gds` | furl's own guard-ring rule on written GDS |
+| `furl measure sine\|thd\|ecg WAVE [FC]` | the figure of a high-pass bench from the waveform its deck wrote |
 
 `furl build DESCRIPTION.toml --out FOLDER` checks the whole description before it draws anything, so a bad
 description gives one error that names the field and writes nothing. For the high-pass it sizes the description
@@ -60,20 +61,30 @@ the supply range of the description changes, because `furl size` refuses data ta
 
 The committed design has ten stages of W/L 1.4/11.4 ladder units folded into three rows, followers of W/L 1/10 two
 a side, `Cc` of 5 x 9 units of 30 x 30 µm (81.8 pF) and `ref` of 2 x 9 units cut to 25.0 pF. `studies/hpf_margin.rst`
-gives the trials that led to it. On its extracted netlist `signoff run signoff/hpf.toml` measures fc from 0.753 to
-1.007 Hz over every corner, supply and temperature, a passband gain of -0.012 dB at worst, 0.030 nA on the vdd pin
-and a box of 68,491 µm², and catches its seven planted faults. `doc/hpf_layout.rst` describes the floorplan and
-holds the extracted junctions against the schematic's.
+gives the trials that led to it, and `doc/hpf_layout.rst` describes the floorplan and holds the extracted
+junctions against the schematic's. `signoff run signoff/hpf.toml` measures every row of the specification on the
+extracted netlist and catches the seven planted faults:
 
-A mirror branch of p strings of s units does not carry p/s of the reference on the kit's models. Four W/L 2/8 nfet
-units in series carry 0.291 of one unit, not 0.25 (`furl compose`, 10 nA, tt 27 C, drain at the diode's voltage).
-`furl ratio` therefore takes each branch from `data/composition.toml`, which `furl compose designs/primitives.toml
-designs/sizes.toml` writes from 45 single-threaded ngspice runs, two at a time (about two and a half minutes). The
-data hold strings of 1 to 8 units on the gate of each mirror's own reference branch at its current, at every corner
-for 0, 27 and 70 C, with the drain at the diode's voltage and from 0.1 to 1.8 V from the rail. A mirror cell may
-give `drain_v` for all its outputs or for one branch, and `reference_na` (10 nA if not given). Compose again
-whenever a mirror's unit, reference branch or current changes, because `furl ratio` refuses data taken with other
-values.
+| row | figure on the extracted cell | limit |
+|---|---|---|
+| fc | 0.753 to 1.007 Hz | 0.4 to 2 Hz |
+| passband | -0.012 dB at worst | at least -0.1 dB |
+| sine_at_fc | 0.7083 at tt (fc 0.8384 Hz) | 0.693 to 0.721 |
+| fc_ratio | 1.883 to 1.979 | 1.8 to 2.2 |
+| thd | 0.028 to 0.046 % | at most 1 % |
+| offset | -4.34 to 4.11 mV (mean ± 3σ, 20 samples) | within ±6 mV |
+| idd | 0.030 nA at most | at most 30 nA |
+| area | 68,491 µm² | at most 80,000 µm² |
+| fc_hot (stretch) | 1.545 to 1.976 Hz | 0.4 to 2 Hz |
+| noise (stretch) | 11.99 to 13.46 µVrms | under 20 µVrms |
+| ecg (stretch) | 0.53 to 0.68 % | at most 5 % |
+
+The benches are plain ngspice decks under `benches/hpf/`. The sine, thd and ecg decks write their waveforms with
+`wrdata`, and `furl measure` takes the figure from them after each run (`src/measure.rs`): the gain and the THD
+over the last four whole periods of the input, resampled evenly, and the peak of each triangle over the output
+just before it. `cargo test --release --test benches` runs each deck on the schematic at tt, 27 C and holds it
+against a second calculation (the model's fc ratio, the `.ac` magnitude at fc, ngspice's own `.four`, κ·kT/C,
+and a first-order high-pass applied to the triangle by hand).
 
 ## Guard-ring rule
 
