@@ -64,8 +64,10 @@ First plan
      - Sizing model fc held to an ngspice ``.ac`` of the schematic at tt for 0, 27 and 70 C (``size_fc_tt_0``,
        ``size_fc_tt_27``, ``size_fc_tt_70`` in ``tests/size.rs``).
      - met: ``furl calibrate`` records the division with junctions as drawn, κ and the follower's leakage at every
-       corner for 0, 27, 70 and 100 C in ``data/calibration.toml``, and the model lands within 0.4 % of the
-       ``.ac`` at all three temperatures. The divider divides by 826, 797 and 690 at 0, 27 and 70 C.
+       corner for 0, 27, 70 and 100 C in ``data/calibration.toml``. For the chosen design the model lands within
+       0.4 % of the schematic's ``.ac`` at tt for 0, 27 and 70 C, within 0.15 % of the extracted cell's at tt
+       27 C (``size_fc_extracted``), and within 1.1 % of the extracted cell at every crossing of
+       ``studies/crossings.rst``, 100 C included.
    * - DR-5
      - serious
      - On a two-core CI machine the first table meant 940 ngspice runs, each paying 4 to 6 s of model load.
@@ -124,10 +126,12 @@ First plan
      - Junction areas and perimeters in plain µm² and µm, small diffusions on ``out`` and the deep ladder nodes,
        and fc_ratio at 70 C with fc_hot in the crossings study.
      - ``fc_ratio`` row, crossings study.
-     - partly met: junctions go out in µm² and µm, the extracted cell carries no more junction on ``out``,
+     - met: junctions go out in µm² and µm, the extracted cell carries no more junction on ``out``,
        ``ref`` and the ladder's nodes than the schematic (``size_junctions_extracted``, doc/hpf_layout.rst),
        and the ``fc_ratio`` row is met on the extracted cell at every corner and point, 1.8826 at worst (ss with
-       cap high, 70 C, 1.62 V; ``signoff run signoff/hpf.toml``). The crossings study is not run.
+       cap high, 70 C, 1.62 V; ``signoff run signoff/hpf.toml``). The crossings study (``studies/crossings.rst``)
+       runs fc at every pairing of process and cap corner at 0 and 70 C, and at ff with caps low, 1.62 V, 70 and
+       100 C; every figure is inside the window, 1.976 Hz at worst at 100 C.
    * - DR-11
      - minor
      - An ABBA pair leaves two end diffusions on ``out`` and one shared diffusion on ``ref``. At 70 C that is
@@ -229,8 +233,9 @@ calibration data, and ran ``furl size`` on copies of the description. The sizing
      - ``furl size`` prints fc at 100 C, and the margin study tried the follower sources as a lever beside the
        ladder. Followers of W/L 1/10 and ladder units of W/L 1.4/11.4 were chosen.
      - ``fc_hot`` stretch row; ``studies/hpf_margin.rst``.
-     - predicted inside: 1.563 to 1.998 Hz at every corner and both supplies (``furl size designs/hpf.toml``),
-       with 0.1 % left at ff with cap low.
+     - met: the stretch row measures 1.545 to 1.976 Hz on the extracted cell at every corner and both supplies
+       (``signoff run signoff/hpf.toml``), against 1.563 to 1.998 Hz predicted; the margin is 1.2 % at ff with
+       caps low and 1.62 V (``studies/crossings.rst``).
    * - RV-3
      - minor
      - ``noise_band`` took ``hypot`` of two mean squares, so out minus ref printed 11.1 µVrms instead of

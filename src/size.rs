@@ -950,6 +950,22 @@ pub fn predict(desc: &Description, cal: &Calibration, hpf: Hpf, filled: Vec<&'st
     })
 }
 
+/// fc and fc_ratio at any process corner, cap corner, supply and temperature inside the calibration, for
+/// points that the specification's corners do not name (a slow process with low caps, say).
+pub fn point(desc: &Description, cal: &Calibration, hpf: &Hpf, process: &str, cap: &str, vdd: f64, temp: f64) -> Result<(f64, f64)> {
+    if !CORNERS.contains(&process) {
+        return Err(Error::new("point", format!("unknown process corner '{process}' ({})", CORNERS.join(", "))));
+    }
+    if !["nominal", "high", "low"].contains(&cap) {
+        return Err(Error::new("point", format!("unknown cap corner '{cap}' (nominal, high, low)")));
+    }
+    let model = Model::new(cal);
+    let cc = hpf.cc_units() as f64 * model.mim_unit(cap, hpf.mim);
+    let op = model.op(process, temp, vdd, hpf.divider.stages, desc.bias)?;
+    let double = model.op(process, temp, vdd, hpf.divider.stages, 2.0 * desc.bias)?;
+    Ok((op.fc(cc), double.fc(cc) / op.fc(cc)))
+}
+
 /// The band of the noise row, Hz.
 pub const NOISE_BAND: (f64, f64) = (0.5, 150.0);
 

@@ -48,6 +48,8 @@ const CASES: &[harness::Case] = &[
     ("size_junction_check_limits", junction_check_limits),
     ("size_junctions_extracted", junctions_extracted),
     ("size_fc_extracted", fc_extracted),
+    ("size_point_matches_the_table", point_matches_the_table),
+    ("size_point_refuses", point_refuses),
 ];
 
 fn main() {
@@ -626,4 +628,35 @@ fn fc_extracted() -> Result<(), String> {
     let predicted = op.fc(sizing.cc);
     println!("        extracted, tt 27 C: model {predicted:.4} Hz, ngspice .ac {measured:.4} Hz, {:+.2} %", (predicted / measured - 1.0) * 100.0);
     within(predicted, measured, 0.05)
+}
+
+/// A point at a specification corner predicts what the table gives there.
+fn point_matches_the_table() -> Result<(), String> {
+    let (desc, cal, sizing) = sized()?;
+    for p in sizing.predictions.iter().chain(&sizing.hot) {
+        let (fc, ratio) = size::point(&desc, &cal, &sizing.hpf, p.corner, size::cap_corner(p.corner), p.vdd, p.temp).map_err(|e| e.to_string())?;
+        ensure((fc / p.fc - 1.0).abs() < 1e-12 && (ratio / p.fc_ratio - 1.0).abs() < 1e-12, || format!("{} {} V {} C: {fc} against {}", p.corner, p.vdd, p.temp, p.fc))?;
+    }
+    Ok(())
+}
+
+fn point_refuses() -> Result<(), String> {
+    let point = |args: &[&str]| {
+        let mut all = vec!["size", "designs/hpf.toml"];
+        all.extend(args);
+        furl(&all)
+    };
+    for (args, field) in [
+        (["--point", "xx,low,1.8,27"], "unknown process"),
+        (["--point", "ss,medium,1.8,27"], "unknown cap"),
+        (["--point", "ss,low,1.8"], "PROCESS,CAP,VDD,TEMP"),
+        (["--point", "ss,low,1.8,hot"], "PROCESS,CAP,VDD,TEMP"),
+        (["--point", "ss,low,1.8,100.01"], "outside the calibrated"),
+        (["--point", "ss,low,1.61,27"], "outside the calibrated"),
+    ] {
+        harness::refused("furl size --point", &point(&args), field)?;
+        ensure(point(&args).stdout.is_empty(), || format!("{args:?} printed a table"))?;
+    }
+    let good = point(&["--point", "ss,low,1.8,100"]);
+    ensure(good.status.success() && String::from_utf8_lossy(&good.stdout).contains("| ss | low | 1.8 | 100 |"), || "the good point".into())
 }

@@ -2,7 +2,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: furl build DESCRIPTION.toml [...] --out FOLDER
-       furl size DESCRIPTION.toml
+       furl size DESCRIPTION.toml [--point PROCESS,CAP,VDD,TEMP ...]
        furl calibrate DESCRIPTION.toml [--work FOLDER]
        furl rules [--core CELL ...] GDS [...]
        furl compose DESCRIPTION.toml [...] [--work FOLDER]
@@ -66,11 +66,33 @@ fn sized(file: &Path) -> Result<furl::size::Sizing, String> {
 }
 
 fn size(args: &[String]) -> Result<(), String> {
-    let [file] = args else { return Err(USAGE.into()) };
+    let Some((file, rest)) = args.split_first() else { return Err(USAGE.into()) };
+    let mut points = Vec::new();
+    let mut rest = rest.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--point" => points.push(rest.next().ok_or(USAGE)?.clone()),
+            _ => return Err(USAGE.into()),
+        }
+    }
     let file = Path::new(file);
     let desc = furl::cells::hpf::load(file).map_err(|e| e.to_string())?;
     let sizing = sized(file)?;
-    print!("{}", furl::size::report(&desc, &sizing));
+    if points.is_empty() {
+        print!("{}", furl::size::report(&desc, &sizing));
+        return Ok(());
+    }
+    let cal = furl::size::Calibration::load(&desc.calibration).map_err(|e| e.to_string())?;
+    let mut rows = Vec::new();
+    for text in &points {
+        let bad = || format!("--point {text}: give PROCESS,CAP,VDD,TEMP (for example ss,low,1.62,0)");
+        let parts: Vec<&str> = text.split(',').collect();
+        let [process, cap, vdd, temp] = parts[..] else { return Err(bad()) };
+        let (vdd, temp): (f64, f64) = (vdd.parse().map_err(|_| bad())?, temp.parse().map_err(|_| bad())?);
+        let (fc, ratio) = furl::size::point(&desc, &cal, &sizing.hpf, process, cap, vdd, temp).map_err(|e| format!("--point {text}: {}", e.message))?;
+        rows.push(format!("| {process} | {cap} | {vdd} | {temp} | {fc:.4} | {ratio:.4} |"));
+    }
+    println!("| process | cap | vdd V | temp C | fc Hz | fc_ratio |\n|---|---|---|---|---|---|\n{}", rows.join("\n"));
     Ok(())
 }
 
