@@ -34,9 +34,7 @@ pub struct Channel {
 /// A via1 with its met1 and met2 pads centred on (x, y).
 pub fn via1(cell: &mut Cell, x: i64, y: i64) {
     let pad = via_pad();
-    cell.add(Layer::Via1, Rect::centred(x, y, VIA1.value, VIA1.value));
-    cell.add(Layer::Met1, Rect::centred(x, y, pad, pad));
-    cell.add(Layer::Met2, Rect::centred(x, y, pad, pad));
+    stacked(cell, x, y, VIA1.value, (Layer::Via1, Layer::Met1, Layer::Met2), ((pad, pad), (pad, pad)));
 }
 
 /// Pads of a via2, met2 then met3: the met2 is widened along x to the one-way enclosure.
@@ -46,12 +44,18 @@ pub fn via2_pads() -> ((i64, i64), (i64, i64)) {
     (met2, (side, side))
 }
 
+/// A square cut of `side` on `layers.0` with a pad of the given size on each metal, centred on (x, y).
+fn stacked(cell: &mut Cell, x: i64, y: i64, side: i64, layers: (Layer, Layer, Layer), pads: ((i64, i64), (i64, i64))) {
+    let (cut, lower, upper) = layers;
+    let ((w0, h0), (w1, h1)) = pads;
+    cell.add(cut, Rect::centred(x, y, side, side));
+    cell.add(lower, Rect::centred(x, y, w0, h0));
+    cell.add(upper, Rect::centred(x, y, w1, h1));
+}
+
 /// A via2 with its met2 and met3 pads centred on (x, y).
 pub fn via2(cell: &mut Cell, x: i64, y: i64) {
-    let ((w2, h2), (w3, h3)) = via2_pads();
-    cell.add(Layer::Via2, Rect::centred(x, y, VIA2.value, VIA2.value));
-    cell.add(Layer::Met2, Rect::centred(x, y, w2, h2));
-    cell.add(Layer::Met3, Rect::centred(x, y, w3, h3));
+    stacked(cell, x, y, VIA2.value, (Layer::Via2, Layer::Met2, Layer::Met3), via2_pads());
 }
 
 /// Pads of a via3, met3 then met4.
@@ -63,10 +67,7 @@ pub fn via3_pads() -> ((i64, i64), (i64, i64)) {
 
 /// A via3 with its met3 and met4 pads centred on (x, y).
 pub fn via3(cell: &mut Cell, x: i64, y: i64) {
-    let ((w3, h3), (w4, h4)) = via3_pads();
-    cell.add(Layer::Via3, Rect::centred(x, y, VIA3.value, VIA3.value));
-    cell.add(Layer::Met3, Rect::centred(x, y, w3, h3));
-    cell.add(Layer::Met4, Rect::centred(x, y, w4, h4));
+    stacked(cell, x, y, VIA3.value, (Layer::Via3, Layer::Met3, Layer::Met4), via3_pads());
 }
 
 /// Which way a channel grows from its edge.
