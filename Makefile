@@ -5,7 +5,7 @@ DESIGNS = designs/primitives.toml designs/sizes.toml designs/hpf.toml
 CONFIGS = primitives hpf
 SIGNOFF_RUNS = $(CONFIGS:%=signoff-%)
 
-.PHONY: all views test clean $(SIGNOFF_RUNS)
+.PHONY: all views test datasheet clean $(SIGNOFF_RUNS)
 
 all: views
 	@$(MAKE) --no-print-directory -j$(words $(CONFIGS)) $(SIGNOFF_RUNS)
@@ -23,6 +23,10 @@ test: views
 # signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR
 $(SIGNOFF_RUNS): signoff-%:
 	@signoff run signoff/$*.toml > build/$*.signoff.txt 2>&1; status=$$?; cat build/$*.signoff.txt; exit $$status
+
+# After a sign-off run of the high-pass: its datasheet from the values the run left
+datasheet:
+	$(FURL) datasheet build/signoff/hpf/spec/values.csv signoff/hpf.limits.toml > doc/datasheet.rst
 
 clean:
 	rm -rf build spec

@@ -5,6 +5,7 @@ pub mod calibrate;
 pub mod cell;
 pub mod cells;
 pub mod compose;
+pub mod datasheet;
 pub mod design;
 pub mod error;
 pub mod extracted;

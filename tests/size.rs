@@ -50,6 +50,7 @@ const CASES: &[harness::Case] = &[
     ("size_fc_extracted", fc_extracted),
     ("size_point_matches_the_table", point_matches_the_table),
     ("size_point_refuses", point_refuses),
+    ("size_pins_are_the_ports", pins_are_the_ports),
 ];
 
 fn main() {
@@ -659,4 +660,12 @@ fn point_refuses() -> Result<(), String> {
     }
     let good = point(&["--point", "ss,low,1.8,100"]);
     ensure(good.status.success() && String::from_utf8_lossy(&good.stdout).contains("| ss | low | 1.8 | 100 |"), || "the good point".into())
+}
+
+/// The datasheet's pins are the subcircuit's ports, in order, as the layout labels them.
+fn pins_are_the_ports() -> Result<(), String> {
+    let (_, _, sizing) = sized()?;
+    let named: Vec<&str> = hpf::PINS.iter().map(|p| p.0).collect();
+    let drawn = sizing.hpf.layout().ports();
+    ensure(named == hpf::PORTS && drawn == hpf::PORTS, || format!("datasheet {named:?}, layout {drawn:?}, ports {:?}", hpf::PORTS))
 }

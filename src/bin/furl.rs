@@ -7,7 +7,8 @@ const USAGE: &str = "usage: furl build DESCRIPTION.toml [...] --out FOLDER
        furl rules [--core CELL ...] GDS [...]
        furl compose DESCRIPTION.toml [...] [--work FOLDER]
        furl ratio DESCRIPTION.toml [...]
-       furl measure sine|thd|ecg WAVE [FC]";
+       furl measure sine|thd|ecg WAVE [FC]
+       furl datasheet VALUES.csv LIMITS.toml";
 
 fn build(args: &[String]) -> Result<(), String> {
     let mut files = Vec::new();
@@ -231,6 +232,28 @@ fn measure(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+/// The datasheet, from the values that a sign-off run left and the specification's table.
+fn datasheet(args: &[String]) -> Result<(), String> {
+    use furl::datasheet;
+    let [values_path, limits_path] = args else { return Err(USAGE.into()) };
+    let read = |p: &String| std::fs::read_to_string(p).map_err(|e| format!("{p}: can't read: {e}"));
+    let values = datasheet::parse_values(values_path, &read(values_path)?).map_err(|e| e.to_string())?;
+    let (rows, corners) = datasheet::parse_limits(limits_path, &read(limits_path)?).map_err(|e| e.to_string())?;
+    let text = std::fs::read_to_string(limits_path).unwrap_or_default();
+    let cell = text.parse::<toml::Table>().ok().and_then(|t| {
+        t.get("spec")?.as_array()?.iter().find_map(|r| r.get("cell")?.as_str().map(str::to_string))
+    });
+    let (summary, pins) = match cell.as_deref() {
+        Some("furl_hpf") => (furl::cells::hpf::SUMMARY, &furl::cells::hpf::PINS[..]),
+        other => return Err(format!("{limits_path}: no datasheet for the cell {other:?}")),
+    };
+    let command = format!("furl datasheet {values_path} {limits_path}");
+    let run = format!("signoff run {}", limits_path.replace(".limits.toml", ".toml"));
+    let out = datasheet::render(cell.as_deref().unwrap_or_default(), summary, pins, &rows, &corners, &values, &command, &run).map_err(|e| e.to_string())?;
+    print!("{out}");
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
@@ -241,6 +264,7 @@ fn main() -> ExitCode {
         Some("compose") => compose(&args[1..]),
         Some("ratio") => ratio(&args[1..]),
         Some("measure") => measure(&args[1..]),
+        Some("datasheet") => datasheet(&args[1..]),
         _ => Err(USAGE.into()),
     };
     match result {

@@ -22,6 +22,22 @@ pub const MIM_MAX: i64 = crate::prim::mim::MAX_SIDE;
 /// The ladder's dump node is the bias pin.
 pub const PORTS: [&str; 7] = ["in", "out", "ref", "vcm", DUMP, "vdd", "vss"];
 
+/// The pins as the datasheet gives them, in the port order.
+pub const PINS: [(&str, &str, &str); 7] = [
+    ("in", "input", "signal, on the bottom plate and shield of the Cc array"),
+    ("out", "output", "filter output, the source of the out follower and the top plate of Cc"),
+    ("ref", "output", "the source of the replica follower, the DC reference for the next stage"),
+    ("vcm", "input", "gate level of both followers, 0.9 V in the benches"),
+    ("ibias", "input", "bias current into the divider's dump node, 10 nA"),
+    ("vdd", "supply", "1.62 to 1.98 V, the two followers' drains and the n-well loop"),
+    ("vss", "ground", "substrate rings, the divider's return and the ref array's bottom plate"),
+];
+
+/// The datasheet's opening paragraph.
+pub const SUMMARY: &str = "A first-order gm-C high-pass for ECG front ends. A MiM capacitor couples ``in`` to the source of an NMOS \
+follower, which a picoampere tap of a Bult divider biases, so the corner is set by the follower's source conductance at \
+that current. A replica follower with its own tap and capacitor gives the DC reference ``ref`` for the next stage.";
+
 /// One MiM unit, top plate (capm) over a met3 bottom plate. Sizes in nm.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct MimUnit {

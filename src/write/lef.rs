@@ -85,7 +85,7 @@ pub fn text(cell: &Cell) -> Result<String> {
             None => line.trim_end().to_string(),
         })
         .collect();
-    Ok(lines.join("\n") + "\n")
+    Ok(format!("# {}: written by `furl build` from its description\n{}\n", cell.name, lines.join("\n")))
 }
 
 pub fn write(cell: &Cell, path: &Path) -> Result<()> {

@@ -26,6 +26,7 @@ it off. What is not built yet is listed in `signoff/pending`.
 | `furl compose designs/primitives.toml designs/sizes.toml` | writes `data/composition.toml`, the series composition that `furl ratio` reads |
 | `furl rules build/gds/*.gds` | furl's own guard-ring rule on written GDS |
 | `furl measure sine\|thd\|ecg WAVE [FC]` | the figure of a high-pass bench from the waveform its deck wrote |
+| `make datasheet` | writes `doc/datasheet.rst` from the values of the last `signoff run signoff/hpf.toml` |
 
 `furl build DESCRIPTION.toml --out FOLDER` checks the whole description before it draws anything, so a bad
 description gives one error that names the field and writes nothing. For the high-pass it sizes the description
@@ -78,6 +79,11 @@ extracted netlist and catches the seven planted faults:
 | fc_hot (stretch) | 1.545 to 1.976 Hz | 0.4 to 2 Hz |
 | noise (stretch) | 11.99 to 13.46 µVrms | under 20 µVrms |
 | ecg (stretch) | 0.53 to 0.68 % | at most 5 % |
+
+`doc/datasheet.rst` is written from the values of that run by `make datasheet` (`furl datasheet`), and
+`lef/furl_hpf.lef` is the committed abstract, which the sign-off holds equal to the one just built; copy
+`build/lef/furl_hpf.lef` there after a change of the layout. `studies/crossings.rst` holds the block at the
+crossings of its ranges that CI leaves out (ss with caps low, ff with caps high and so on) and at 27 C.
 
 The benches are plain ngspice decks under `benches/hpf/`. The sine, thd and ecg decks write their waveforms with
 `wrdata`, and `furl measure` takes the figure from them after each run (`src/measure.rs`): the gain and the THD
@@ -145,7 +151,8 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `tests/` | cargo tests; `tests/misses` lists cases that fail and stay in; `tests/faults` holds the planted faults |
 | `studies/` | decks run outside CI with `studies/run DECK.sp`, the margin study of the high-pass, and their notes |
-| `doc/` | the design review table, the MiM array's capacitance check and the high-pass layout |
+| `doc/` | the design review table, the MiM array's capacitance check, the high-pass layout and its datasheet |
+| `lef/` | the committed LEF of the high-pass |
 
 The rule values that the generators draw to are in `src/tech/sky130.rs`, each under the kit's rule name. `Kit::open`
 reads the kit's KLayout deck and Magic technology file and refuses to draw if any value differs from the kit's.
