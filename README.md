@@ -164,9 +164,9 @@ held to two cores by `taskset -c 0,1` on this 8-core machine.
 
 | run | 2 cores |
 |---|---|
-| `.ci/run`, whole | 9 min 23 s |
-| `signoff run signoff/primitives.toml`, its slowest check (pex) | 48 s |
-| `signoff run signoff/hpf.toml`, its spec check and its seven faults | 57 s and 182 s |
+| `.ci/run`, whole | 17 min 47 s |
+| `signoff run signoff/primitives.toml`, its slowest check (pex) | 53 s |
+| `signoff run signoff/hpf.toml`, its spec check (about 360 ngspice runs) and its seven faults | 545 s and 178 s |
 
-The rest is the build and `cargo test`, whose sizing cases run about 60 ngspice decks and two extractions of the
-high-pass.
+The rest is the build and `cargo test`, whose sizing and bench cases run about 70 ngspice decks and two extractions
+of the high-pass. The two sign-off runs go side by side, so the whole is less than their sum.
