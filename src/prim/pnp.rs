@@ -262,29 +262,14 @@ impl PnpArray {
         cell.add(Layer::Diff, emitter);
         cell.add(Layer::Psdm, emitter.grow(IMPLANT_ENCLOSE_P.value));
         let inset = DIFF_ENCLOSE_LICON_ONE_WAY.value;
-        let xs = cut_row(emitter.x0 + inset, emitter.x1 - inset, LICON.value, LICON_SPACE.value).expect("an emitter holds one contact");
-        let ys = cut_row(emitter.y0 + inset, emitter.y1 - inset, LICON.value, LICON_SPACE.value).expect("an emitter holds one contact");
-        for &cy in &ys {
-            for &cx in &xs {
-                cell.add(Layer::Licon, Rect::at(cx, cy, cx + LICON.value, cy + LICON.value));
-            }
-        }
-        let enclose = LI_ENCLOSE_LICON.value;
-        let li = Rect::at(xs[0] - enclose, ys[0] - enclose, xs[xs.len() - 1] + LICON.value + enclose, ys[ys.len() - 1] + LICON.value + enclose);
+        let li = route::cut_grid(cell, Layer::Licon, emitter.grow(-inset), LICON.value, LICON_SPACE.value, LI_ENCLOSE_LICON.value);
         cell.add(Layer::Li, li);
 
         let ring = Ring { kind: RingKind::Nwell, inner: emitter.grow(emitter_gap()), width: BASE_RING_WIDTH };
         let sides = ring.draw(cell);
         if active {
-            let mx = cut_row(li.x0, li.x1, MCON.value, MCON_SPACE.value).expect("an emitter holds one mcon");
-            let my = cut_row(li.y0, li.y1, MCON.value, MCON_SPACE.value).expect("an emitter holds one mcon");
-            for &cy in &my {
-                for &cx in &mx {
-                    cell.add(Layer::Mcon, Rect::at(cx, cy, cx + MCON.value, cy + MCON.value));
-                }
-            }
-            let enclose = MET1_ENCLOSE_MCON_ONE_WAY.value;
-            cell.add(Layer::Met1, Rect::at(mx[0] - enclose, my[0] - enclose, mx[mx.len() - 1] + MCON.value + enclose, my[my.len() - 1] + MCON.value + enclose));
+            let met1 = route::cut_grid(cell, Layer::Mcon, li, MCON.value, MCON_SPACE.value, MET1_ENCLOSE_MCON_ONE_WAY.value);
+            cell.add(Layer::Met1, met1);
             route::via1(cell, x, y);
         } else {
             let top = y + self.pitch() / 2;

@@ -70,6 +70,19 @@ pub fn via3(cell: &mut Cell, x: i64, y: i64) {
     stacked(cell, x, y, VIA3.value, (Layer::Via3, Layer::Met3, Layer::Met4), via3_pads());
 }
 
+/// A grid of square cuts centred in `area`, row by row, and the box that encloses them by `enclose`. The
+/// generators size every area to hold one cut at least.
+pub fn cut_grid(cell: &mut Cell, layer: Layer, area: Rect, cut: i64, space: i64, enclose: i64) -> Rect {
+    let xs = crate::geom::cut_row(area.x0, area.x1, cut, space).expect("the area holds one cut");
+    let ys = crate::geom::cut_row(area.y0, area.y1, cut, space).expect("the area holds one cut");
+    for &y in &ys {
+        for &x in &xs {
+            cell.add(layer, Rect::at(x, y, x + cut, y + cut));
+        }
+    }
+    Rect::at(xs[0] - enclose, ys[0] - enclose, xs[xs.len() - 1] + cut + enclose, ys[ys.len() - 1] + cut + enclose)
+}
+
 /// Which way a channel grows from its edge.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Side {

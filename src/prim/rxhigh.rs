@@ -100,15 +100,7 @@ impl Serpentine {
         }
         let li = Rect::at(x0, y0 - LI_ENCLOSE_LICON.value, x0 + self.w, y1 + LI_ENCLOSE_LICON.value);
         cell.add(Layer::Li, li);
-        let xs = cut_row(li.x0, li.x1, MCON.value, MCON_SPACE.value).expect("a head holds one mcon");
-        let ys = cut_row(li.y0, li.y1, MCON.value, MCON_SPACE.value).expect("a head holds one mcon");
-        for &y in &ys {
-            for &x in &xs {
-                cell.add(Layer::Mcon, Rect::at(x, y, x + MCON.value, y + MCON.value));
-            }
-        }
-        let enclose = MET1_ENCLOSE_MCON_ONE_WAY.value;
-        Rect::at(xs[0] - enclose, ys[0] - enclose, xs[xs.len() - 1] + MCON.value + enclose, ys[ys.len() - 1] + MCON.value + enclose)
+        crate::prim::route::cut_grid(cell, Layer::Mcon, li, MCON.value, MCON_SPACE.value, MET1_ENCLOSE_MCON_ONE_WAY.value)
     }
 
     pub fn build(&self, name: &str) -> Cell {
