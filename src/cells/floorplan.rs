@@ -106,22 +106,6 @@ impl Floorplan {
     }
 }
 
-/// The fold of the ladder that gives the smallest cell, the fewest rows on a tie.
-pub fn fold(hpf: &Hpf) -> u32 {
-    let mut best: Option<(i64, u32)> = None;
-    for rows in 1..=crate::prim::bult::MAX_ROWS {
-        let trial = Hpf { divider: Bult { rows, ..hpf.divider }, ..hpf.clone() };
-        if !trial.divider.folds() {
-            continue;
-        }
-        let area = trial.floorplan().edge().area();
-        if best.is_none_or(|(least, _)| area < least) {
-            best = Some((area, rows));
-        }
-    }
-    best.map_or(1, |(_, rows)| rows)
-}
-
 impl Hpf {
     pub fn cc_array(&self) -> Mim {
         Mim { w: self.mim.w, l: self.mim.l, rows: self.rows, columns: self.columns }
