@@ -7,7 +7,7 @@
 use crate::cell::{Cell, PinUse};
 use crate::cells::hpf::Hpf;
 use crate::geom::{snap_down, Rect};
-use crate::prim::bult::{Bult, DUMP};
+use crate::prim::bult::DUMP;
 use crate::prim::mim::{self, Mim};
 use crate::prim::pair::Pair;
 use crate::prim::ring::{Ring, RingKind, RING_WIDTH};
