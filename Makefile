@@ -12,7 +12,7 @@ all: views
 
 views:
 	cargo build --release --locked
-	rm -rf build/gds build/spice build/lef
+	rm -rf build/gds build/spice build/lef build/xschem
 	$(FURL) build $(DESIGNS) --out build
 
 test: views

@@ -512,6 +512,17 @@ pub fn write_views(cells: &[Cell], out: &Path) -> Result<()> {
     Ok(())
 }
 
+/// Symbols as `(cell, text)`, each to `xschem/CELL.sym` under `out`.
+pub fn write_symbols(symbols: &[(String, String)], out: &Path) -> Result<()> {
+    let folder = out.join("xschem");
+    std::fs::create_dir_all(&folder).map_err(|e| Error::new("--out", format!("can't make {}: {e}", folder.display())))?;
+    for (cell, text) in symbols {
+        let path = folder.join(format!("{cell}.sym"));
+        std::fs::write(&path, text).map_err(|e| Error::new("--out", format!("can't write {}: {e}", path.display())))?;
+    }
+    Ok(())
+}
+
 impl Error {
     /// Adds the line that a parser's byte span points at.
     fn with_span(mut self, text: &str, span: Option<std::ops::Range<usize>>) -> Error {

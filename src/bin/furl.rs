@@ -27,6 +27,7 @@ fn build(args: &[String]) -> Result<(), String> {
 
     // every description is checked and drawn before the first file is written
     let mut cells = Vec::new();
+    let mut symbols = Vec::new();
     let mut named: Vec<(String, &Path)> = Vec::new();
     for file in &files {
         let mut claim = |name: &str| match named.iter().find(|(n, _)| n == name) {
@@ -39,7 +40,10 @@ fn build(args: &[String]) -> Result<(), String> {
         if is_hpf(file) {
             let sizing = sized(file)?;
             claim(&sizing.hpf.name)?;
-            cells.push(sizing.hpf.layout());
+            let cell = sizing.hpf.layout();
+            let symbol = furl::write::xschem::symbol(&cell, &furl::cells::hpf::DIRECTIONS).map_err(|e| e.to_string())?;
+            symbols.push((cell.name.clone(), symbol));
+            cells.push(cell);
             continue;
         }
         let design = furl::design::load(file).map_err(|e| e.to_string())?;
@@ -49,6 +53,7 @@ fn build(args: &[String]) -> Result<(), String> {
         cells.extend(design.cells.iter().map(|spec| spec.build()));
     }
     furl::design::write_views(&cells, &out).map_err(|e| e.to_string())?;
+    furl::design::write_symbols(&symbols, &out).map_err(|e| e.to_string())?;
     for cell in &cells {
         println!("{}", cell.name);
     }

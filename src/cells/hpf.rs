@@ -9,6 +9,7 @@ use crate::prim::mos::{MosUnit, Nets};
 use crate::prim::pair::Pair;
 use crate::tech::sky130::{Bin, NFET_01V8};
 use crate::tech::Kit;
+use crate::write::xschem::Direction;
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
 use toml::Value;
@@ -21,6 +22,10 @@ pub const MIM_MAX: i64 = crate::prim::mim::MAX_SIDE;
 
 /// The ladder's dump node is the bias pin.
 pub const PORTS: [&str; 7] = ["in", "out", "ref", "vcm", DUMP, "vdd", "vss"];
+
+/// Directions of the signal ports on the xschem symbol; the supplies are inout.
+pub const DIRECTIONS: [(&str, Direction); 5] =
+    [("in", Direction::Input), ("out", Direction::Output), ("ref", Direction::Output), ("vcm", Direction::Input), (DUMP, Direction::Input)];
 
 /// One MiM unit, top plate (capm) over a met3 bottom plate. Sizes in nm.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
