@@ -17,7 +17,7 @@ it off. What is not built yet is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make views` | builds the `furl` binary and writes `build/gds`, `build/spice` and `build/lef` for every cell in `designs/` |
+| `make views` | builds the `furl` binary and writes `build/gds`, `build/spice` and `build/lef` for every cell in `designs/`, and `build/xschem` for the high-pass |
 | `make` | `make views`, then `signoff run` on each configuration in `signoff/`, side by side |
 | `make test` | `make views`, `furl rules` on every cell in `build/gds`, `cargo test`, then the same sign-off runs; fails when the rule fails or any run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR` |
 | `furl size designs/hpf.toml` | sizes the high-pass and prints its predicted figures against the specification's limits and our own aims |
@@ -86,6 +86,13 @@ just before it. `cargo test --release --test benches` runs each deck on the sche
 against a second calculation (the model's fc ratio, the `.ac` magnitude at fc, ngspice's own `.four`, κ·kT/C,
 and a first-order high-pass applied to the triangle by hand).
 
+For xschem, `furl build` writes `build/xschem/furl_hpf.sym` from the cell's pins, in the subcircuit's port order,
+and `signoff/hpf.toml` holds the committed `xschem/furl_hpf.sym` equal to it. The testbench
+`xschem/furl_hpf_tb.sch` drives the symbol from the ac bench's ideal sources and includes
+`build/spice/furl_hpf.spice`, so it opens after `make views` with `xschem --rcfile xschem/xschemrc
+xschem/furl_hpf_tb.sch`. Its `.ac` at tt 27 C gives fc 0.8432 Hz, the same as `benches/hpf/ac.sp` on the same
+schematic (`cargo test --release --test xschem`).
+
 ## Guard-ring rule
 
 `furl rules GDS...` is our own layout rule for guard rings. Extraction carries no substrate, so a deleted or broken
@@ -138,13 +145,14 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 
 | folder | holds |
 |---|---|
-| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `cells/{hpf,floorplan}`, `design`, `size`, `calibrate`, `ratio`, `compose`, `extracted`, `rules`, `bin/furl.rs` |
+| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice,xschem}`, `prim/*`, `cells/{hpf,floorplan}`, `design`, `size`, `calibrate`, `ratio`, `compose`, `extracted`, `rules`, `bin/furl.rs` |
 | `designs/` | the descriptions that `furl build` reads |
 | `data/` | the data that `furl calibrate` and `furl compose` write, committed |
 | `benches/` | ngspice decks that the sign-off runs, the high-pass's under `benches/hpf/` |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `tests/` | cargo tests; `tests/misses` lists cases that fail and stay in; `tests/faults` holds the planted faults |
 | `studies/` | decks run outside CI with `studies/run DECK.sp`, the margin study of the high-pass, and their notes |
+| `xschem/` | the high-pass's xschem symbol, its testbench schematic and an `xschemrc` that adds the folder to the kit's setup |
 | `doc/` | the design review table, the MiM array's capacitance check and the high-pass layout |
 
 The rule values that the generators draw to are in `src/tech/sky130.rs`, each under the kit's rule name. `Kit::open`
