@@ -145,6 +145,37 @@ pub fn mim_figures(netlist: &Netlist, model: &MimModel) -> Result<MimFigures> {
     Ok(figures)
 }
 
+/// The same figures for two nets of a whole cell, whose pieces (`NET__piece`) count as the net. A MiM device
+/// may join the two nets in either order; one that joins `top` to any other net is refused.
+pub fn mim_between(netlist: &Netlist, model: &MimModel, top: &str, bottom: &str) -> Result<MimFigures> {
+    let mut figures = MimFigures { devices: 0.0, wiring: 0.0, elsewhere: 0.0 };
+    let mut count = 0;
+    for mim in netlist.instances.iter().filter(|i| i.model == CAP_MIM_M3_1) {
+        let nets: Vec<&str> = mim.nodes.iter().map(|n| net_of(n)).collect();
+        if !nets.contains(&top) {
+            continue;
+        }
+        if nets != [top, bottom] && nets != [bottom, top] {
+            return Err(Error::new(&mim.name, format!("joins {nets:?}, not {top} and {bottom}")));
+        }
+        let size = |key: &str| mim.parameters.get(key).copied().ok_or_else(|| Error::new(&mim.name, format!("has no {key}")));
+        figures.devices += model.capacitance(size("w")?, size("l")?);
+        count += 1;
+    }
+    if count == 0 {
+        return Err(Error::new("", format!("no {CAP_MIM_M3_1} joins {top} and {bottom}")));
+    }
+    for c in &netlist.capacitors {
+        let (a, b) = (net_of(&c.a), net_of(&c.b));
+        if (a, b) == (top, bottom) || (a, b) == (bottom, top) {
+            figures.wiring += c.value;
+        } else if (a == top) != (b == top) {
+            figures.elsewhere += c.value;
+        }
+    }
+    Ok(figures)
+}
+
 /// The hand value in F: every unit at 2 fF/um² over (W + 0.15 um)(L + 0.15 um), and the met5 shield over
 /// the top plate's met4 at `met4_met5` aF/um².
 pub fn mim_hand(mim: &Mim, met4_met5: f64) -> f64 {

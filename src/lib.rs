@@ -15,6 +15,7 @@ pub mod rules;
 pub mod ratio;
 pub mod size;
 pub mod tech;
+pub mod veriloga;
 pub mod write;
 
 pub use error::{Error, Result};
