@@ -86,6 +86,11 @@ just before it. `cargo test --release --test benches` runs each deck on the sche
 against a second calculation (the model's fc ratio, the `.ac` magnitude at fc, ngspice's own `.four`, κ·kT/C,
 and a first-order high-pass applied to the triangle by hand).
 
+`veriloga/furl_hpf.va` is a behavioural model of the cell for OpenVAF, and `cargo test --release --test
+veriloga` holds its `.ac` against that of the extracted cell at tt and 1.8 V (27 C at 10 and 20 nA, 70 and
+100 C at 10 nA): fc is within 1 % and the gain within 0.001 dB at every point, against limits of 5 % and 0.2 dB.
+`doc/veriloga.rst` gives its equations, the sources of its defaults and what it leaves out.
+
 ## Guard-ring rule
 
 `furl rules GDS...` is our own layout rule for guard rings. Extraction carries no substrate, so a deleted or broken
@@ -121,8 +126,8 @@ polygons, as furl writes it, and refuses instances, paths and diagonal edges.
 
 The project needs the sign-off command `signoff`, installed on the machine. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. It also
-needs Rust (cargo), ngspice, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. `.ci/run` checks
-that they are present and installs `make` from Debian's packages if it is missing.
+needs Rust (cargo), ngspice, OpenVAF, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. `.ci/run`
+checks that they are present and installs `make` and `patch` from Debian's packages if they are missing.
 
 | crate | version | use |
 |---|---|---|
@@ -145,6 +150,7 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `tests/` | cargo tests; `tests/misses` lists cases that fail and stay in; `tests/faults` holds the planted faults |
 | `studies/` | decks run outside CI with `studies/run DECK.sp`, the margin study of the high-pass, and their notes |
+| `veriloga/` | `furl_hpf.va`, the behavioural model of the high-pass for OpenVAF |
 | `doc/` | the design review table, the MiM array's capacitance check and the high-pass layout |
 
 The rule values that the generators draw to are in `src/tech/sky130.rs`, each under the kit's rule name. `Kit::open`
