@@ -99,6 +99,11 @@ and `signoff/hpf.toml` holds the committed `xschem/furl_hpf.sym` equal to it. Th
 xschem/furl_hpf_tb.sch`. Its `.ac` at tt 27 C gives fc 0.8432 Hz, the same as `benches/hpf/ac.sp` on the same
 schematic (`cargo test --release --test xschem`).
 
+`veriloga/furl_hpf.va` is a behavioural model of the cell for OpenVAF, and `cargo test --release --test
+veriloga` holds its `.ac` against that of the extracted cell at tt and 1.8 V (27 C at 10 and 20 nA, 70 and
+100 C at 10 nA): fc is within 1 % and the gain within 0.001 dB at every point, against limits of 5 % and 0.2 dB.
+`doc/veriloga.rst` gives its equations, the sources of its defaults and what it leaves out.
+
 ## Guard-ring rule
 
 `furl rules GDS...` is our own layout rule for guard rings. Extraction carries no substrate, so a deleted or broken
@@ -134,8 +139,8 @@ polygons, as furl writes it, and refuses instances, paths and diagonal edges.
 
 The project needs the sign-off command `signoff`, installed on the machine. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. It also
-needs Rust (cargo), ngspice, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. `.ci/run` checks
-that they are present and installs `make` from Debian's packages if it is missing.
+needs Rust (cargo), ngspice, OpenVAF, xschem, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. `.ci/run`
+checks that they are present and installs `make` and `patch` from Debian's packages if they are missing.
 
 | crate | version | use |
 |---|---|---|
@@ -159,6 +164,7 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 | `tests/` | cargo tests; `tests/misses` lists cases that fail and stay in; `tests/faults` holds the planted faults |
 | `studies/` | decks run outside CI with `studies/run DECK.sp`, the margin study of the high-pass, and their notes |
 | `xschem/` | the high-pass's xschem symbol, its testbench schematic and an `xschemrc` that adds the folder to the kit's setup |
+| `veriloga/` | `furl_hpf.va`, the behavioural model of the high-pass for OpenVAF |
 | `doc/` | the design review table, the MiM array's capacitance check, the high-pass layout and its datasheet |
 | `lef/` | the committed LEF of the high-pass |
 
