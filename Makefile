@@ -1,8 +1,8 @@
 # Views from the descriptions, then one sign-off run a configuration, side by side
 
 FURL = target/release/furl
-DESIGNS = designs/primitives.toml designs/sizes.toml designs/hpf.toml
-CONFIGS = primitives hpf
+DESIGNS = designs/primitives.toml designs/sizes.toml designs/hpf.toml designs/relax.toml
+CONFIGS = primitives hpf relax
 SIGNOFF_RUNS = $(CONFIGS:%=signoff-%)
 
 .PHONY: all views test clean $(SIGNOFF_RUNS)

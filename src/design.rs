@@ -147,7 +147,7 @@ pub const MAX_FINGERS: i64 = 64;
 /// Most units in parallel or in series in one mirror branch.
 pub const MAX_UNITS: i64 = 64;
 
-fn unit(field: &str, polarity: Polarity, w: Option<f64>, l: Option<f64>, fingers: Option<i64>, kit: &Kit) -> Result<MosUnit> {
+pub(crate) fn unit(field: &str, polarity: Polarity, w: Option<f64>, l: Option<f64>, fingers: Option<i64>, kit: &Kit) -> Result<MosUnit> {
     let model = polarity.model();
     let bins: Vec<Bin> = kit.bins(model)?;
     let w = w.ok_or_else(|| Error::new(format!("{field}w"), "missing"))?;
@@ -189,7 +189,7 @@ fn unit(field: &str, polarity: Polarity, w: Option<f64>, l: Option<f64>, fingers
 }
 
 /// A MiM unit side, on the grid and inside the range that furl draws.
-fn mim_side(field: &str, um: f64) -> Result<i64> {
+pub(crate) fn mim_side(field: &str, um: f64) -> Result<i64> {
     let nm = Nm::from_um(field, um)?.nm();
     if !(mim::MIN_SIDE..=mim::MAX_SIDE).contains(&nm) {
         let (least, most) = (um_text(mim::MIN_SIDE), um_text(mim::MAX_SIDE));
@@ -206,7 +206,7 @@ fn mim_count(field: &str, count: Option<i64>) -> Result<u32> {
     Ok(count as u32)
 }
 
-fn check_name(field: &str, name: &str) -> Result<()> {
+pub(crate) fn check_name(field: &str, name: &str) -> Result<()> {
     let legal = name.starts_with("furl_") && name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
     if !legal {
         return Err(Error::new(field, format!("'{name}' must start with furl_ and hold only a-z, 0-9 and _")));

@@ -4,6 +4,7 @@
 pub mod calibrate;
 pub mod cell;
 pub mod cells;
+pub mod clock;
 pub mod compose;
 pub mod design;
 pub mod error;

@@ -6,7 +6,8 @@ const USAGE: &str = "usage: furl build DESCRIPTION.toml [...] --out FOLDER
        furl calibrate DESCRIPTION.toml [--work FOLDER]
        furl rules [--core CELL ...] GDS [...]
        furl compose DESCRIPTION.toml [...] [--work FOLDER]
-       furl ratio DESCRIPTION.toml [...]";
+       furl ratio DESCRIPTION.toml [...]
+       furl clock osc|startup FOLDER";
 
 fn build(args: &[String]) -> Result<(), String> {
     let mut files = Vec::new();
@@ -41,6 +42,12 @@ fn build(args: &[String]) -> Result<(), String> {
             cells.push(sizing.hpf.layout());
             continue;
         }
+        if is_relax(file) {
+            let relax = furl::cells::relax::load(file).map_err(|e| e.to_string())?;
+            claim(&relax.name)?;
+            cells.push(relax.layout());
+            continue;
+        }
         let design = furl::design::load(file).map_err(|e| e.to_string())?;
         for spec in &design.cells {
             claim(spec.name())?;
@@ -56,6 +63,10 @@ fn build(args: &[String]) -> Result<(), String> {
 
 fn is_hpf(file: &Path) -> bool {
     std::fs::read_to_string(file).map(|t| furl::cells::hpf::is_hpf(&t)).unwrap_or(false)
+}
+
+fn is_relax(file: &Path) -> bool {
+    std::fs::read_to_string(file).map(|t| furl::cells::relax::is_relax(&t)).unwrap_or(false)
 }
 
 fn sized(file: &Path) -> Result<furl::size::Sizing, String> {
@@ -191,6 +202,7 @@ fn main() -> ExitCode {
         Some("rules") => rules(&args[1..]),
         Some("compose") => compose(&args[1..]),
         Some("ratio") => ratio(&args[1..]),
+        Some("clock") => furl::clock::command(&args[1..]).map(|figures| print!("{figures}")),
         _ => Err(USAGE.into()),
     };
     match result {

@@ -1,2 +1,3 @@
 pub mod floorplan;
 pub mod hpf;
+pub mod relax;

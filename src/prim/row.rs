@@ -1,7 +1,7 @@
 //! One row of identical units inside a guard ring. Neighbouring units on the same gate net share a met1
 //! gate bus; a strap on a gate net rises into its bus (a diode), and every other strap drops into a
-//! channel below the row. Where the row has more than one gate net, each bus rises into a channel
-//! above it. The rail's track runs out to the ring, which is the rail.
+//! channel below the row. Where the row has more than one gate net, or a gate net's track must reach a
+//! given x, each bus rises into a channel above it. The rail's track runs out to the ring, which is the rail.
 
 use crate::cell::Cell;
 use crate::geom::{snap_down, Rect, GRID};
@@ -247,8 +247,8 @@ fn draw_body(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str, reach:
     }
     let below = route::channel_reaching(cell, &drops, reach, -POLY_ENDCAP.value - 2 * route::track_pitch(), Side::Below);
 
-    // with several gate nets, every bus rises to its net's track above
-    let above = if gate_nets.len() > 1 {
+    // with several gate nets, or one that must reach out, every bus rises to its net's track above
+    let above = if gate_nets.len() > 1 || gate_nets.iter().any(|n| reach.contains_key(*n)) {
         let stub = MCON.value + 2 * MET1_ENCLOSE_MCON_ONE_WAY.value;
         let rises: Vec<Drop> = runs
             .iter()
