@@ -7,7 +7,7 @@ every finding against the kit before the plan was fixed, for instance by running
 C, and no requirement was eased to close a finding. The status column reflects what is built so far: the crate, the
 unit nfet and pfet, the substrate and n-well guard rings, the series-parallel mirrors with their measured
 composition, the common-centroid pair, the Bult dividers, the MiM array with its shield, the res_xhigh_po
-serpentine, the pnp_05v5 array, the sizing model and the high-pass laid out whole.
+serpentine, the pnp_05v5 array, the sizing model, and the high-pass and the relaxation oscillator laid out whole.
 
 First plan
 ----------
@@ -44,7 +44,11 @@ First plan
        comes out at 4.9 kHz at tt and 4.0 kHz at cap high and 1.98 V, under the 5 kHz floor.
      - Take the period as ``2·(Ct·Vth/I + t_delay + t_discharge)`` and set ``Ct·Vth`` near 0.45 pC for 10 kHz.
      - ``freq`` stretch row at every corner and every V and T extreme.
-     - open: relaxation oscillator not built
+     - met: the schematic study sets the half period from ``Ct·Vth/I``, the delay and the discharge, and lands
+       within 1.3 % of that sum at tt, 1.8 V, 27 C. On the extracted ``furl_relax_osc`` the ``freq`` row is 7.61
+       to 11.15 kHz over the five corners at 1.62 and 1.98 V and 0 and 70 C (``signoff run
+       signoff/relax.toml``), and 8.15 to 10.36 kHz with the passive corner against the transistor corner
+       (``signoff sim signoff/relax-crossings.toml osc``).
    * - DR-3
      - serious
      - A plain inverter after the current-starved comparator gets edges of 0.5 to 1.5 µs and pulls 10 to
@@ -53,7 +57,12 @@ First plan
      - Every gate that sees a slow node is current-starved or regenerative as far as a latch. Switching charge
        stays under 1 pC a cycle and the PMOS diode is counted, about 70 nA in all.
      - ``current`` stretch row at ff, 1.98 V, 70 C, and a bench that prints the charge per period.
-     - open: relaxation oscillator not built
+     - partly met: every gate on a slow node is starved or regenerative, and the ``current`` row is 37.3 to
+       44.7 nA on the extracted cell at every corner and extreme, 44.7 nA at ff, 1.98 V, 70 C (``signoff run
+       signoff/relax.toml``). The osc bench prints the switching charge a period, 0.93 to 1.25 pC on the
+       extracted cell and so over 1 pC at 16 of the 20 points, against 0.48 to 0.71 pC on the schematic. The
+       wiring of the rows' channels on the rail-to-rail nodes makes the difference (relaxation oscillator
+       study, section Drawn cell).
    * - DR-4
      - serious
      - The ratio of the ten-stage ladder is 824 at 0 C, 797 at 27 C and 762 at 70 C. A model fitted at 27 C that

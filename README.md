@@ -11,7 +11,8 @@ four rows, the MiM capacitor array with its met5 shield tied to the bottom plate
 and the `pnp_05v5` array. `designs/primitives.toml` holds one cell of each, and `designs/sizes.toml` the same
 primitives at the edges of the sizes a description allows; both are signed off in `signoff/primitives.toml`. The
 high-pass `furl_hpf` is sized by `furl size` and drawn whole from `designs/hpf.toml`, and `signoff/hpf.toml` signs
-it off. What is not built yet is listed in `signoff/pending`.
+it off. The relaxation oscillator `furl_relax_osc` is drawn whole from `designs/relax.toml`, and
+`signoff/relax.toml` signs it off. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -25,6 +26,7 @@ it off. What is not built yet is listed in `signoff/pending`.
 | `furl ratio designs/primitives.toml designs/sizes.toml` | prints, for each mirror, every branch's current over the reference's as the kit's models give it, at tt 27 C and at its least and greatest over the corners and 0 to 70 C |
 | `furl compose designs/primitives.toml designs/sizes.toml` | writes `data/composition.toml`, the series composition that `furl ratio` reads |
 | `furl rules build/gds/*.gds` | furl's own guard-ring rule on written GDS |
+| `furl clock osc FOLDER` | the figures of one run of the oscillator's osc bench, from the table that the deck wrote in FOLDER (`furl clock startup FOLDER` for the start-up bench) |
 
 `furl build DESCRIPTION.toml --out FOLDER` checks the whole description before it draws anything, so a bad
 description gives one error that names the field and writes nothing. For the high-pass it sizes the description
@@ -74,6 +76,25 @@ for 0, 27 and 70 C, with the drain at the diode's voltage and from 0.1 to 1.8 V 
 give `drain_v` for all its outputs or for one branch, and `reference_na` (10 nA if not given). Compose again
 whenever a mirror's unit, reference branch or current changes, because `furl ratio` refuses data taken with other
 values.
+
+## The oscillator
+
+`furl_relax_osc` charges a 21 × 21 µm MiM from a copy of the 10 nA bias, fires a starved comparator at its
+threshold and divides the fires by two in a master-slave toggle, so `clk` is a square wave near 10 kHz.
+`designs/relax.toml` gives the four units (W/L 2/8 nfet and 4/8 pfet for the mirrors, 1/0.5 for the switches) and
+the MiM's side. `furl build designs/relax.toml --out build`, which `make views` runs, draws the circuit of
+`studies/relax_osc.sp` unit for unit. It places four rows of units in their own guard rings, one met3 column for
+each net that joins rows, and the pins `ibias` and `vss` at the bottom edge and `clk` and `vdd` at the top, on
+met3. The rows end in dummies, which LVS drops.
+
+`signoff run signoff/relax.toml` signs it off on its extracted netlist. The osc bench starts from 0 V with 10 nA
+into `ibias`, waits two periods of `clk` and measures two, and the start-up bench steps the supply up in 1 µs and
+counts the periods to the first edge of `clk`. `furl clock` takes their figures from the table that each deck
+writes. Over the five corners, 1.62 to 1.98 V and 0 to 70 C, the clock runs at 7.61 to 11.15 kHz and the cell
+draws 37.3 to 44.7 nA, against the stretch rows of 5 to 20 kHz and 100 nA, and `clk` makes its first edge within
+1.24 of its periods, against the three of our own `startup` row. The switching charge is 0.93 to 1.25 pC a period,
+more than the 1 pC that finding DR-3 of the design review allows. `studies/relax_osc.rst` gives the figures at
+every point, the crossings and the reason for the charge.
 
 ## Guard-ring rule
 
@@ -127,10 +148,10 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 
 | folder | holds |
 |---|---|
-| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `cells/{hpf,floorplan}`, `design`, `size`, `calibrate`, `ratio`, `compose`, `extracted`, `rules`, `bin/furl.rs` |
+| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice}`, `prim/*`, `cells/{hpf,floorplan,relax}`, `design`, `size`, `calibrate`, `ratio`, `compose`, `extracted`, `clock`, `rules`, `bin/furl.rs` |
 | `designs/` | the descriptions that `furl build` reads |
 | `data/` | the data that `furl calibrate` and `furl compose` write, committed |
-| `benches/` | ngspice decks that the sign-off runs, the high-pass's under `benches/hpf/` |
+| `benches/` | ngspice decks that the sign-off runs, the high-pass's under `benches/hpf/` and the oscillator's under `benches/relax/` |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `tests/` | cargo tests; `tests/misses` lists cases that fail and stay in; `tests/faults` holds the planted faults |
 | `studies/` | decks run outside CI with `studies/run DECK.sp`, the margin study of the high-pass, and their notes |
