@@ -39,6 +39,7 @@ const CASES: &[harness::Case] = &[
     ("relax_clock_command", relax_clock_command),
     ("relax_clock_command_refuses_missing", relax_clock_command_refuses_missing),
     ("relax_osc_schematic_against_study", relax_osc_schematic_against_study),
+    ("relax_row_gate_reach", relax_row_gate_reach),
 ];
 
 fn main() {
@@ -451,4 +452,30 @@ fn relax_osc_schematic_against_study() -> Result<(), String> {
     // the study's figure is the supply's charge less its two static branches; ours takes the static draw from
     // the straight part of the ramp, where pbias has not quite recovered
     close("qswitch_fc", f.qswitch_fc, 613.0, 0.15 * 613.0)
+}
+
+// the rows' channel above
+
+fn relax_row_gate_reach() -> Result<(), String> {
+    use furl::prim::mos::{MosUnit, Polarity};
+    use furl::prim::row::{self, Slot};
+    let unit = MosUnit { polarity: Polarity::P, w: 4000, l: 8000, fingers: 1 };
+    let slots = |r: usize| -> Vec<Slot> {
+        let mut s = vec![Slot::dummy(&format!("l{r}"), "vdd")];
+        s.extend((0..3).map(|k| Slot::new(&format!("m{r}_{k}"), &format!("d{r}_{k}"), "g", "vdd")));
+        s.push(Slot::dummy(&format!("r{r}"), "vdd"));
+        s
+    };
+    let mut cell = Cell::new("alone");
+    let alone = row::draw(&mut cell, &unit, &slots(0), "vdd", &Default::default());
+    ensure(alone.above.is_none(), || "one gate net and no reach drew a channel above".into())?;
+    let far = 60_000;
+    let mut cell = Cell::new("reached");
+    let reached = row::draw(&mut cell, &unit, &slots(0), "vdd", &[("g".to_string(), far)].into_iter().collect());
+    let track = reached.above.as_ref().and_then(|a| a.tracks.get("g")).ok_or("a reached gate net has no track above")?;
+    ensure(track.x1 > far, || format!("the gate track ends at {} nm, short of {far} nm", track.x1))?;
+    // a gate net that two rows share is joined between them, which must not lift it to a channel above
+    let mut cell = Cell::new("folded");
+    let folded = row::draw_rows(&mut cell, &unit, &[slots(0), slots(1)], "vdd", &Default::default());
+    ensure(folded.rows.iter().all(|r| r.above.is_none()), || "a join between rows drew a channel above".into())
 }

@@ -133,7 +133,8 @@ pub fn draw_rows(cell: &mut Cell, unit: &MosUnit, rows: &[Vec<Slot>], rail: &str
         let mut scratch = Cell::new("row");
         let row_reach: BTreeMap<String, i64> =
             joins.iter().chain(reach).filter(|(n, _)| drops.contains(*n) || gates.contains(*n)).map(|(n, x)| (n.clone(), *x)).collect();
-        let body = draw_body(&mut scratch, unit, slots, rail, &row_reach);
+        let gate_reached = gates.iter().any(|g| reach.contains_key(g));
+        let body = draw_body(&mut scratch, unit, slots, rail, &row_reach, gate_reached);
         let b = scratch.bbox().expect("row has shapes");
         if let Some(top) = previous_top {
             offset = top + ROW_GAP - b.y0;
@@ -194,8 +195,9 @@ fn shift(body: RowBody, dy: i64) -> RowBody {
     }
 }
 
-/// One row's units, gate buses and channels, with its diffusion's bottom at y = 0.
-fn draw_body(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str, reach: &BTreeMap<String, i64>) -> RowBody {
+/// One row's units, gate buses and channels, with its diffusion's bottom at y = 0. `gate_reached` is true when
+/// the caller asks a gate net's track to reach out, which needs the channel above even for one gate net.
+fn draw_body(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str, reach: &BTreeMap<String, i64>, gate_reached: bool) -> RowBody {
     let pitch = unit.width() + unit_gap();
     // units, and one implant over the row
     let placed: Vec<Placed> = slots
@@ -248,7 +250,7 @@ fn draw_body(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str, reach:
     let below = route::channel_reaching(cell, &drops, reach, -POLY_ENDCAP.value - 2 * route::track_pitch(), Side::Below);
 
     // with several gate nets, or one that must reach out, every bus rises to its net's track above
-    let above = if gate_nets.len() > 1 || gate_nets.iter().any(|n| reach.contains_key(*n)) {
+    let above = if gate_nets.len() > 1 || gate_reached {
         let stub = MCON.value + 2 * MET1_ENCLOSE_MCON_ONE_WAY.value;
         let rises: Vec<Drop> = runs
             .iter()
