@@ -170,6 +170,8 @@ held to two cores by `taskset -c 0,1` on this 8-core machine.
 | `.ci/run`, whole | 9 min 23 s |
 | `signoff run signoff/primitives.toml`, its slowest check (pex) | 48 s |
 | `signoff run signoff/hpf.toml`, its spec check and its seven faults | 57 s and 182 s |
+| `signoff run signoff/relax.toml` alone (`taskset -c 2,3`), whole and its spec check of 40 transient runs | 5 min 49 s and 348 s |
 
 The rest is the build and `cargo test`, whose sizing cases run about 60 ngspice decks and two extractions of the
-high-pass.
+high-pass. The `.ci/run` figure was taken before `signoff/relax.toml` joined the configurations that `make test`
+runs.
