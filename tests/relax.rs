@@ -305,14 +305,19 @@ fn relax_clock_edges_after_settling() -> Result<(), String> {
 }
 
 fn relax_clock_quiet_limit() -> Result<(), String> {
-    // two periods from 230 us hold four ramps (edges 4 to 7); one that stops under 0.3 V leaves three
+    // two periods from 230 us hold four ramps (edges 4 to 7); one that stops just under 0.3 V leaves three
+    let mut reaching = Drawn::regular(6, 600e-6);
+    reaching.peaks[5] = 0.301;
+    reaching.peaks[6] = 0.301;
+    let f = reaching.osc(2, 2).map_err(|e| format!("ramps just over 0.3 V refused: {e}"))?;
+    close("iquiet_na", f.iquiet_na, 20.0, 1e-6)?;
     let mut one = Drawn::regular(6, 600e-6);
-    one.peaks[5] = 0.25;
+    one.peaks[5] = 0.299;
     let f = one.osc(2, 2).map_err(|e| format!("three quiet windows refused: {e}"))?;
     close("iquiet_na", f.iquiet_na, 20.0, 1e-6)?;
     let mut two = Drawn::regular(6, 600e-6);
-    two.peaks[5] = 0.25;
-    two.peaks[6] = 0.25;
+    two.peaks[5] = 0.299;
+    two.peaks[6] = 0.299;
     ensure(two.osc(2, 2).is_err(), || "two quiet windows passed".into())
 }
 
