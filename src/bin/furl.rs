@@ -8,7 +8,8 @@ const USAGE: &str = "usage: furl build DESCRIPTION.toml [...] --out FOLDER
        furl compose DESCRIPTION.toml [...] [--work FOLDER]
        furl ratio DESCRIPTION.toml [...]
        furl measure sine|thd|ecg WAVE [FC]
-       furl datasheet VALUES.csv LIMITS.toml";
+       furl datasheet VALUES.csv LIMITS.toml
+       furl clock osc|startup FOLDER";
 
 fn build(args: &[String]) -> Result<(), String> {
     let mut files = Vec::new();
@@ -47,6 +48,12 @@ fn build(args: &[String]) -> Result<(), String> {
             cells.push(cell);
             continue;
         }
+        if is_relax(file) {
+            let relax = furl::cells::relax::load(file).map_err(|e| e.to_string())?;
+            claim(&relax.name)?;
+            cells.push(relax.layout());
+            continue;
+        }
         let design = furl::design::load(file).map_err(|e| e.to_string())?;
         for spec in &design.cells {
             claim(spec.name())?;
@@ -63,6 +70,10 @@ fn build(args: &[String]) -> Result<(), String> {
 
 fn is_hpf(file: &Path) -> bool {
     std::fs::read_to_string(file).map(|t| furl::cells::hpf::is_hpf(&t)).unwrap_or(false)
+}
+
+fn is_relax(file: &Path) -> bool {
+    std::fs::read_to_string(file).map(|t| furl::cells::relax::is_relax(&t)).unwrap_or(false)
 }
 
 fn sized(file: &Path) -> Result<furl::size::Sizing, String> {
@@ -270,6 +281,7 @@ fn main() -> ExitCode {
         Some("ratio") => ratio(&args[1..]),
         Some("measure") => measure(&args[1..]),
         Some("datasheet") => datasheet(&args[1..]),
+        Some("clock") => furl::clock::command(&args[1..]).map(|figures| print!("{figures}")),
         _ => Err(USAGE.into()),
     };
     match result {
