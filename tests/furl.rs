@@ -747,17 +747,8 @@ fn mim_netlist_refuses_garble() -> Result<(), String> {
 
 /// Extracts the catalogue's 2 x 3 array with `signoff extract` and holds it to the hand value.
 fn mim_2x3_extracted() -> Result<(), String> {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let (kit, mim, cell) = mim_2x3()?;
-    design::write_views(&[cell], &root.join("build")).map_err(|e| e.to_string())?;
-    let run = Command::new("signoff")
-        .args(["extract", "signoff/primitives.toml", "furl_mim_2x3"])
-        .current_dir(root)
-        .output()
-        .map_err(|e| format!("signoff: {e}"))?;
-    ensure(run.status.success(), || format!("signoff extract failed: {}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr)))?;
-
-    let netlist = extracted::read(&root.join("build/extracted/furl_mim_2x3.spice")).map_err(|e| e.to_string())?;
+    let netlist = signoff_extract(cell)?;
     let met4_met5 = kit.overlap_cap("allm5 metal5 allm4 metal4").map_err(|e| e.to_string())?;
     let f = extracted::mim_figures(&netlist, &kit.mim_model().map_err(|e| e.to_string())?).map_err(|e| e.to_string())?;
     let hand = extracted::mim_hand(&mim, met4_met5);
@@ -864,18 +855,10 @@ fn rxhigh_hand() -> Result<(), String> {
     extracted::check_resistance("furl against the hand value", furl, RXHIGH_HAND).map_err(|e| e.to_string())
 }
 
-/// Writes one cell's views into build/ and extracts it with `signoff extract`.
+/// Extracts one cell of the catalogue.
 fn signoff_extract(cell: Cell) -> Result<Netlist, String> {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let name = cell.name.clone();
-    design::write_views(&[cell], &root.join("build")).map_err(|e| e.to_string())?;
-    let run = Command::new("signoff")
-        .args(["extract", "signoff/primitives.toml", &name])
-        .current_dir(root)
-        .output()
-        .map_err(|e| format!("signoff: {e}"))?;
-    ensure(run.status.success(), || format!("signoff extract failed: {}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr)))?;
-    extracted::read(&root.join(format!("build/extracted/{name}.spice"))).map_err(|e| e.to_string())
+    extracted::parse(&name, &harness::signoff_extract(cell, "signoff/primitives.toml")?).map_err(|e| e.to_string())
 }
 
 /// The extracted serpentine at tt 27 C with 0.1 V from a to b, against furl's figure.

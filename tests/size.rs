@@ -542,16 +542,8 @@ fn bad_fixed_array() -> Result<(), String> {
 
 // the drawn cell against its schematic
 
-/// Writes the views of the committed design under build/ and extracts the cell with `signoff extract`.
 fn extract_hpf(sizing: &Sizing) -> Result<String, String> {
-    furl::design::write_views(&[sizing.hpf.layout()], &root().join("build")).map_err(|e| e.to_string())?;
-    let run = Command::new("signoff")
-        .args(["extract", "signoff/hpf.toml", "furl_hpf"])
-        .current_dir(root())
-        .output()
-        .map_err(|e| format!("signoff: {e}"))?;
-    ensure(run.status.success(), || format!("signoff extract failed: {}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr)))?;
-    std::fs::read_to_string(root().join("build/extracted/furl_hpf.spice")).map_err(|e| e.to_string())
+    harness::signoff_extract(sizing.hpf.layout(), "signoff/hpf.toml")
 }
 
 fn junctions_summed() -> Result<(), String> {

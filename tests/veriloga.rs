@@ -187,14 +187,7 @@ fn extraction() -> Result<&'static Extraction, String> {
     EXTRACTION
         .get_or_init(|| {
             let (desc, cal, sizing) = design()?;
-            furl::design::write_views(&[sizing.hpf.layout()], &root().join("build")).map_err(|e| e.to_string())?;
-            let run = Command::new("signoff")
-                .args(["extract", "signoff/hpf.toml", "furl_hpf"])
-                .current_dir(root())
-                .output()
-                .map_err(|e| format!("signoff: {e}"))?;
-            ensure(run.status.success(), || format!("signoff extract failed: {}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr)))?;
-            let netlist = std::fs::read_to_string(root().join("build/extracted/furl_hpf.spice")).map_err(|e| e.to_string())?;
+            let netlist = harness::signoff_extract(sizing.hpf.layout(), "signoff/hpf.toml")?;
             let parsed = extracted::parse("furl_hpf extracted", &netlist).map_err(|e| e.to_string())?;
             let mim = desc.kit.mim_model().map_err(|e| e.to_string())?;
             let figures = extracted::mim_between(&parsed, &mim, "out", "in").map_err(|e| e.to_string())?;

@@ -156,3 +156,18 @@ pub fn main(cases: &[Case]) {
         std::process::exit(1);
     }
 }
+
+/// Writes one cell's views into build/ and extracts it with `signoff extract CONFIG CELL`; gives the text of
+/// the extracted netlist.
+pub fn signoff_extract(cell: furl::cell::Cell, config: &str) -> Result<String, String> {
+    let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+    let name = cell.name.clone();
+    furl::design::write_views(&[cell], &root.join("build")).map_err(|e| e.to_string())?;
+    let run = std::process::Command::new("signoff")
+        .args(["extract", config, &name])
+        .current_dir(root)
+        .output()
+        .map_err(|e| format!("signoff: {e}"))?;
+    ensure(run.status.success(), || format!("signoff extract failed: {}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr)))?;
+    std::fs::read_to_string(root.join(format!("build/extracted/{name}.spice"))).map_err(|e| e.to_string())
+}
