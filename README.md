@@ -199,10 +199,11 @@ held to two cores by `taskset -c 0,1` on this 8-core machine.
 
 | run | 2 cores |
 |---|---|
-| `.ci/run`, whole | 17 min 47 s |
-| `signoff run signoff/primitives.toml`, its slowest check (pex) | 53 s |
-| `signoff run signoff/hpf.toml`, its spec check (about 360 ngspice runs) and its seven faults | 545 s and 178 s |
-| `signoff run signoff/relax.toml` alone (`taskset -c 2,3`), whole and its spec check of 40 transient runs | 5 min 49 s and 348 s |
+| `.ci/run`, whole | 23 min 34 s |
+| `signoff run signoff/primitives.toml`, its slowest check (pex) | 68 s |
+| `signoff run signoff/hpf.toml`, its spec check (about 360 ngspice runs) and its seven faults | 878 s and 167 s |
+| `signoff run signoff/relax.toml`, its spec check (40 transient runs) | 771 s |
 
 The rest is the build and `cargo test`, whose sizing and bench cases run about 70 ngspice decks and two extractions
-of the high-pass. The two sign-off runs go side by side, so the whole is less than their sum.
+of the high-pass. The three sign-off runs go side by side on the two cores, so each takes longer than it would
+alone and the whole is less than their sum.
