@@ -216,10 +216,7 @@ pub(crate) fn check_name(field: &str, name: &str) -> Result<()> {
 
 /// Reads and checks a description. `file` names it in messages.
 pub fn parse(file: &str, text: &str) -> Result<Design> {
-    let entry: FileEntry = toml::from_str(text).map_err(|e| {
-        let message: Vec<&str> = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect();
-        Error::new(file, message.join(", ")).with_span(text, e.span())
-    })?;
+    let entry: FileEntry = crate::error::from_toml(file, text)?;
     let kit = Kit::open(&entry.kit).map_err(|e| Error::new(format!("{file}: kit"), e.message))?;
     let mut cells = Vec::new();
     let mut operating = BTreeMap::new();
@@ -523,13 +520,3 @@ pub fn write_symbols(symbols: &[(String, String)], out: &Path) -> Result<()> {
     Ok(())
 }
 
-impl Error {
-    /// Adds the line that a parser's byte span points at.
-    fn with_span(mut self, text: &str, span: Option<std::ops::Range<usize>>) -> Error {
-        if let Some(span) = span {
-            let line = text[..span.start.min(text.len())].matches('\n').count() + 1;
-            self.field = format!("{}:{line}", self.field);
-        }
-        self
-    }
-}

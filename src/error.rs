@@ -26,3 +26,12 @@ impl fmt::Display for Error {
 }
 
 impl std::error::Error for Error {}
+
+/// Reads a TOML file into `T`, or gives one error that names the file and the line the parser stopped at.
+pub fn from_toml<T: serde::de::DeserializeOwned>(file: &str, text: &str) -> Result<T> {
+    toml::from_str(text).map_err(|e: toml::de::Error| {
+        let message: Vec<&str> = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect();
+        let line = e.span().map(|s| text[..s.start.min(text.len())].matches('\n').count() + 1);
+        Error::new(line.map_or(file.to_string(), |l| format!("{file}:{l}")), message.join(", "))
+    })
+}

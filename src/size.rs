@@ -112,11 +112,7 @@ fn all_positive(values: &[f64]) -> bool {
 
 impl Calibration {
     pub fn parse(file: &str, text: &str) -> Result<Calibration> {
-        let cal: Calibration = toml::from_str(text).map_err(|e| {
-            let message: Vec<&str> = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect();
-            let line = e.span().map(|s| text[..s.start.min(text.len())].matches('\n').count() + 1);
-            Error::new(line.map_or(file.to_string(), |l| format!("{file}:{l}")), message.join(", "))
-        })?;
+        let cal: Calibration = crate::error::from_toml(file, text)?;
         cal.check(file)?;
         Ok(cal)
     }

@@ -347,11 +347,7 @@ fn ordered(field: &str, pair: [f64; 2]) -> Result<(f64, f64)> {
 /// Reads and checks a high-pass description. `file` names it in messages, and the calibration path
 /// is taken from the description's own folder.
 pub fn parse(file: &str, text: &str) -> Result<Description> {
-    let entry: FileEntry = toml::from_str(text).map_err(|e| {
-        let message: Vec<&str> = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect();
-        let line = e.span().map(|s| text[..s.start.min(text.len())].matches('\n').count() + 1);
-        Error::new(line.map_or(file.to_string(), |l| format!("{file}:{l}")), message.join(", "))
-    })?;
+    let entry: FileEntry = crate::error::from_toml(file, text)?;
     let field = |name: &str| format!("{file}: {name}");
     let kit = Kit::open(&entry.kit).map_err(|e| Error::new(field("kit"), e.message))?;
     let bins = kit.bins(NFET_01V8)?;

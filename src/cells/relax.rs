@@ -379,11 +379,7 @@ pub fn is_relax(text: &str) -> bool {
 
 /// Reads and checks an oscillator description; `file` names it in messages.
 pub fn parse(file: &str, text: &str) -> Result<Relax> {
-    let entry: FileEntry = toml::from_str(text).map_err(|e| {
-        let message: Vec<&str> = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect();
-        let line = e.span().map(|s| text[..s.start.min(text.len())].matches('\n').count() + 1);
-        Error::new(line.map_or(file.to_string(), |l| format!("{file}:{l}")), message.join(", "))
-    })?;
+    let entry: FileEntry = crate::error::from_toml(file, text)?;
     let kit = Kit::open(&entry.kit).map_err(|e| Error::new(format!("{file}: kit"), e.message))?;
     let r = &entry.relax;
     crate::design::check_name(&format!("{file}: relax.name"), &r.name)?;
