@@ -1,5 +1,6 @@
 //! A flat cell: drawn shapes, pins and the device netlist that the shapes implement.
 
+use crate::error::{Error, Result};
 use crate::geom::Rect;
 use crate::tech::Layer;
 
@@ -16,6 +17,13 @@ pub enum PinUse {
     Power,
 }
 
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
 /// A port of the cell: its label and LEF pin shape.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pin {
@@ -23,6 +31,8 @@ pub struct Pin {
     pub layer: Layer,
     pub rect: Rect,
     pub use_: PinUse,
+    /// inout until the cell's pin table says otherwise
+    pub direction: Direction,
 }
 
 /// One device line of the subcircuit. Sizes in nm, junctions in nm² and nm.
@@ -65,7 +75,17 @@ impl Cell {
     /// Marks drawn metal as a port. The rectangle must be one that is drawn on that layer.
     pub fn pin(&mut self, name: &str, layer: Layer, rect: Rect, use_: PinUse) {
         debug_assert!(self.shapes.iter().any(|s| s.layer == layer && s.rect == rect));
-        self.pins.push(Pin { name: name.to_string(), layer, rect, use_ });
+        self.pins.push(Pin { name: name.to_string(), layer, rect, use_, direction: Direction::Inout });
+    }
+
+    /// Gives the signal ports their directions from a pin table, which must name every signal port and
+    /// nothing else; supplies stay inout.
+    pub fn set_directions(&mut self, table: &[(&str, Direction)]) -> Result<()> {
+        let resolved = port_directions(self, table)?;
+        for pin in &mut self.pins {
+            pin.direction = resolved.iter().find(|(name, _, _)| *name == pin.name).map(|(_, _, d)| *d).unwrap_or(Direction::Inout);
+        }
+        Ok(())
     }
 
     /// Port order of the subcircuit: first appearance among the pins.
@@ -133,4 +153,29 @@ impl Cell {
     pub fn layer_shapes(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
     }
+}
+
+/// Every port of `cell` in the subcircuit's order with its direction from `table`. The table must give each
+/// signal port a direction and name no supply and nothing that is not a port.
+pub fn port_directions(cell: &Cell, table: &[(&str, Direction)]) -> Result<Vec<(String, PinUse, Direction)>> {
+    let field = format!("{} pins", cell.name);
+    let ports = cell.ports();
+    for (name, _) in table {
+        if !ports.iter().any(|p| p == name) {
+            return Err(Error::new(&field, format!("a direction is given for '{name}', which is not a port of the cell")));
+        }
+    }
+    let mut out = Vec::new();
+    for name in ports {
+        let use_ = cell.pins.iter().find(|p| p.name == name).map(|p| p.use_).unwrap_or(PinUse::Signal);
+        let given = table.iter().find(|(n, _)| *n == name).map(|(_, d)| *d);
+        let direction = match (use_, given) {
+            (PinUse::Signal, Some(d)) => d,
+            (PinUse::Signal, None) => return Err(Error::new(&field, format!("signal port '{name}' has no direction"))),
+            (_, Some(_)) => return Err(Error::new(&field, format!("'{name}' is a supply port, which is always inout"))),
+            (_, None) => Direction::Inout,
+        };
+        out.push((name, use_, direction));
+    }
+    Ok(out)
 }

@@ -153,6 +153,38 @@ impl Rect {
     pub fn contains(&self, other: &Rect) -> bool {
         self.x0 <= other.x0 && self.y0 <= other.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
     }
+
+    /// The shared area, if there is any.
+    pub fn intersection(&self, other: &Rect) -> Option<Rect> {
+        self.overlaps(other).then(|| Rect {
+            x0: self.x0.max(other.x0),
+            y0: self.y0.max(other.y0),
+            x1: self.x1.min(other.x1),
+            y1: self.y1.min(other.y1),
+        })
+    }
+
+    /// What is left of this rectangle outside `hole`: up to four pieces, full-width bands below and above
+    /// the hole and the parts left and right of it.
+    pub fn subtract(&self, hole: &Rect) -> Vec<Rect> {
+        let Some(cut) = self.intersection(hole) else { return vec![*self] };
+        let pieces = [
+            Rect { x0: self.x0, y0: self.y0, x1: self.x1, y1: cut.y0 },
+            Rect { x0: self.x0, y0: cut.y1, x1: self.x1, y1: self.y1 },
+            Rect { x0: self.x0, y0: cut.y0, x1: cut.x0, y1: cut.y1 },
+            Rect { x0: cut.x1, y0: cut.y0, x1: self.x1, y1: cut.y1 },
+        ];
+        pieces.into_iter().filter(|r| r.x0 < r.x1 && r.y0 < r.y1).collect()
+    }
+}
+
+/// The parts of `area` outside every hole.
+pub fn subtract_all(area: &[Rect], holes: &[Rect]) -> Vec<Rect> {
+    let mut left = area.to_vec();
+    for hole in holes {
+        left = left.iter().flat_map(|r| r.subtract(hole)).collect();
+    }
+    left
 }
 
 /// Positions of `count` cuts of size `cut` at spacing `space`, centred in [lo, hi]; None when not even one fits.
@@ -190,6 +222,27 @@ mod tests {
         assert_eq!(um_text(2000), "2");
         assert_eq!(um_text(150), "0.15");
         assert_eq!(um_text(-4725), "-4.725");
+    }
+
+    #[test]
+    fn subtract_leaves_the_frame() {
+        let area = Rect::at(0, 0, 1000, 1000);
+        let pieces = area.subtract(&Rect::at(200, 300, 400, 500));
+        assert_eq!(pieces.len(), 4);
+        assert_eq!(pieces.iter().map(Rect::area).sum::<i64>(), 1000 * 1000 - 200 * 200);
+        assert!(pieces.iter().all(|p| area.contains(p) && !p.overlaps(&Rect::at(200, 300, 400, 500))));
+
+        // a hole on the edge leaves three pieces, a hole outside the whole rectangle
+        assert_eq!(area.subtract(&Rect::at(-100, 300, 400, 500)).len(), 3);
+        assert_eq!(area.subtract(&Rect::at(1000, 0, 1200, 500)), vec![area]);
+        assert!(area.subtract(&Rect::at(-5, -5, 1005, 1005)).is_empty());
+    }
+
+    #[test]
+    fn subtract_all_holes() {
+        let left = subtract_all(&[Rect::at(0, 0, 1000, 100)], &[Rect::at(100, 0, 200, 100), Rect::at(500, 0, 600, 100)]);
+        assert_eq!(left.iter().map(Rect::area).sum::<i64>(), 800 * 100);
+        assert_eq!(left.len(), 3);
     }
 
     #[test]

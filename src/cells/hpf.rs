@@ -9,7 +9,7 @@ use crate::prim::mos::{MosUnit, Nets};
 use crate::prim::pair::Pair;
 use crate::tech::sky130::{Bin, NFET_01V8};
 use crate::tech::Kit;
-use crate::write::xschem::Direction;
+use crate::cell::Direction;
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
 use toml::Value;
@@ -39,15 +39,9 @@ pub const SUMMARY: &str = "A first-order gm-C high-pass for ECG front ends. A Mi
 follower, which a picoampere tap of a Bult divider biases, so the corner is set by the follower's source conductance at \
 that current. A replica follower with its own tap and capacitor gives the DC reference ``ref`` for the next stage.";
 
-/// Directions of the signal ports on the xschem symbol, from the pin table; the supplies are inout.
+/// Directions of the signal ports on the xschem symbol and in the LEF, from the pin table.
 pub fn directions() -> Vec<(&'static str, Direction)> {
-    PINS.iter()
-        .filter_map(|&(name, direction, _)| match direction {
-            "input" => Some((name, Direction::Input)),
-            "output" => Some((name, Direction::Output)),
-            _ => None,
-        })
-        .collect()
+    super::directions(&PINS)
 }
 
 /// One MiM unit, top plate (capm) over a met3 bottom plate. Sizes in nm.

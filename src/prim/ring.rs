@@ -23,6 +23,14 @@ impl RingKind {
             RingKind::NwellLoop => "nwell loop",
         }
     }
+
+    /// How far the ring's implant or n-well reaches past its tap.
+    pub fn enclosure(self) -> i64 {
+        match self {
+            RingKind::Substrate => IMPLANT_ENCLOSE_P.value,
+            RingKind::Nwell | RingKind::NwellLoop => NWELL_ENCLOSE_NTAP.value.max(IMPLANT_ENCLOSE_N.value),
+        }
+    }
 }
 
 /// Default ring width: a contact with its one-way tap enclosure on both sides, rounded up.
@@ -56,10 +64,7 @@ impl Ring {
 
     /// Everything the ring draws, its n-well included.
     pub fn extent(&self) -> Rect {
-        match self.kind {
-            RingKind::Substrate => self.outer().grow(IMPLANT_ENCLOSE_P.value),
-            RingKind::Nwell | RingKind::NwellLoop => self.outer().grow(NWELL_ENCLOSE_NTAP.value.max(IMPLANT_ENCLOSE_N.value)),
-        }
+        self.outer().grow(self.kind.enclosure())
     }
 
     pub fn sides(&self) -> RingSides {

@@ -3,6 +3,7 @@
 //! a value here differs from the kit's.
 
 use crate::error::{Error, Result};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// GDS layer and datatype of each drawn layer.
@@ -115,6 +116,87 @@ impl Layer {
 
     pub fn is_metal(self) -> bool {
         self.lef_name().is_some()
+    }
+
+    /// The cut layers, by their names in the kit's technology LEF.
+    pub fn lef_cut_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Mcon => Some("mcon"),
+            Layer::Via1 => Some("via"),
+            Layer::Via2 => Some("via2"),
+            Layer::Via3 => Some("via3"),
+            Layer::Via4 => Some("via4"),
+            _ => None,
+        }
+    }
+
+    /// Least space between two shapes of a routing layer.
+    pub fn min_space(self) -> Option<i64> {
+        let rule = match self {
+            Layer::Li => LI_SPACE,
+            Layer::Met1 => MET1_SPACE,
+            Layer::Met2 => MET2_SPACE,
+            Layer::Met3 => MET3_SPACE,
+            Layer::Met4 => MET4_SPACE,
+            Layer::Met5 => MET5_SPACE,
+            _ => return None,
+        };
+        Some(rule.value)
+    }
+
+    /// Least area of a routing layer's shape, nm².
+    pub fn min_area(self) -> Option<i64> {
+        let rule = match self {
+            Layer::Li => LI_AREA,
+            Layer::Met1 => MET1_AREA,
+            Layer::Met2 => MET2_AREA,
+            Layer::Met3 => MET3_AREA,
+            Layer::Met4 => MET4_AREA,
+            Layer::Met5 => MET5_AREA,
+            _ => return None,
+        };
+        Some(rule.value)
+    }
+}
+
+/// The routing tracks of a metal as the kit's standard-cell technology LEF gives them. They count from
+/// the die's origin, so a macro whose origin is placed on a multiple of the pitch has them at the same
+/// places in its own frame.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Track {
+    pub layer: Layer,
+    pub horizontal: bool,
+    pub offset: i64,
+    pub pitch: i64,
+}
+
+pub const TRACKS: [Track; 5] = [
+    Track { layer: Layer::Met1, horizontal: true, offset: 170, pitch: 340 },
+    Track { layer: Layer::Met2, horizontal: false, offset: 230, pitch: 460 },
+    Track { layer: Layer::Met3, horizontal: true, offset: 340, pitch: 680 },
+    Track { layer: Layer::Met4, horizontal: false, offset: 460, pitch: 920 },
+    Track { layer: Layer::Met5, horizontal: true, offset: 1700, pitch: 3400 },
+];
+
+impl Track {
+    pub fn of(layer: Layer) -> Track {
+        *TRACKS.iter().find(|t| t.layer == layer).expect("tracks are given for met1 to met5")
+    }
+
+    /// The first track at or past `at`, with the tracks counted from `origin`.
+    pub fn at_or_past(&self, origin: i64, at: i64) -> i64 {
+        let steps = (at - origin - self.offset + self.pitch - 1).div_euclid(self.pitch);
+        origin + self.offset + steps * self.pitch
+    }
+
+    /// The track nearest `at`, the lower one at a tie.
+    pub fn nearest(&self, origin: i64, at: i64) -> i64 {
+        let above = self.at_or_past(origin, at);
+        if above - at < self.pitch - (above - at) || above == at { above } else { above - self.pitch }
+    }
+
+    pub fn holds(&self, origin: i64, at: i64) -> bool {
+        (at - origin - self.offset).rem_euclid(self.pitch) == 0
     }
 }
 
@@ -430,7 +512,13 @@ impl Kit {
         let klayout_text = read(&kit.klayout_deck())?;
         let magic_text = read(&kit.magic_tech())?;
         check_rules(RULES, &klayout_text, &magic_text)?;
+        check_tracks(&TRACKS, &read(&kit.tech_lef())?)?;
         Ok(kit)
+    }
+
+    /// The standard-cell library's technology LEF, whose tracks a digital flow routes on.
+    pub fn tech_lef(&self) -> PathBuf {
+        self.root.join("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
     }
 
     pub fn klayout_deck(&self) -> PathBuf {
@@ -646,6 +734,39 @@ pub fn check_rules(rules: &[Rule], klayout_text: &str, magic_text: &str) -> Resu
     Ok(())
 }
 
+/// Checks each track's direction, pitch and offset against its layer's statement in a technology LEF.
+pub fn check_tracks(tracks: &[Track], tech_lef: &str) -> Result<()> {
+    for track in tracks {
+        let name = track.layer.lef_name().expect("tracks are on routing layers");
+        let mut statements = BTreeMap::new();
+        let mut inside = false;
+        for line in tech_lef.lines() {
+            let words: Vec<&str> = line.split('#').next().unwrap_or_default().split_whitespace().collect();
+            match words.as_slice() {
+                ["LAYER", layer] => inside = *layer == name,
+                ["END", layer] if *layer == name => inside = false,
+                [key @ ("DIRECTION" | "PITCH" | "OFFSET"), value, ";"] if inside => {
+                    statements.insert(*key, value.to_string());
+                }
+                _ => {}
+            }
+        }
+        let nm = |key: &str| statements.get(key).and_then(|v| v.parse::<f64>().ok()).map(|v| (v * 1e3).round() as i64);
+        let direction = statements.get("DIRECTION").map(String::as_str);
+        let wanted = if track.horizontal { "HORIZONTAL" } else { "VERTICAL" };
+        if direction != Some(wanted) || nm("PITCH") != Some(track.pitch) || nm("OFFSET") != Some(track.offset) {
+            return Err(Error::new(
+                "kit",
+                format!(
+                    "{name} tracks are {:?} pitch {:?} offset {:?} in the kit's technology LEF, furl draws to {wanted} pitch {} offset {}",
+                    direction, statements.get("PITCH"), statements.get("OFFSET"), track.pitch, track.offset
+                ),
+            ));
+        }
+    }
+    Ok(())
+}
+
 /// Values of `output("NAME", "... : 0.17um")` lines, in nm (nm² for um²).
 fn klayout_values(text: &str, name: &str) -> Vec<i64> {
     let key = format!("output(\"{name}\", \"");
@@ -773,6 +894,32 @@ li.output("li.6", "li.6 : min. li area : 0.0561um²")
         assert!(check_rules(&wrong, KLAYOUT, MAGIC).is_err());
         let missing = [magic("poly.99", 1)];
         assert!(check_rules(&missing, KLAYOUT, MAGIC).is_err());
+    }
+
+    const TECH_LEF: &str = "LAYER met3\n  TYPE ROUTING ;\n  DIRECTION HORIZONTAL ;\n\n  PITCH 0.68 ;\n  OFFSET 0.34 ;\n  # SPACING 0.3 ;\nEND met3\n\nLAYER met4\n  DIRECTION VERTICAL ;\n  PITCH 0.92 ;\n  OFFSET 0.46 ;\nEND met4\n";
+
+    #[test]
+    fn tracks_read_from_the_technology_lef() {
+        let met3 = Track { layer: Layer::Met3, horizontal: true, offset: 340, pitch: 680 };
+        let met4 = Track { layer: Layer::Met4, horizontal: false, offset: 460, pitch: 920 };
+        assert!(check_tracks(&[met3, met4], TECH_LEF).is_ok());
+        assert!(check_tracks(&[Track { pitch: 685, ..met3 }], TECH_LEF).is_err());
+        assert!(check_tracks(&[Track { horizontal: false, ..met3 }], TECH_LEF).is_err());
+        assert!(check_tracks(&[Track { layer: Layer::Met5, ..met3 }], TECH_LEF).is_err());
+        assert!(check_tracks(&[met3], "LAYER met3\n  DIRECTION HORIZONTAL ;\n  PITCH zero ;\n  OFFSET 0.34 ;\nEND met3\n").is_err());
+    }
+
+    #[test]
+    fn track_positions() {
+        let met3 = Track::of(Layer::Met3);
+        assert_eq!(met3.at_or_past(0, 340), 340);
+        assert_eq!(met3.at_or_past(0, 345), 1020);
+        assert_eq!(met3.at_or_past(0, -1000), -340);
+        assert_eq!(met3.at_or_past(100, 345), 440);
+        assert_eq!(met3.nearest(0, 680), 340);
+        assert_eq!(met3.nearest(0, 685), 1020);
+        assert_eq!(met3.nearest(0, 675), 340);
+        assert!(met3.holds(0, 1020) && !met3.holds(0, 1025) && met3.holds(100, 1120));
     }
 
     #[test]

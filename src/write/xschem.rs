@@ -1,16 +1,11 @@
 //! xschem symbol of a cell: its ports in the subcircuit's order, inputs on the left, outputs on the right,
 //! power on top and ground below.
 
-use crate::cell::{Cell, PinUse};
+use crate::cell::{port_directions, Cell, PinUse};
 use crate::error::{Error, Result};
 use std::path::Path;
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Direction {
-    Input,
-    Output,
-    Inout,
-}
+pub use crate::cell::Direction;
 
 impl Direction {
     /// The value of a pin's `dir` attribute.
@@ -66,28 +61,16 @@ enum Side {
 pub fn symbol(cell: &Cell, directions: &[(&str, Direction)]) -> Result<String> {
     let field = format!("{} symbol", cell.name);
     plain(&field, &cell.name)?;
-    let ports = cell.ports();
-    if ports.is_empty() {
+    if cell.ports().is_empty() {
         return Err(Error::new(&field, "the cell has no pins"));
     }
-    for (name, _) in directions {
-        if !ports.iter().any(|p| p == name) {
-            return Err(Error::new(&field, format!("a direction is given for '{name}', which is not a port of the cell")));
-        }
-    }
+    let ports = port_directions(cell, directions).map_err(|e| Error::new(&field, e.message))?;
 
     // ports by side, each with its place along the side
     let mut pins: Vec<(&str, Direction, Side, i64)> = Vec::new();
-    for name in &ports {
+    for (name, use_, direction) in &ports {
+        let (name, use_, direction) = (name.as_str(), *use_, *direction);
         plain(&field, name)?;
-        let use_ = cell.pins.iter().find(|p| &p.name == name).map(|p| p.use_).unwrap_or(PinUse::Signal);
-        let given = directions.iter().find(|(n, _)| n == name).map(|(_, d)| *d);
-        let direction = match (use_, given) {
-            (PinUse::Signal, Some(d)) => d,
-            (PinUse::Signal, None) => return Err(Error::new(&field, format!("signal port '{name}' has no direction"))),
-            (_, Some(_)) => return Err(Error::new(&field, format!("'{name}' is a supply port, which is always inout"))),
-            (_, None) => Direction::Inout,
-        };
         let side = match (use_, direction) {
             (PinUse::Power, _) => Side::Top,
             (PinUse::Ground, _) => Side::Bottom,
