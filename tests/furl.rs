@@ -25,6 +25,7 @@ const CASES: &[harness::Case] = &[
     ("bad_rows_too_few_stages", || bad_description("rows3", &bult_text(2, "2.0", "8.0").replace("stages = 2", "stages = 2\nrows = 3"), "rows")),
     ("gds_read_back", gds_read_back),
     ("lef_read_back", lef_read_back),
+    ("harness_edge_pins", harness_edge_pins),
     ("ring_closed", ring_closed),
     ("bad_garbled", || bad_description("garbled", "kit = \"sky130A\"\n[[cell]\nname = ", "bad.toml:2")),
     ("bad_kit", || bad_description("kit", &catalogue_with("kit = \"sky130A\"", "kit = \"nokit\""), "kit")),
@@ -271,6 +272,34 @@ fn lef_read_back() -> Result<(), String> {
         ensure(mac.size.is_some(), || format!("{}: no SIZE", cell.name))?;
     }
     Ok(())
+}
+
+/// The edge-pin rule of the harness on a made-up cell: a met3 pin on the left edge and a met4 pin on the
+/// bottom, each on a track, and each limit just passed.
+fn harness_edge_pins() -> Result<(), String> {
+    use furl::cell::PinUse;
+    let cell = |left: Rect, bottom: Rect| {
+        let mut cell = Cell::new("furl_edge_case");
+        cell.add(Layer::Met1, Rect::at(0, 0, 20000, 20000));
+        cell.add(Layer::Met3, left);
+        cell.pin("a", Layer::Met3, left, PinUse::Signal);
+        cell.add(Layer::Met4, bottom);
+        cell.pin("b", Layer::Met4, bottom, PinUse::Signal);
+        cell
+    };
+    let (left, bottom) = (Rect::at(0, 820, 2000, 1220), Rect::at(1180, 0, 1580, 600));
+    harness::edge_pins(&cell(left, bottom))?;
+    let bad = [
+        ("an area 5 nm short", left, Rect::at(1180, 0, 1580, 595)),
+        ("a centre 5 nm off its track", Rect::at(0, 825, 2000, 1225), bottom),
+        ("a stub 5 nm too deep", Rect::at(0, 820, 2005, 1220), bottom),
+        ("a met3 pin on the bottom edge", Rect::at(1160, 0, 1560, 2000), bottom),
+        ("a pin off the edge", Rect::at(5, 820, 2005, 1220), bottom),
+    ];
+    for (what, a, b) in bad {
+        ensure(harness::edge_pins(&cell(a, b)).is_err(), || format!("{what} passed"))?;
+    }
+    ensure(harness::edge_pins(&Cell::new("furl_empty")).is_err(), || "an empty cell passed".into())
 }
 
 fn ring_closed() -> Result<(), String> {

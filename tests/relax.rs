@@ -1,7 +1,7 @@
 mod harness;
 
 use furl::calibrate::{self, Job};
-use furl::cell::{Cell, PinUse};
+use furl::cell::{Cell, Direction, PinUse};
 use furl::cells::relax::{self, Relax, COLUMNS, COLUMN_PITCH};
 use furl::clock::{self, Periods, Table};
 use furl::tech::Layer;
@@ -120,8 +120,9 @@ fn relax_pins_at_edge() -> Result<(), String> {
     let cell: Cell = committed()?.layout();
     let edge = cell.bbox().ok_or("the layout is empty")?;
     ensure(cell.ports() == ["ibias", "clk", "vdd", "vss"], || format!("ports {:?}", cell.ports()))?;
+    harness::edge_pins(&cell)?;
     for pin in &cell.pins {
-        ensure(pin.layer == Layer::Met3, || format!("{} is on {:?}", pin.name, pin.layer))?;
+        ensure(pin.layer == Layer::Met4, || format!("{} is on {:?}", pin.name, pin.layer))?;
         let at_bottom = pin.rect.y0 == edge.y0;
         let at_top = pin.rect.y1 == edge.y1;
         let wanted = matches!(pin.name.as_str(), "ibias" | "vss");
@@ -132,6 +133,12 @@ fn relax_pins_at_edge() -> Result<(), String> {
             _ => PinUse::Signal,
         };
         ensure(pin.use_ == use_, || format!("{} is {:?}", pin.name, pin.use_))?;
+        let direction = match pin.name.as_str() {
+            "ibias" => Direction::Input,
+            "clk" => Direction::Output,
+            _ => Direction::Inout,
+        };
+        ensure(pin.direction == direction, || format!("{} is {:?}", pin.name, pin.direction))?;
     }
     Ok(())
 }

@@ -51,6 +51,7 @@ const CASES: &[harness::Case] = &[
     ("size_point_matches_the_table", point_matches_the_table),
     ("size_point_refuses", point_refuses),
     ("size_pins_are_the_ports", pins_are_the_ports),
+    ("size_pins_at_the_edge", pins_at_the_edge),
 ];
 
 fn main() {
@@ -660,4 +661,16 @@ fn pins_are_the_ports() -> Result<(), String> {
     let named: Vec<&str> = hpf::PINS.iter().map(|p| p.0).collect();
     let drawn = sizing.hpf.layout().ports();
     ensure(named == hpf::PORTS && drawn == hpf::PORTS, || format!("datasheet {named:?}, layout {drawn:?}, ports {:?}", hpf::PORTS))
+}
+
+/// Every pin a stub on a track at the edge, with the direction of the pin table.
+fn pins_at_the_edge() -> Result<(), String> {
+    let (_, _, sizing) = sized()?;
+    let cell = sizing.hpf.layout();
+    harness::edge_pins(&cell)?;
+    for pin in &cell.pins {
+        let wanted = hpf::directions().iter().find(|(n, _)| *n == pin.name).map(|(_, d)| *d).unwrap_or(furl::cell::Direction::Inout);
+        ensure(pin.direction == wanted, || format!("{} is {:?}, the pin table says {wanted:?}", pin.name, pin.direction))?;
+    }
+    Ok(())
 }

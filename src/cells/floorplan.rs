@@ -23,6 +23,9 @@ pub const MET3_ROUTE: i64 = 400;
 pub const ROUTE_SPACE: i64 = 500;
 pub const ROUTE_PITCH: i64 = 1000;
 
+/// Met3 tracks between the band's routes, which lie on the tracks so that the pins taken out of them do.
+pub const BAND_TRACKS: i64 = 2;
+
 /// Between the strip and the first route of the band, and between the last one and the `Cc` array.
 pub const BAND_MARGIN: i64 = 700;
 
@@ -80,11 +83,13 @@ impl Floorplan {
         let ladder = Rect::at(x_ladder, 0, x_ladder + lw, lh);
         let pair = Rect::at(ladder.x1 - overlap, 0, ladder.x1 - overlap + pw, ph);
 
-        // band, then the arrays
+        // band on met3 tracks counted from the cell's lower edge, the n-well loop below the strip, then the arrays
         let strip_top = lh.max(ph);
-        let y_ref = strip_top + BAND_MARGIN + MET4_ROUTE / 2;
-        let y_out = y_ref + ROUTE_PITCH;
-        let y_vcm = y_out + ROUTE_PITCH;
+        let met3 = Track::of(Layer::Met3);
+        let edge_y0 = -(CORE_CLEARANCE + RING_WIDTH + RingKind::NwellLoop.enclosure());
+        let y_ref = met3.at_or_past(edge_y0, strip_top + BAND_MARGIN + MET4_ROUTE / 2);
+        let y_out = y_ref + BAND_TRACKS * met3.pitch;
+        let y_vcm = y_out + BAND_TRACKS * met3.pitch;
         let cc_y = y_vcm + MET4_ROUTE / 2 + BAND_MARGIN;
         let cc = Rect::at(0, cc_y, aw, cc_y + ch);
         let cref = Rect::at(0, cc.y1 + ARRAY_GAP, parts.cref.0, cc.y1 + ARRAY_GAP + rh);
@@ -97,6 +102,7 @@ impl Floorplan {
 
         let core = Rect::at(x_vss - MET4_ROUTE / 2, 0, x_ref + MET4_ROUTE / 2, cref.y1);
         let ring = Ring { kind: RingKind::NwellLoop, inner: core.grow(CORE_CLEARANCE), width: RING_WIDTH };
+        debug_assert_eq!(ring.extent().y0, edge_y0);
         Floorplan { ladder, pair, cc, cref, y_ref, y_out, y_vcm, x_out, x_ref, x_vss, ring }
     }
 
@@ -220,8 +226,8 @@ impl Hpf {
             route::via2(&mut cell, x, track.centre().y);
             cell.add(Layer::Met3, Rect::at(x - w3, track.centre().y, x + w3, plan.y_vcm + w3));
         }
-        let vcm_pin = Rect::at(x_gb - w3, plan.y_vcm - w3, edge.x1, plan.y_vcm + w3);
-        cell.add(Layer::Met3, vcm_pin);
+        let vcm_route = Rect::at(x_gb - w3, plan.y_vcm - w3, edge.x1, plan.y_vcm + w3);
+        cell.add(Layer::Met3, vcm_route);
 
         // vss: down the left side from the ref array's fence to the ladder's ring
         let ladder_ring = plan.ladder.grow(-IMPLANT_ENCLOSE_P.value);
@@ -232,14 +238,17 @@ impl Hpf {
         let x_tie = ladder_ring.x0 + TRACK_END;
         cell.add(Layer::Met4, Rect::at(plan.x_vss - w4, y_vt - w4, x_tie + w4, y_vt + w4));
         down_to_met1(&mut cell, x_tie, y_vt);
-        let vss_pin = Rect::at(edge.x0, y_vt - w4, plan.x_vss + w4, y_vt + w4);
-        cell.add(Layer::Met4, vss_pin);
+        let met3 = Track::of(Layer::Met3);
+        let y_vss = met3.at_or_past(edge.y0, y_vt);
+        route::via3(&mut cell, plan.x_vss, y_vss);
+        let vss_route = Rect::at(edge.x0, y_vss - w3, plan.x_vss, y_vss + w3);
+        cell.add(Layer::Met3, vss_route);
 
         // in: the Cc array's met3 edge out to the left
         let cc_bot = at(&cc, plan.cc, mim::BOT, Layer::Met3);
-        let y_in = plan.cc.centre().y;
-        let in_pin = Rect::at(edge.x0, y_in - w4, cc_bot.x1, y_in + w4);
-        cell.add(Layer::Met3, in_pin);
+        let y_in = met3.nearest(edge.y0, plan.cc.centre().y);
+        let in_route = Rect::at(edge.x0, y_in - w4, cc_bot.x1, y_in + w4);
+        cell.add(Layer::Met3, in_route);
 
         // the n-well loop, tied to vdd from both drain tracks
         let sides = plan.ring.draw(&mut cell);
@@ -250,8 +259,7 @@ impl Hpf {
             cell.add(Layer::Met3, Rect::at(x - w3, y_ring - w3, x + w3, track.centre().y));
             up_from_met1(&mut cell, x, y_ring);
         }
-        let vdd_pin = Rect::at(x_da - w3, edge.y0, x_da + w3, y_ring);
-        cell.add(Layer::Met3, vdd_pin);
+        let vdd_pin = route::met4_edge_pin(&mut cell, &edge, x_da, y_ring + VIA_STEP);
 
         // ibias: the ladder's bus down to the bottom edge
         let x_ib = snap_down(bus.centre().x);
@@ -259,24 +267,32 @@ impl Hpf {
         route::via1(&mut cell, x_ib, y_bus);
         cell.add(Layer::Met2, Rect::at(x_ib, y_bus - route::via_pad() / 2, x_ib + VIA_STEP, y_bus + route::via_pad() / 2));
         route::via2(&mut cell, x_ib + VIA_STEP, y_bus);
-        let ibias_pin = Rect::at(x_ib + VIA_STEP - w3, edge.y0, x_ib + VIA_STEP + w3, y_bus);
-        cell.add(Layer::Met3, ibias_pin);
+        cell.add(Layer::Met3, Rect::at(x_ib + VIA_STEP, y_bus - w3, x_ib + 2 * VIA_STEP, y_bus + w3));
+        let ibias_pin = route::met4_edge_pin(&mut cell, &edge, x_ib + 2 * VIA_STEP, y_bus);
 
-        // out and ref pins on the right edge
-        let out_pin = Rect::at(plan.x_out, plan.y_out - w3, edge.x1, plan.y_out + w3);
+        // out and ref leave the right verticals on met3 along the band
         route::via3(&mut cell, plan.x_out, plan.y_out);
-        cell.add(Layer::Met3, out_pin);
-        let ref_pin = Rect::at(plan.x_ref, cref_top.y0, edge.x1, cref_top.y1);
-        cell.add(Layer::Met4, ref_pin);
+        let out_route = Rect::at(plan.x_out, plan.y_out - w3, edge.x1, plan.y_out + w3);
+        cell.add(Layer::Met3, out_route);
+        route::via3(&mut cell, plan.x_ref, plan.y_ref);
+        let ref_route = Rect::at(plan.x_ref, plan.y_ref - w3, edge.x1, plan.y_ref + w3);
+        cell.add(Layer::Met3, ref_route);
 
-        // pins in the subcircuit's port order
+        // pins in the subcircuit's port order, each the stub of its route at the edge
+        let mut stub = |route: Rect| {
+            let stub = route::edge_stub(&route, &edge);
+            cell.add(Layer::Met3, stub);
+            stub
+        };
+        let (in_pin, out_pin, ref_pin, vcm_pin, vss_pin) = (stub(in_route), stub(out_route), stub(ref_route), stub(vcm_route), stub(vss_route));
         cell.pin("in", Layer::Met3, in_pin, PinUse::Signal);
         cell.pin("out", Layer::Met3, out_pin, PinUse::Signal);
-        cell.pin("ref", Layer::Met4, ref_pin, PinUse::Signal);
+        cell.pin("ref", Layer::Met3, ref_pin, PinUse::Signal);
         cell.pin("vcm", Layer::Met3, vcm_pin, PinUse::Signal);
-        cell.pin(DUMP, Layer::Met3, ibias_pin, PinUse::Signal);
-        cell.pin("vdd", Layer::Met3, vdd_pin, PinUse::Power);
-        cell.pin("vss", Layer::Met4, vss_pin, PinUse::Ground);
+        cell.pin(DUMP, Layer::Met4, ibias_pin, PinUse::Signal);
+        cell.pin("vdd", Layer::Met4, vdd_pin, PinUse::Power);
+        cell.pin("vss", Layer::Met3, vss_pin, PinUse::Ground);
+        cell.set_directions(&crate::cells::hpf::directions()).expect("the pin table directs every signal port");
         cell.normalise();
         cell
     }

@@ -20,6 +20,14 @@ use std::path::Path;
 /// Ports in the subcircuit's order.
 pub const PORTS: [&str; 4] = ["ibias", "clk", "vdd", "vss"];
 
+/// The pins, in the port order.
+pub const PINS: [(&str, &str, &str); 4] = [
+    ("ibias", "input", "bias current into the nfet mirror's diode, 10 nA"),
+    ("clk", "output", "square wave near 10 kHz, full swing"),
+    ("vdd", "supply", "1.62 to 1.98 V"),
+    ("vss", "ground", "substrate rings, the mirrors' return and the timing MiM's bottom plate"),
+];
+
 /// Nets that run between rows, or out to a pin. Each has one met3 column.
 pub const COLUMNS: [&str; 23] = [
     "ramp", "ibias", "pbias", "trip", "fire", "hyst", "buffer_down", "clk_down", "copy", "master", "master_b", "slave",
@@ -36,9 +44,6 @@ pub const COLUMN_MARGIN: i64 = 1000;
 
 /// Between the drawn extents of neighbouring rings and of the MiM. Two n-well rings need 1.27 um.
 pub const BLOCK_GAP: i64 = 1500;
-
-/// Length of a pin along its column, from the edge.
-pub const PIN_LENGTH: i64 = 2000;
 
 /// Width of the met4 route from the MiM's top plate to the `ramp` column.
 pub const RAMP_ROUTE: i64 = 600;
@@ -251,22 +256,16 @@ impl Relax {
         cell.add(Layer::Met3, Rect::at(x_vss - half3, y_bot - half3, mim_box.x0 + mim::fence_width(), y_bot + half3));
         landings.get_mut("vss").expect("vss lands").push(y_bot);
 
-        // columns, the pin columns out to the edge
+        // columns; a pin column runs on to a via3 half a pin's length from the edge, where its met4 stub leaves
         let edge = cell.bbox().expect("cell has shapes");
         let mut pins = BTreeMap::new();
         for (net, ys) in &landings {
             let x = columns[net];
             let (mut low, mut high) = (ys.iter().min().expect("landed") - half3, ys.iter().max().expect("landed") + half3);
             if PORTS.contains(net) {
-                let pin = if BOTTOM_PINS.contains(net) {
-                    low = edge.y0;
-                    Rect::at(x - half3, edge.y0, x + half3, edge.y0 + PIN_LENGTH)
-                } else {
-                    high = edge.y1;
-                    Rect::at(x - half3, edge.y1 - PIN_LENGTH, x + half3, edge.y1)
-                };
-                cell.add(Layer::Met3, pin);
-                pins.insert(*net, pin);
+                let y = if BOTTOM_PINS.contains(net) { edge.y0 + route::PIN_LENGTH / 2 } else { edge.y1 - route::PIN_LENGTH / 2 };
+                (low, high) = (low.min(y - half3), high.max(y + half3));
+                pins.insert(*net, route::met4_edge_pin(&mut cell, &edge, x, y));
             }
             cell.add(Layer::Met3, Rect::at(x - half3, low, x + half3, high));
         }
@@ -277,8 +276,9 @@ impl Relax {
                 "vss" => PinUse::Ground,
                 _ => PinUse::Signal,
             };
-            cell.pin(net, Layer::Met3, pins[net], use_);
+            cell.pin(net, Layer::Met4, pins[net], use_);
         }
+        cell.set_directions(&super::directions(&PINS)).expect("the pin table directs every signal port");
         cell.normalise();
         cell
     }

@@ -70,6 +70,46 @@ pub fn via3(cell: &mut Cell, x: i64, y: i64) {
     stacked(cell, x, y, VIA3.value, (Layer::Via3, Layer::Met3, Layer::Met4), via3_pads());
 }
 
+/// How far a pin reaches into the cell from its edge. The LEF leaves only this stub open to a router.
+pub const PIN_LENGTH: i64 = 2000;
+
+/// Width of a pin stub on met3 or met4.
+pub const PIN_WIDTH: i64 = 400;
+
+/// The part of `route` within `PIN_LENGTH` of the side of `edge` that it reaches.
+pub fn edge_stub(route: &Rect, edge: &Rect) -> Rect {
+    if route.x0 == edge.x0 {
+        Rect::at(route.x0, route.y0, route.x0 + PIN_LENGTH, route.y1)
+    } else if route.x1 == edge.x1 {
+        Rect::at(route.x1 - PIN_LENGTH, route.y0, route.x1, route.y1)
+    } else if route.y0 == edge.y0 {
+        Rect::at(route.x0, route.y0, route.x1, route.y0 + PIN_LENGTH)
+    } else {
+        assert_eq!(route.y1, edge.y1, "a pin's route reaches the cell's edge");
+        Rect::at(route.x0, route.y1 - PIN_LENGTH, route.x1, route.y1)
+    }
+}
+
+/// A met4 pin on the bottom or top side of `edge`, on the met4 track nearest `x`, reached from met3 at
+/// (x, y) through a via3, a met4 jog along y and a met4 run to the edge. Returns the pin's stub, which is
+/// drawn as well.
+pub fn met4_edge_pin(cell: &mut Cell, edge: &Rect, x: i64, y: i64) -> Rect {
+    let track = Track::of(Layer::Met4).nearest(edge.x0, x);
+    let half = PIN_WIDTH / 2;
+    via3(cell, x, y);
+    cell.add(Layer::Met4, Rect::at(x.min(track) - half, y - half, x.max(track) + half, y + half));
+    let bottom = y - edge.y0 < edge.y1 - y;
+    let run = if bottom {
+        Rect::at(track - half, edge.y0, track + half, (y + half).max(edge.y0 + PIN_LENGTH))
+    } else {
+        Rect::at(track - half, (y - half).min(edge.y1 - PIN_LENGTH), track + half, edge.y1)
+    };
+    cell.add(Layer::Met4, run);
+    let stub = edge_stub(&run, edge);
+    cell.add(Layer::Met4, stub);
+    stub
+}
+
 /// A grid of square cuts centred in `area`, row by row, and the box that encloses them by `enclose`. The
 /// generators size every area to hold one cut at least.
 pub fn cut_grid(cell: &mut Cell, layer: Layer, area: Rect, cut: i64, space: i64, enclose: i64) -> Rect {

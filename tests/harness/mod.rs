@@ -171,3 +171,27 @@ pub fn signoff_extract(cell: furl::cell::Cell, config: &str) -> Result<String, S
     ensure(run.status.success(), || format!("signoff extract failed: {}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr)))?;
     std::fs::read_to_string(root.join(format!("build/extracted/{name}.spice"))).map_err(|e| e.to_string())
 }
+
+/// The pins of a macro as a digital flow needs them: each a stub at the cell's edge on a layer whose
+/// tracks run across that edge, centred on a track, and no smaller than the layer's least area.
+pub fn edge_pins(cell: &furl::cell::Cell) -> Result<(), String> {
+    use furl::tech::sky130::Track;
+    let edge = cell.bbox().ok_or("the layout is empty")?;
+    ensure(!cell.pins.is_empty(), || format!("{} has no pins", cell.name))?;
+    for pin in &cell.pins {
+        let what = format!("{} pin {} at {:?} on {:?}", cell.name, pin.name, pin.rect, pin.layer);
+        let area = pin.layer.min_area().ok_or(format!("{what}: not a routing layer"))?;
+        ensure(pin.rect.area() >= area, || format!("{what}: {} nm² under the least area {area} nm²", pin.rect.area()))?;
+        let track = Track::of(pin.layer);
+        let (left, right) = (pin.rect.x0 == edge.x0, pin.rect.x1 == edge.x1);
+        let (bottom, top) = (pin.rect.y0 == edge.y0, pin.rect.y1 == edge.y1);
+        let depth = if left || right { pin.rect.width() } else { pin.rect.height() };
+        ensure(left || right || bottom || top, || format!("{what}: off the edge {edge:?}"))?;
+        ensure(depth <= furl::prim::route::PIN_LENGTH, || format!("{what}: reaches {depth} nm into the cell"))?;
+        let across = if track.horizontal { left || right } else { bottom || top };
+        ensure(across, || format!("{what}: its tracks run along the edge it leaves by"))?;
+        let centre = if track.horizontal { (pin.rect.y0 + pin.rect.y1) / 2 - edge.y0 } else { (pin.rect.x0 + pin.rect.x1) / 2 - edge.x0 };
+        ensure(track.holds(0, centre), || format!("{what}: centre {centre} nm is off the {:?} tracks", pin.layer))?;
+    }
+    Ok(())
+}
