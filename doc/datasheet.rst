@@ -79,25 +79,25 @@ the extracted netlist.
    * - fc
      - -3 dB corner with 10 nA on the bias pin
      - 0.4 to 2 Hz
-     - 0.7525 Hz, ss_caphigh temp=70 vdd=1.98
-     - 1.007 Hz, ff_caplow temp=0 vdd=1.62
+     - 0.7527 Hz, ss_caphigh temp=70 vdd=1.98
+     - 1.008 Hz, ff_caplow temp=0 vdd=1.62
      - met
    * - passband
      - gain at 100 Hz, which the shield and wiring on out must not load
      - at least -0.1 dB
-     - -0.0119 dB, ff_caplow temp=0 vdd=1.62
-     - -0.0093 dB, ss_caphigh temp=70 vdd=1.98
+     - -0.0117 dB, ff_caplow temp=0 vdd=1.62
+     - -0.0091 dB, ss_caphigh temp=70 vdd=1.98
      - met
    * - sine_at_fc
      - output over input of a transient sine at the fc that .ac measured, 0.707 within 2 %
      - 0.693 to 0.721
-     - 0.7083, tt
-     - 0.7083, tt
+     - 0.7093, tt
+     - 0.7093, tt
      - met
    * - fc_ratio
      - fc at 20 nA over fc at 10 nA
      - 1.8 to 2.2
-     - 1.883, ss_caphigh temp=70 vdd=1.62
+     - 1.882, ss_caphigh temp=70 vdd=1.62
      - 1.979, ff_caplow temp=0 vdd=1.98
      - met
    * - thd
@@ -109,8 +109,8 @@ the extracted netlist.
    * - offset
      - out minus ref at DC, mean plus and minus three sigma
      - -6 to 6 mV
-     - -4.344 mV, ff_caplow temp=0 vdd=1.98, 3sigma of 20 samples
-     - 4.110 mV, ss_caphigh temp=0 vdd=1.98, 3sigma of 20 samples
+     - -4.283 mV, ff_caplow temp=0 vdd=1.98, 3sigma of 20 samples
+     - 3.417 mV, ss_caphigh temp=0 vdd=1.98, 3sigma of 20 samples
      - met
    * - idd
      - VDD pin current, bias pin excluded
@@ -121,8 +121,8 @@ the extracted netlist.
    * - area
      - bounding box of the laid-out cell
      - at most 80000 um2
-     - 68491 um2, the bounding box of furl_hpf
-     - 68491 um2, the bounding box of furl_hpf
+     - 68805 um2, the bounding box of furl_hpf
+     - 68805 um2, the bounding box of furl_hpf
      - met
    * - fc_hot
      - -3 dB corner at 100 C
@@ -134,11 +134,11 @@ the extracted netlist.
      - output noise integrated from 0.5 to 150 Hz
      - at most 20 uV
      - 11.990 uV, ss_caphigh
-     - 13.461 uV, ff_caplow
+     - 13.462 uV, ff_caplow
      - met (stretch)
    * - ecg
      - CENELEC triangle, 0.4 and 6.4 mV, 2 ms rise, 13 ms fall
      - at most 5 %
-     - 0.5332 %, ss_caphigh
-     - 0.6789 %, ff_caplow
+     - 0.5318 %, ss_caphigh
+     - 0.6756 %, ff_caplow
      - met (stretch)

@@ -7,7 +7,9 @@ the two substrate rings abutting so that their taps touch. The ladder is turned 
 pair. Above the strip runs a band of three horizontal routes, then the ``Cc`` array (5 x 9 units of 30 x 30 µm) and
 the ``ref`` array (2 x 9 units of 30 x 22.885 µm). Each array's top plate leaves on the right on met4 and comes down
 beside the arrays to its follower source and its ladder output. An n-well loop tied to ``vdd`` surrounds the core,
-and every pin reaches the cell edge.
+and every pin reaches the cell edge. Each pin is a 2 µm stub of its route at the edge, centred on a track of its
+layer (the band's three routes lie two met3 tracks apart so that ``out``, ``ref`` and ``vcm`` can leave on tracks),
+and the LEF opens only those stubs to a router.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,7 @@ and every pin reaches the cell edge.
      - right
      - the ``Cc`` top plate, the source track of MF3 and the ladder output ``outa``
    * - ``ref``
-     - met4
+     - met3
      - right
      - the ``ref`` top plate, the source track of MF4 and the ladder output ``outb``
    * - ``vcm``
@@ -33,15 +35,15 @@ and every pin reaches the cell edge.
      - right
      - both gate tracks of the pair
    * - ``ibias``
-     - met3
+     - met4
      - bottom
      - the ladder's gate bus, which is its dump node
    * - ``vdd``
-     - met3
+     - met4
      - bottom
      - both drain tracks of the pair and the n-well loop
    * - ``vss``
-     - met4
+     - met3
      - left
      - the substrate rings and the ``ref`` array's bottom plate, shield and fence
 

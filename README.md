@@ -84,7 +84,7 @@ extracted netlist and catches the seven planted faults:
 
 `doc/datasheet.rst` is written from the values of that run by `make datasheet` (`furl datasheet`), and
 `lef/furl_hpf.lef` is the committed abstract, which the sign-off holds equal to the one just built; copy
-`build/lef/furl_hpf.lef` there after a change of the layout. `studies/crossings.rst` holds the block at the
+`build/lef/furl_hpf.lef` there after a change of the layout (the same holds for the oscillator's). `studies/crossings.rst` holds the block at the
 crossings of its ranges that CI leaves out (ss with caps low, ff with caps high and so on) and at 27 C.
 
 The benches are plain ngspice decks under `benches/hpf/`. The sine, thd and ecg decks write their waveforms with
@@ -113,8 +113,9 @@ threshold and divides the fires by two in a master-slave toggle, so `clk` is a s
 `designs/relax.toml` gives the four units (W/L 2/8 nfet and 4/8 pfet for the mirrors, 1/0.5 for the switches) and
 the MiM's side. `furl build designs/relax.toml --out build`, which `make views` runs, draws the circuit of
 `studies/relax_osc.sp` unit for unit. It places four rows of units in their own guard rings, one met3 column for
-each net that joins rows, and the pins `ibias` and `vss` at the bottom edge and `clk` and `vdd` at the top, on
-met3. The rows end in dummies, which LVS drops.
+each net that joins rows, and the pins `ibias` and `vss` at the bottom edge and `clk` and `vdd` at the top. Each
+pin column ends in a via3 near the edge, from which a met4 stub on the nearest met4 track is the pin. The rows end
+in dummies, which LVS drops. `lef/furl_relax_osc.lef` is its committed abstract, held equal to the built one.
 
 `signoff run signoff/relax.toml` signs it off on its extracted netlist. The osc bench starts from 0 V with 10 nA
 into `ibias`, waits two periods of `clk` and measures two, and the start-up bench steps the supply up in 1 µs and
@@ -124,6 +125,44 @@ draws 37.3 to 44.7 nA, against the stretch rows of 5 to 20 kHz and 100 nA, and `
 1.24 of its periods, against the three of our own `startup` row. The switching charge is 0.93 to 1.25 pC a period,
 more than the 1 pC that finding DR-3 of the design review allows. `studies/relax_osc.rst` gives the figures at
 every point, the crossings and the reason for the charge.
+
+## Macro views
+
+Both blocks are meant to be placed as macros in a digital top level, so their LEFs keep a router out of them. Each
+LEF that `furl build` writes blocks every routing and cut layer from li1 to met5 over the whole cell, except an
+opening around each pin on the pin's own layer: the pin grown by that layer's least spacing. Drawn metal inside an
+opening that is not the pin (the route that carries on into the cell) is blocked as well, so every shape lies under
+a PIN or an OBS.
+
+A pin of either block is a stub that reaches 2 µm into the cell from its edge, 0.4 µm wide (0.6 µm for the
+high-pass's `in`). It is on a layer whose tracks cross that edge (met3 on the left and right, met4 on the top and
+bottom) and centred on one of that layer's tracks, counted from the cell's origin with the pitch and offset of the
+kit's standard-cell technology LEF. A macro placed with its origin on a multiple of 0.92 µm in x and 0.68 µm in y
+therefore has every pin on a track. `Kit::open` reads those pitches and offsets from the kit's
+`sky130_fd_sc_hd__nom.tlef` and refuses to draw if any differs from furl's. Every stub meets its layer's least area
+(0.24 µm² on met3 and met4).
+
+| cell | pin | layer | edge | direction |
+|---|---|---|---|---|
+| `furl_hpf` | `in` | met3 | left | input |
+| `furl_hpf` | `out`, `ref` | met3 | right | output |
+| `furl_hpf` | `vcm` | met3 | right | input |
+| `furl_hpf` | `ibias` | met4 | bottom | input |
+| `furl_hpf` | `vdd` | met4 | bottom | inout, power |
+| `furl_hpf` | `vss` | met3 | left | inout, ground |
+| `furl_relax_osc` | `ibias` | met4 | bottom | input |
+| `furl_relax_osc` | `clk` | met4 | top | output |
+| `furl_relax_osc` | `vdd` | met4 | top | inout, power |
+| `furl_relax_osc` | `vss` | met4 | bottom | inout, ground |
+
+Directions come from each cell's pin table, the one that the datasheet and the xschem symbol use. Each signal pin
+carries `ANTENNAGATEAREA` and `ANTENNADIFFAREA`, the gate area and the junction area of the devices on its net (40
+µm² of gate on the high-pass's `vcm`, its four follower units of W/L 1/10). OpenROAD's `check_ip` on both macros,
+read with the kit's technology and standard-cell LEFs, reports no finding.
+
+The primitives' LEFs are written the same way, but their pins lie inside their rings, so a router could reach them
+only through the blocked layers. They are views for furl's own generators and for the sign-off's `lef` check, not
+macros for a digital flow.
 
 ## Guard-ring rule
 
@@ -187,7 +226,7 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 | `xschem/` | the high-pass's xschem symbol, its testbench schematic and an `xschemrc` that adds the folder to the kit's setup |
 | `veriloga/` | `furl_hpf.va`, the behavioural model of the high-pass for OpenVAF |
 | `doc/` | the design review table, the MiM array's capacitance check, the high-pass layout and its datasheet |
-| `lef/` | the committed LEF of the high-pass |
+| `lef/` | the committed LEFs of the high-pass and the oscillator |
 
 The rule values that the generators draw to are in `src/tech/sky130.rs`, each under the kit's rule name. `Kit::open`
 reads the kit's KLayout deck and Magic technology file and refuses to draw if any value differs from the kit's.
