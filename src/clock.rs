@@ -210,11 +210,9 @@ fn read(folder: &Path, name: &str) -> Result<String, String> {
 }
 
 /// `furl clock osc|startup FOLDER`: the figures of one run, as `name = value` lines.
-pub fn command(args: &[String]) -> Result<String, String> {
-    let [bench, folder] = args else { return Err("usage: furl clock osc|startup FOLDER".into()) };
-    let folder = Path::new(folder);
+pub fn command(bench: &str, folder: &Path) -> Result<String, String> {
     let table = Table::parse(&read(folder, DATA)?).map_err(|e| format!("{}: {e}", folder.join(DATA).display()))?;
-    match bench.as_str() {
+    match bench {
         "osc" => {
             let periods = Periods::parse(&read(folder, PERIODS)?).map_err(|e| format!("{}: {e}", folder.join(PERIODS).display()))?;
             let f = osc(&table, periods)?;

@@ -1,37 +1,114 @@
+use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: furl build DESCRIPTION.toml [...] --out FOLDER
-       furl size DESCRIPTION.toml [--point PROCESS,CAP,VDD,TEMP ...]
-       furl calibrate DESCRIPTION.toml [--work FOLDER]
-       furl rules [--core CELL ...] GDS [...]
-       furl compose DESCRIPTION.toml [...] [--work FOLDER]
-       furl ratio DESCRIPTION.toml [...]
-       furl measure sine|thd|ecg WAVE [FC]
-       furl datasheet VALUES.csv LIMITS.toml
-       furl clock osc|startup FOLDER";
+// a repeated --out or --work takes its last value
+#[derive(Parser)]
+#[command(name = "furl", about, args_override_self = true)]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
 
-fn build(args: &[String]) -> Result<(), String> {
-    let mut files = Vec::new();
-    let mut out: Option<PathBuf> = None;
-    let mut rest = args.iter();
-    while let Some(arg) = rest.next() {
-        match arg.as_str() {
-            "--out" => out = Some(rest.next().ok_or(USAGE)?.into()),
-            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
-            file => files.push(PathBuf::from(file)),
-        }
-    }
-    let out = out.ok_or(USAGE)?;
-    if files.is_empty() {
-        return Err(USAGE.into());
-    }
+#[derive(Subcommand)]
+enum Command {
+    /// Check the descriptions and write the views of every cell they name
+    Build {
+        #[arg(value_name = "DESCRIPTION.toml", required = true)]
+        files: Vec<PathBuf>,
+        /// Folder that receives the views
+        #[arg(long, value_name = "FOLDER")]
+        out: PathBuf,
+    },
+    /// Size the high-pass and print its predicted figures against the limits
+    Size {
+        #[arg(value_name = "DESCRIPTION.toml")]
+        file: PathBuf,
+        /// Print fc and fc_ratio at this point instead, for example ss,low,1.62,0
+        #[arg(long = "point", value_name = "PROCESS,CAP,VDD,TEMP")]
+        points: Vec<String>,
+    },
+    /// Write the high-pass calibration data from ngspice runs on the kit
+    Calibrate {
+        #[arg(value_name = "DESCRIPTION.toml")]
+        file: PathBuf,
+        /// Folder for the ngspice runs
+        #[arg(long, value_name = "FOLDER", default_value = "build/calibrate")]
+        work: PathBuf,
+    },
+    /// Check furl's own guard-ring rule on written GDS
+    Rules {
+        /// Ask every device of CELL to lie in one n-well ring, as the high-pass does
+        #[arg(long, value_name = "CELL")]
+        core: Vec<String>,
+        #[arg(value_name = "GDS", required = true)]
+        files: Vec<PathBuf>,
+    },
+    /// Write the series composition data that ratio reads
+    Compose {
+        #[arg(value_name = "DESCRIPTION.toml", required = true)]
+        files: Vec<PathBuf>,
+        /// Folder for the ngspice runs
+        #[arg(long, value_name = "FOLDER", default_value = "build/compose")]
+        work: PathBuf,
+    },
+    /// Print every mirror branch's current over the reference's
+    Ratio {
+        #[arg(value_name = "DESCRIPTION.toml", required = true)]
+        files: Vec<PathBuf>,
+    },
+    /// Take the figure of a high-pass bench from the waveform its deck wrote
+    Measure {
+        #[command(subcommand)]
+        bench: Bench,
+    },
+    /// Print the datasheet from the values of a sign-off run and the specification's limits
+    Datasheet {
+        #[arg(value_name = "VALUES.csv")]
+        values: String,
+        #[arg(value_name = "LIMITS.toml")]
+        limits: String,
+    },
+    /// Print the figures of one run of the oscillator's osc or startup bench
+    // The bench stays free text and furl::clock::command refuses an unknown one, so the refusal is one line
+    // on stderr like any other error of a run.
+    Clock {
+        /// Bench that made the run: osc or startup
+        #[arg(value_name = "BENCH")]
+        bench: String,
+        /// Folder that holds the table the deck wrote
+        #[arg(value_name = "FOLDER")]
+        folder: PathBuf,
+    },
+}
 
+#[derive(Subcommand)]
+enum Bench {
+    /// Print the gain at fc and the frequency of the sine
+    Sine {
+        /// Table the deck wrote with wrdata
+        wave: String,
+        /// File in which the deck printed fc_hz
+        fc: String,
+    },
+    /// Print the total harmonic distortion and its fundamental
+    Thd {
+        /// Table the deck wrote with wrdata
+        wave: String,
+    },
+    /// Print the peak error of the ECG-like triangles
+    Ecg {
+        /// Table the deck wrote with wrdata
+        wave: String,
+    },
+}
+
+fn build(files: &[PathBuf], out: &Path) -> Result<(), String> {
     // every description is checked and drawn before the first file is written
     let mut cells = Vec::new();
     let mut symbols = Vec::new();
     let mut named: Vec<(String, &Path)> = Vec::new();
-    for file in &files {
+    for file in files {
         let mut claim = |name: &str| match named.iter().find(|(n, _)| n == name) {
             Some((_, first)) => Err(format!("cell '{name}' is named in both {} and {}", first.display(), file.display())),
             None => {
@@ -60,8 +137,8 @@ fn build(args: &[String]) -> Result<(), String> {
         }
         cells.extend(design.cells.iter().map(|spec| spec.build()));
     }
-    furl::design::write_views(&cells, &out).map_err(|e| e.to_string())?;
-    furl::design::write_symbols(&symbols, &out).map_err(|e| e.to_string())?;
+    furl::design::write_views(&cells, out).map_err(|e| e.to_string())?;
+    furl::design::write_symbols(&symbols, out).map_err(|e| e.to_string())?;
     for cell in &cells {
         println!("{}", cell.name);
     }
@@ -82,17 +159,7 @@ fn sized(file: &Path) -> Result<furl::size::Sizing, String> {
     furl::size::size(&desc, &cal).map_err(|e| e.to_string())
 }
 
-fn size(args: &[String]) -> Result<(), String> {
-    let Some((file, rest)) = args.split_first() else { return Err(USAGE.into()) };
-    let mut points = Vec::new();
-    let mut rest = rest.iter();
-    while let Some(arg) = rest.next() {
-        match arg.as_str() {
-            "--point" => points.push(rest.next().ok_or(USAGE)?.clone()),
-            _ => return Err(USAGE.into()),
-        }
-    }
-    let file = Path::new(file);
+fn size(file: &Path, points: &[String]) -> Result<(), String> {
     let desc = furl::cells::hpf::load(file).map_err(|e| e.to_string())?;
     let sizing = sized(file)?;
     if points.is_empty() {
@@ -101,7 +168,7 @@ fn size(args: &[String]) -> Result<(), String> {
     }
     let cal = furl::size::Calibration::load(&desc.calibration).map_err(|e| e.to_string())?;
     let mut rows = Vec::new();
-    for text in &points {
+    for text in points {
         let bad = || format!("--point {text}: give PROCESS,CAP,VDD,TEMP (for example ss,low,1.62,0)");
         let parts: Vec<&str> = text.split(',').collect();
         let [process, cap, vdd, temp] = parts[..] else { return Err(bad()) };
@@ -113,21 +180,9 @@ fn size(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
-fn calibrate(args: &[String]) -> Result<(), String> {
-    let mut file = None;
-    let mut work = PathBuf::from("build/calibrate");
-    let mut rest = args.iter();
-    while let Some(arg) = rest.next() {
-        match arg.as_str() {
-            "--work" => work = rest.next().ok_or(USAGE)?.into(),
-            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
-            name if file.is_none() => file = Some(PathBuf::from(name)),
-            _ => return Err(USAGE.into()),
-        }
-    }
-    let file = file.ok_or(USAGE)?;
-    let desc = furl::cells::hpf::load(&file).map_err(|e| e.to_string())?;
-    let cal = furl::calibrate::calibrate(&desc, &work).map_err(|e| e.to_string())?;
+fn calibrate(file: &Path, work: &Path) -> Result<(), String> {
+    let desc = furl::cells::hpf::load(file).map_err(|e| e.to_string())?;
+    let cal = furl::calibrate::calibrate(&desc, work).map_err(|e| e.to_string())?;
     let command = format!("furl calibrate {}", file.display());
     std::fs::write(&desc.calibration, furl::calibrate::to_toml(&cal, &command))
         .map_err(|e| format!("can't write {}: {e}", desc.calibration.display()))?;
@@ -136,25 +191,11 @@ fn calibrate(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
-fn rules(args: &[String]) -> Result<(), String> {
-    let mut files = Vec::new();
-    let mut core: Vec<String> = Vec::new();
-    let mut rest = args.iter();
-    while let Some(arg) = rest.next() {
-        match arg.as_str() {
-            "--core" => core.push(rest.next().ok_or(USAGE)?.clone()),
-            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
-            file => files.push(file.to_string()),
-        }
-    }
-    if files.is_empty() {
-        return Err(USAGE.into());
-    }
-
+fn rules(files: &[PathBuf], core: &[String]) -> Result<(), String> {
     let mut failed = 0;
     let mut cells = Vec::new();
-    for file in &files {
-        match furl::rules::read(Path::new(file)) {
+    for file in files {
+        match furl::rules::read(file) {
             Ok(layout) => {
                 let wants_core = furl::rules::CORE_RING_CELLS.contains(&layout.name.as_str()) || core.contains(&layout.name);
                 let report = furl::rules::check(&layout, wants_core);
@@ -163,7 +204,7 @@ fn rules(args: &[String]) -> Result<(), String> {
                 cells.push(layout.name);
             }
             Err(e) => {
-                println!("{file}  ERROR  {}", e.message);
+                println!("{}  ERROR  {}", file.display(), e.message);
                 failed += 1;
             }
         }
@@ -179,26 +220,13 @@ fn rules(args: &[String]) -> Result<(), String> {
 }
 
 fn designs(files: &[PathBuf]) -> Result<Vec<(String, furl::design::Design)>, String> {
-    if files.is_empty() {
-        return Err(USAGE.into());
-    }
     files.iter().map(|f| furl::design::load(f).map(|d| (f.display().to_string(), d)).map_err(|e| e.to_string())).collect()
 }
 
-fn compose(args: &[String]) -> Result<(), String> {
-    let mut files = Vec::new();
-    let mut work = PathBuf::from("build/compose");
-    let mut rest = args.iter();
-    while let Some(arg) = rest.next() {
-        match arg.as_str() {
-            "--work" => work = rest.next().ok_or(USAGE)?.into(),
-            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
-            file => files.push(PathBuf::from(file)),
-        }
-    }
-    let designs = designs(&files)?;
+fn compose(files: &[PathBuf], work: &Path) -> Result<(), String> {
+    let designs = designs(files)?;
     let (path, keys) = furl::compose::keys(&designs).map_err(|e| e.to_string())?;
-    let data = furl::compose::compose(&designs[0].1.kit, &keys, &work).map_err(|e| e.to_string())?;
+    let data = furl::compose::compose(&designs[0].1.kit, &keys, work).map_err(|e| e.to_string())?;
     let command = format!("furl compose {}", files.iter().map(|f| f.display().to_string()).collect::<Vec<_>>().join(" "));
     std::fs::write(&path, furl::compose::to_toml(&data, &command)).map_err(|e| format!("can't write {}: {e}", path.display()))?;
     print!("{}", furl::compose::summary(&data));
@@ -206,13 +234,9 @@ fn compose(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
-fn ratio(args: &[String]) -> Result<(), String> {
-    if let Some(flag) = args.iter().find(|a| a.starts_with('-')) {
-        return Err(format!("unknown option {flag}\n{USAGE}"));
-    }
-    let files: Vec<PathBuf> = args.iter().map(PathBuf::from).collect();
+fn ratio(files: &[PathBuf]) -> Result<(), String> {
     let mut out = String::new();
-    for (file, design) in designs(&files)? {
+    for (file, design) in designs(files)? {
         out.push_str(&furl::ratio::design_report(&file, &design).map_err(|e| e.to_string())?);
     }
     if out.is_empty() {
@@ -223,36 +247,34 @@ fn ratio(args: &[String]) -> Result<(), String> {
 }
 
 /// The figures of the sine, thd and ecg benches, from the waveform a deck wrote with wrdata.
-fn measure(args: &[String]) -> Result<(), String> {
+fn measure(bench: &Bench) -> Result<(), String> {
     use furl::measure;
     let err = |e: furl::Error| e.to_string();
-    match args {
-        [kind, wave, fc] if kind == "sine" => {
+    match bench {
+        Bench::Sine { wave, fc } => {
             let text = std::fs::read_to_string(fc).map_err(|e| format!("{fc}: can't read: {e}"))?;
             let expected = measure::printed(fc, &text, "fc_hz").map_err(err)?;
             let (gain, f) = measure::sine_gain(&measure::read(Path::new(wave), 2).map_err(err)?, expected).map_err(|e| format!("{wave}: {}", e.message))?;
             println!("gain_at_fc = {gain:.6}\nsine_hz = {f:.6}");
         }
-        [kind, wave] if kind == "thd" => {
+        Bench::Thd { wave } => {
             let (thd, f) = measure::thd_pct(&measure::read(Path::new(wave), 2).map_err(err)?).map_err(|e| format!("{wave}: {}", e.message))?;
             println!("thd_pct = {thd:.6}\nthd_hz = {f:.4}");
         }
-        [kind, wave] if kind == "ecg" => {
+        Bench::Ecg { wave } => {
             let peaks = measure::triangles(&measure::read(Path::new(wave), 2).map_err(err)?).map_err(|e| format!("{wave}: {}", e.message))?;
             let [small, large] = measure::last_two(&peaks).map_err(|e| format!("{wave}: {}", e.message))?;
             println!("peak_error_pct = {:.4}", measure::worse(small.error_pct(), large.error_pct()));
             println!("small_error_pct = {:.4}\nlarge_error_pct = {:.4}", small.error_pct(), large.error_pct());
         }
-        _ => return Err(USAGE.into()),
     }
     Ok(())
 }
 
 /// The datasheet, from the values that a sign-off run left and the specification's table.
-fn datasheet(args: &[String]) -> Result<(), String> {
+fn datasheet(values_path: &str, limits_path: &str) -> Result<(), String> {
     use furl::datasheet;
-    let [values_path, limits_path] = args else { return Err(USAGE.into()) };
-    let read = |p: &String| std::fs::read_to_string(p).map_err(|e| format!("{p}: can't read: {e}"));
+    let read = |p: &str| std::fs::read_to_string(p).map_err(|e| format!("{p}: can't read: {e}"));
     let values = datasheet::parse_values(values_path, &read(values_path)?).map_err(|e| e.to_string())?;
     let (rows, corners) = datasheet::parse_limits(limits_path, &read(limits_path)?).map_err(|e| e.to_string())?;
     let text = std::fs::read_to_string(limits_path).unwrap_or_default();
@@ -271,18 +293,16 @@ fn datasheet(args: &[String]) -> Result<(), String> {
 }
 
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let result = match args.first().map(String::as_str) {
-        Some("build") => build(&args[1..]),
-        Some("size") => size(&args[1..]),
-        Some("calibrate") => calibrate(&args[1..]),
-        Some("rules") => rules(&args[1..]),
-        Some("compose") => compose(&args[1..]),
-        Some("ratio") => ratio(&args[1..]),
-        Some("measure") => measure(&args[1..]),
-        Some("datasheet") => datasheet(&args[1..]),
-        Some("clock") => furl::clock::command(&args[1..]).map(|figures| print!("{figures}")),
-        _ => Err(USAGE.into()),
+    let result = match Cli::parse().command {
+        Command::Build { files, out } => build(&files, &out),
+        Command::Size { file, points } => size(&file, &points),
+        Command::Calibrate { file, work } => calibrate(&file, &work),
+        Command::Rules { core, files } => rules(&files, &core),
+        Command::Compose { files, work } => compose(&files, &work),
+        Command::Ratio { files } => ratio(&files),
+        Command::Measure { bench } => measure(&bench),
+        Command::Datasheet { values, limits } => datasheet(&values, &limits),
+        Command::Clock { bench, folder } => furl::clock::command(&bench, &folder).map(|figures| print!("{figures}")),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
