@@ -114,6 +114,13 @@ const CASES: &[harness::Case] = &[
     ("pnp_1x8_extracted", pnp_1x8_extracted),
     ("sizes_extracted", sizes_extracted),
     ("build_same_cell_twice", build_same_cell_twice),
+    ("cli_help", cli_help),
+    ("cli_subcommand_help", cli_subcommand_help),
+    ("cli_unknown_command", || cli_refused(&["frobnicate"], &["frobnicate"])),
+    ("cli_unknown_option", || cli_refused(&["size", "missing.toml", "--bogus"], &["--bogus"])),
+    ("cli_missing_out", || cli_refused(&["build", "missing.toml"], &["--out"])),
+    ("cli_missing_limits", || cli_refused(&["datasheet", "values.csv"], &["LIMITS.toml"])),
+    ("cli_missing_core", || cli_refused(&["rules", "--core"], &["--core"])),
 ];
 
 fn main() {
@@ -1060,4 +1067,46 @@ fn build_same_cell_twice() -> Result<(), String> {
     let stderr = String::from_utf8_lossy(&run.stderr);
     ensure(stderr.contains("first.toml") && stderr.contains("second.toml"), || format!("the error does not name both files: {stderr}"))?;
     harness::left_empty(&out)
+}
+
+// the command line
+
+const COMMANDS: [&str; 9] = ["build", "size", "calibrate", "rules", "compose", "ratio", "measure", "datasheet", "clock"];
+
+fn furl(args: &[&str]) -> Result<std::process::Output, String> {
+    Command::new(env!("CARGO_BIN_EXE_furl")).args(args).output().map_err(|e| e.to_string())
+}
+
+fn cli_help() -> Result<(), String> {
+    let run = furl(&["--help"])?;
+    let out = String::from_utf8_lossy(&run.stdout);
+    ensure(run.status.success(), || format!("furl --help failed: {}", String::from_utf8_lossy(&run.stderr)))?;
+    ensure(out.contains("Usage: furl"), || format!("no usage: {out}"))?;
+    for name in COMMANDS {
+        ensure(out.lines().any(|l| l.trim_start().starts_with(&format!("{name} "))), || format!("{name} is not listed: {out}"))?;
+    }
+    Ok(())
+}
+
+fn cli_subcommand_help() -> Result<(), String> {
+    for name in COMMANDS {
+        let run = furl(&[name, "--help"])?;
+        let out = String::from_utf8_lossy(&run.stdout);
+        ensure(run.status.success(), || format!("furl {name} --help failed: {}", String::from_utf8_lossy(&run.stderr)))?;
+        ensure(out.contains(&format!("Usage: furl {name}")), || format!("furl {name} --help: no usage: {out}"))?;
+    }
+    Ok(())
+}
+
+/// A command line that furl must refuse before it reads any file, with an error that names each of `words`.
+fn cli_refused(args: &[&str], words: &[&str]) -> Result<(), String> {
+    let run = furl(args)?;
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    let line = args.join(" ");
+    ensure(!run.status.success(), || format!("furl {line} passed"))?;
+    ensure(!stderr.contains("can't read"), || format!("furl {line} read a file: {stderr}"))?;
+    for word in words {
+        ensure(stderr.contains(word), || format!("furl {line}: the error does not name {word}: {stderr}"))?;
+    }
+    Ok(())
 }
