@@ -84,11 +84,11 @@ Cross-checks
      - run
    * - fc at tt, 27 C, 1.8 V
      - 0.8398 Hz
-     - 0.8385 Hz (+0.15 %) from ngspice's ``.ac`` of the extracted netlist
+     - 0.8387 Hz (+0.13 %) from ngspice's ``.ac`` of the extracted netlist
      - ``cargo test --release --test size size_fc_extracted``
    * - bounding box
-     - 288.48 x 237.42 µm = 68,491 µm²
-     - 68,490.92 µm², the ``area`` figure of the sign-off
+     - 288.48 x 238.51 µm = 68,805 µm²
+     - 68,805.36 µm², the ``area`` figure of the sign-off
      - ``signoff run signoff/hpf.toml``; ``size_box_is_the_layout`` holds the box that ``furl size`` prints to the
        drawn cell's
    * - by hand, for the area
@@ -97,6 +97,6 @@ Cross-checks
        of side routes and n-well loop, 288.48 µm
      - the floorplan's constants in ``src/cells/floorplan.rs``
 
-The sign-off run of ``signoff/hpf.toml`` on the extracted netlist gives fc from 0.7525 Hz (ss with cap high, 70 C,
-1.98 V) to 1.0073 Hz over every corner and point, against 0.744 to 1.009 Hz predicted, and fc at 100 C from 1.545
+The sign-off run of ``signoff/hpf.toml`` on the extracted netlist gives fc from 0.7527 Hz (ss with cap high, 70 C,
+1.98 V) to 1.0075 Hz over every corner and point, against 0.744 to 1.009 Hz predicted, and fc at 100 C from 1.545
 to 1.976 Hz (stretch), against 1.563 to 1.998 Hz predicted.

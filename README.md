@@ -70,14 +70,14 @@ extracted netlist and catches the seven planted faults:
 
 | row | figure on the extracted cell | limit |
 |---|---|---|
-| fc | 0.753 to 1.007 Hz | 0.4 to 2 Hz |
+| fc | 0.753 to 1.008 Hz | 0.4 to 2 Hz |
 | passband | -0.012 dB at worst | at least -0.1 dB |
-| sine_at_fc | 0.7083 at tt (fc 0.8384 Hz) | 0.693 to 0.721 |
-| fc_ratio | 1.883 to 1.979 | 1.8 to 2.2 |
+| sine_at_fc | 0.7093 at tt (fc 0.8386 Hz) | 0.693 to 0.721 |
+| fc_ratio | 1.882 to 1.979 | 1.8 to 2.2 |
 | thd | 0.028 to 0.046 % | at most 1 % |
-| offset | -4.34 to 4.11 mV (mean ± 3σ, 20 samples) | within ±6 mV |
+| offset | -4.28 to 3.42 mV (mean ± 3σ, 20 samples) | within ±6 mV |
 | idd | 0.030 nA at most | at most 30 nA |
-| area | 68,491 µm² | at most 80,000 µm² |
+| area | 68,805 µm² | at most 80,000 µm² |
 | fc_hot (stretch) | 1.545 to 1.976 Hz | 0.4 to 2 Hz |
 | noise (stretch) | 11.99 to 13.46 µVrms | under 20 µVrms |
 | ecg (stretch) | 0.53 to 0.68 % | at most 5 % |
@@ -120,8 +120,8 @@ in dummies, which LVS drops. `lef/furl_relax_osc.lef` is its committed abstract,
 `signoff run signoff/relax.toml` signs it off on its extracted netlist. The osc bench starts from 0 V with 10 nA
 into `ibias`, waits two periods of `clk` and measures two, and the start-up bench steps the supply up in 1 µs and
 counts the periods to the first edge of `clk`. `furl clock` takes their figures from the table that each deck
-writes. Over the five corners, 1.62 to 1.98 V and 0 to 70 C, the clock runs at 7.61 to 11.15 kHz and the cell
-draws 37.3 to 44.7 nA, against the stretch rows of 5 to 20 kHz and 100 nA, and `clk` makes its first edge within
+writes. Over the five corners, 1.62 to 1.98 V and 0 to 70 C, the clock runs at 7.63 to 11.15 kHz and the cell
+draws 37.0 to 44.5 nA, against the stretch rows of 5 to 20 kHz and 100 nA, and `clk` makes its first edge within
 1.24 of its periods, against the three of our own `startup` row. The switching charge is 0.93 to 1.25 pC a period,
 more than the 1 pC that finding DR-3 of the design review allows. `studies/relax_osc.rst` gives the figures at
 every point, the crossings and the reason for the charge.
@@ -208,6 +208,7 @@ checks that they are present and installs `make` and `patch` from Debian's packa
 | lef21 | 3.0.0-pre.2 | LEF writer and reader |
 | rust_decimal | 1.x | LEF coordinates, as lef21 takes them |
 | serde, toml | 1.x, 0.8 | the descriptions |
+| clap | 4.6 | the command line; `furl --help` and `furl COMMAND --help` print the usage |
 
 gds21 and lef21 3.0.0-pre.2 are the versions crates.io serves. lef21 3.0.0-pre.2 ends the `MACRO` line with a
 semicolon that LEF does not have and that its own reader refuses, so furl writes that line without it.
