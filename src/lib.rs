@@ -12,6 +12,7 @@ pub mod error;
 pub mod extracted;
 pub mod geom;
 pub mod measure;
+pub mod place;
 pub mod prim;
 pub mod rules;
 pub mod ratio;
