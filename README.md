@@ -156,12 +156,26 @@ On the built primitives the farthest gate is 5.523 µm from its ring, in `furl_c
 `target/release/furl rules build/gds/*.gds`). The rule reads one flat structure of rectangles and rectilinear
 polygons, as furl writes it, and refuses instances, paths and diagonal edges.
 
+## Macros in a top level
+
+`cargo test --release --test place` places the built `furl_hpf` and `furl_relax_osc` as fixed macros in a
+580 × 300 µm die with OpenROAD and the kit's tech and standard-cell LEFs. The top level `tests/cases/place/top.v`
+puts a `sky130_fd_sc_hd__buf_2` on the oscillator's `clk` and takes every signal pin of both macros to a die pin of
+its own on the far side of the die, so that a straight route would cross a macro. `tests/cases/place/route.py`
+routes met1 to met5 and writes a table that `furl::place` judges. The case `place_macros` fails when a routed shape
+enters a macro's box anywhere but inside that macro's own pin on the same layer and net, when a signal pin has no
+access point or no route, or when detailed routing ends with violations. The supplies are left to a PDN and are
+not routed. The planted case `place_macros_obs_removed` deletes the OBS of both LEFs and must report routes inside
+the macros. On the LEFs of today, whose OBS is only the drawn metal, `place_macros` finds 128 routed shapes inside
+the macros and is listed in `tests/misses`. One OpenROAD run takes about 2 s.
+
 ## Tools
 
 The project needs the sign-off command `signoff`, installed on the machine. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. It also
-needs Rust (cargo), ngspice, OpenVAF, xschem, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. `.ci/run`
-checks that they are present and installs `make` and `patch` from Debian's packages if they are missing.
+needs Rust (cargo), ngspice, OpenVAF, xschem, Magic, Netgen, KLayout and OpenROAD (built with Python), and the
+sky130A kit under `$PDK_ROOT`. `.ci/run` checks that they are present and installs `make` and `patch` from Debian's
+packages if they are missing.
 
 | crate | version | use |
 |---|---|---|
@@ -177,12 +191,12 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 
 | folder | holds |
 |---|---|
-| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice,xschem}`, `prim/*`, `cells/{hpf,floorplan,relax}`, `design`, `size`, `calibrate`, `ratio`, `compose`, `extracted`, `measure`, `datasheet`, `veriloga`, `clock`, `rules`, `bin/furl.rs` |
+| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice,xschem}`, `prim/*`, `cells/{hpf,floorplan,relax}`, `design`, `size`, `calibrate`, `ratio`, `compose`, `extracted`, `measure`, `datasheet`, `veriloga`, `clock`, `rules`, `place`, `bin/furl.rs` |
 | `designs/` | the descriptions that `furl build` reads |
 | `data/` | the data that `furl calibrate` and `furl compose` write, committed |
 | `benches/` | ngspice decks that the sign-off runs, the high-pass's under `benches/hpf/` and the oscillator's under `benches/relax/` |
 | `signoff/` | configurations, the locked limits copies and `pending` |
-| `tests/` | cargo tests; `tests/misses` lists cases that fail and stay in; `tests/faults` holds the planted faults |
+| `tests/` | cargo tests; `tests/cases` holds their own inputs, `tests/misses` lists cases that fail and stay in, and `tests/faults` holds the planted faults |
 | `studies/` | decks run outside CI with `studies/run DECK.sp`, the margin study of the high-pass, and their notes |
 | `xschem/` | the high-pass's xschem symbol, its testbench schematic and an `xschemrc` that adds the folder to the kit's setup |
 | `veriloga/` | `furl_hpf.va`, the behavioural model of the high-pass for OpenVAF |
