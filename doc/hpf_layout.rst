@@ -7,7 +7,7 @@ the two substrate rings abutting so that their taps touch. The ladder is turned 
 pair. Above the strip runs a band of three horizontal routes, then the ``Cc`` array (5 x 9 units of 30 x 30 µm) and
 the ``ref`` array (2 x 9 units of 30 x 22.885 µm). Each array's top plate leaves on the right on met4 and comes down
 beside the arrays to its follower source and its ladder output. An n-well loop tied to ``vdd`` surrounds the core,
-and every pin reaches the cell edge. Each pin is a 2 µm stub of its route at the edge, centred on a track of its
+and every pin reaches the cell edge. Each pin is a 1 µm stub of its route at the edge, centred on a track of its
 layer (the band's three routes lie two met3 tracks apart so that ``out``, ``ref`` and ``vcm`` can leave on tracks),
 and the LEF opens only those stubs to a router.
 

@@ -17,7 +17,7 @@ MACRO furl_hpf
         ANTENNADIFFAREA 0  ;
         PORT
             LAYER met3 ;
-                RECT 0 103.4 2 104 ;
+                RECT 0 103.4 1 104 ;
         END
     END in
     PIN out
@@ -27,7 +27,7 @@ MACRO furl_hpf
         ANTENNADIFFAREA 1.224  ;
         PORT
             LAYER met3 ;
-                RECT 286.48 21.9 288.48 22.3 ;
+                RECT 287.48 21.9 288.48 22.3 ;
         END
     END out
     PIN ref
@@ -37,7 +37,7 @@ MACRO furl_hpf
         ANTENNADIFFAREA 1.224  ;
         PORT
             LAYER met3 ;
-                RECT 286.48 20.54 288.48 20.94 ;
+                RECT 287.48 20.54 288.48 20.94 ;
         END
     END ref
     PIN vcm
@@ -47,7 +47,7 @@ MACRO furl_hpf
         ANTENNADIFFAREA 0  ;
         PORT
             LAYER met3 ;
-                RECT 286.48 23.26 288.48 23.66 ;
+                RECT 287.48 23.26 288.48 23.66 ;
         END
     END vcm
     PIN ibias
@@ -57,7 +57,7 @@ MACRO furl_hpf
         ANTENNADIFFAREA 4.536  ;
         PORT
             LAYER met4 ;
-                RECT 108.82 0 109.22 2 ;
+                RECT 108.82 0 109.22 1 ;
         END
     END ibias
     PIN vdd
@@ -65,7 +65,7 @@ MACRO furl_hpf
         USE POWER ;
         PORT
             LAYER met4 ;
-                RECT 270.74 0 271.14 2 ;
+                RECT 270.74 0 271.14 1 ;
         END
     END vdd
     PIN vss
@@ -73,7 +73,7 @@ MACRO furl_hpf
         USE GROUND ;
         PORT
             LAYER met3 ;
-                RECT 0 19.18 2 19.58 ;
+                RECT 0 19.18 1 19.58 ;
         END
     END vss
     OBS
@@ -90,32 +90,31 @@ MACRO furl_hpf
         LAYER via2 ;
             RECT 0 0 288.48 238.51 ;
         LAYER met3 ;
-            RECT 0 0 288.48 18.88 ;
-            RECT 0 19.88 288.48 20.24 ;
-            RECT 2.3 18.88 288.48 19.88 ;
-            RECT 0 21.24 288.48 21.6 ;
-            RECT 0 20.24 286.18 21.24 ;
-            RECT 0 22.6 288.48 22.96 ;
-            RECT 0 23.96 288.48 103.1 ;
-            RECT 0 22.96 286.18 23.96 ;
-            RECT 0 21.6 286.18 22.6 ;
-            RECT 0 104.3 288.48 238.51 ;
-            RECT 2.3 103.1 288.48 104.3 ;
-            RECT 286.18 23.26 286.48 23.66 ;
-            RECT 2 19.22 2.17 19.54 ;
-            RECT 2 103.4 2.3 104 ;
-            RECT 286.18 21.9 286.48 22.3 ;
-            RECT 286.31 20.58 286.48 20.9 ;
+            RECT 0 0 288.48 18.78 ;
+            RECT 0 19.98 288.48 20.14 ;
+            RECT 1.4 18.78 288.48 19.98 ;
+            RECT 0 21.34 288.48 21.5 ;
+            RECT 0 20.14 287.08 21.34 ;
+            RECT 0 22.7 288.48 22.86 ;
+            RECT 0 24.06 288.48 103 ;
+            RECT 0 22.86 287.08 24.06 ;
+            RECT 0 21.5 287.08 22.7 ;
+            RECT 0 104.4 288.48 238.51 ;
+            RECT 1.4 103 288.48 104.4 ;
+            RECT 287.08 23.26 287.48 23.66 ;
+            RECT 1 19.18 1.4 19.58 ;
+            RECT 1 103.4 1.4 104 ;
+            RECT 287.08 21.9 287.48 22.3 ;
+            RECT 287.08 20.54 287.48 20.94 ;
         LAYER via3 ;
             RECT 0 0 288.48 238.51 ;
         LAYER met4 ;
-            RECT 0 2.3 288.48 238.51 ;
-            RECT 0 0 108.52 2.3 ;
-            RECT 109.52 0 270.44 2.3 ;
-            RECT 271.44 0 288.48 2.3 ;
-            RECT 271.14 0.865 271.275 1.195 ;
-            RECT 271.14 0.83 271.31 1.23 ;
-            RECT 108.82 2 109.22 2.3 ;
+            RECT 0 1.4 288.48 238.51 ;
+            RECT 0 0 108.42 1.4 ;
+            RECT 109.62 0 270.34 1.4 ;
+            RECT 271.54 0 288.48 1.4 ;
+            RECT 270.74 1 271.14 1.4 ;
+            RECT 108.82 1 109.22 1.4 ;
         LAYER via4 ;
             RECT 0 0 288.48 238.51 ;
         LAYER met5 ;

@@ -17,7 +17,7 @@ MACRO furl_relax_osc
         ANTENNADIFFAREA 0.72  ;
         PORT
             LAYER met4 ;
-                RECT 110.66 0 111.06 2 ;
+                RECT 110.66 0 111.06 1 ;
         END
     END ibias
     PIN clk
@@ -27,7 +27,7 @@ MACRO furl_relax_osc
         ANTENNADIFFAREA 0.72  ;
         PORT
             LAYER met4 ;
-                RECT 147.46 50.01 147.86 52.01 ;
+                RECT 147.46 51.01 147.86 52.01 ;
         END
     END clk
     PIN vdd
@@ -35,7 +35,7 @@ MACRO furl_relax_osc
         USE POWER ;
         PORT
             LAYER met4 ;
-                RECT 166.78 50.01 167.18 52.01 ;
+                RECT 166.78 51.01 167.18 52.01 ;
         END
     END vdd
     PIN vss
@@ -43,7 +43,7 @@ MACRO furl_relax_osc
         USE GROUND ;
         PORT
             LAYER met4 ;
-                RECT 167.7 0 168.1 2 ;
+                RECT 167.7 0 168.1 1 ;
         END
     END vss
     OBS
@@ -64,21 +64,17 @@ MACRO furl_relax_osc
         LAYER via3 ;
             RECT 0 0 197.535 52.01 ;
         LAYER met4 ;
-            RECT 0 2.3 197.535 49.71 ;
-            RECT 0 49.71 147.16 52.01 ;
-            RECT 148.16 49.71 166.48 52.01 ;
-            RECT 167.48 49.71 197.535 52.01 ;
-            RECT 0 0 110.36 2.3 ;
-            RECT 111.36 0 167.4 2.3 ;
-            RECT 168.4 0 197.535 2.3 ;
-            RECT 147.86 50.845 147.91 51.175 ;
-            RECT 147.86 50.81 147.945 51.21 ;
-            RECT 110.635 0.835 110.66 1.165 ;
-            RECT 110.6 0.8 110.66 1.2 ;
-            RECT 167.18 50.845 167.48 51.175 ;
-            RECT 167.18 50.81 167.48 51.21 ;
-            RECT 168.155 0.835 168.4 1.165 ;
-            RECT 168.1 0.8 168.4 1.2 ;
+            RECT 0 1.4 197.535 50.61 ;
+            RECT 0 50.61 147.06 52.01 ;
+            RECT 148.26 50.61 166.38 52.01 ;
+            RECT 167.58 50.61 197.535 52.01 ;
+            RECT 0 0 110.26 1.4 ;
+            RECT 111.46 0 167.3 1.4 ;
+            RECT 168.5 0 197.535 1.4 ;
+            RECT 147.46 50.61 147.86 51.01 ;
+            RECT 110.66 1 111.06 1.4 ;
+            RECT 166.78 50.61 167.18 51.01 ;
+            RECT 167.7 1 168.1 1.4 ;
         LAYER via4 ;
             RECT 0 0 197.535 52.01 ;
         LAYER met5 ;

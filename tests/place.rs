@@ -8,7 +8,12 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Instant;
 
-const CASES: &[harness::Case] = &[("place_macros", macros), ("place_macros_obs_removed", macros_obs_removed)];
+const CASES: &[harness::Case] = &[
+    ("place_macros", macros),
+    ("place_macros_obs_removed", macros_obs_removed),
+    ("place_pin_under_area", pin_under_area),
+    ("place_pin_shortened", pin_shortened),
+];
 
 const MACROS: [&str; 2] = ["furl_hpf", "furl_relax_osc"];
 
@@ -126,4 +131,51 @@ fn macros_obs_removed() -> Result<(), String> {
     let findings = route("place_macros_obs_removed", &dir, &lefs)?;
     let intrusions = findings.iter().filter(|f| matches!(f, Finding::Intrusion { .. })).count();
     ensure(intrusions > 0, || format!("no route enters a macro without its OBS; findings: {}", listed(&findings)))
+}
+
+/// The pin `pin` of a LEF with its first rectangle's far side moved to `reach` um from the edge at y = 0.
+fn with_pin_reach(lef: &str, pin: &str, reach: &str) -> Result<String, String> {
+    let mut inside = false;
+    let mut changed = 0;
+    let lines: Vec<String> = lef
+        .lines()
+        .map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            match words.as_slice() {
+                ["PIN", name] => inside = *name == pin,
+                ["RECT", x0, "0", x1, _, ";"] if inside && changed == 0 => {
+                    changed += 1;
+                    return format!("                RECT {x0} 0 {x1} {reach} ;");
+                }
+                _ => {}
+            }
+            line.to_string()
+        })
+        .collect();
+    ensure(changed == 1, || format!("no rectangle of pin {pin} starts at the bottom edge"))?;
+    Ok(lines.join("\n") + "\n")
+}
+
+/// The built LEFs with the high-pass's vdd pin cut to `reach` um, run through the script.
+fn vdd_cut_to(case: &str, reach: &str) -> Result<Result<Vec<Finding>, String>, String> {
+    let dir = scratch(case);
+    let hpf = std::fs::read_to_string(built_lef("furl_hpf")?).map_err(|e| e.to_string())?;
+    let copy = dir.join("furl_hpf.lef");
+    std::fs::write(&copy, with_pin_reach(&hpf, "vdd", reach)?).map_err(|e| e.to_string())?;
+    Ok(route(case, &dir, &[copy, built_lef("furl_relax_osc")?]))
+}
+
+/// A deliberate planted case: the vdd pin cut to 0.4 x 0.595 um, 0.238 um² against met4's least area of
+/// 0.24 um², which OpenROAD's check_ip must refuse.
+fn pin_under_area() -> Result<(), String> {
+    match vdd_cut_to("place-pin-under-area", "0.595")? {
+        Err(message) => ensure(message.contains("check_ip"), || format!("the run failed elsewhere: {message}")),
+        Ok(_) => Err("a pin under the least area passed check_ip".into()),
+    }
+}
+
+/// The same cut just inside the limit, 0.4 x 0.6 um, must pass.
+fn pin_shortened() -> Result<(), String> {
+    let findings = vdd_cut_to("place-pin-shortened", "0.6")??;
+    ensure(findings.is_empty(), || format!("{} findings: {}", findings.len(), listed(&findings)))
 }

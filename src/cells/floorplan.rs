@@ -259,7 +259,7 @@ impl Hpf {
             cell.add(Layer::Met3, Rect::at(x - w3, y_ring - w3, x + w3, track.centre().y));
             up_from_met1(&mut cell, x, y_ring);
         }
-        let vdd_pin = route::met4_edge_pin(&mut cell, &edge, x_da, y_ring + VIA_STEP);
+        let vdd_pin = route::met4_edge_pin(&mut cell, &edge, x_da, edge.y0 + route::PIN_CLEAR);
 
         // ibias: the ladder's bus down to the bottom edge
         let x_ib = snap_down(bus.centre().x);

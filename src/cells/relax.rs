@@ -256,14 +256,14 @@ impl Relax {
         cell.add(Layer::Met3, Rect::at(x_vss - half3, y_bot - half3, mim_box.x0 + mim::fence_width(), y_bot + half3));
         landings.get_mut("vss").expect("vss lands").push(y_bot);
 
-        // columns; a pin column runs on to a via3 half a pin's length from the edge, where its met4 stub leaves
+        // columns; a pin column runs on to a via3 just clear of its pin's stub, where its met4 run to the edge leaves
         let edge = cell.bbox().expect("cell has shapes");
         let mut pins = BTreeMap::new();
         for (net, ys) in &landings {
             let x = columns[net];
             let (mut low, mut high) = (ys.iter().min().expect("landed") - half3, ys.iter().max().expect("landed") + half3);
             if PORTS.contains(net) {
-                let y = if BOTTOM_PINS.contains(net) { edge.y0 + route::PIN_LENGTH / 2 } else { edge.y1 - route::PIN_LENGTH / 2 };
+                let y = if BOTTOM_PINS.contains(net) { edge.y0 + route::PIN_CLEAR } else { edge.y1 - route::PIN_CLEAR };
                 (low, high) = (low.min(y - half3), high.max(y + half3));
                 pins.insert(*net, route::met4_edge_pin(&mut cell, &edge, x, y));
             }

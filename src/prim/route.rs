@@ -71,10 +71,14 @@ pub fn via3(cell: &mut Cell, x: i64, y: i64) {
 }
 
 /// How far a pin reaches into the cell from its edge. The LEF leaves only this stub open to a router.
-pub const PIN_LENGTH: i64 = 2000;
+pub const PIN_LENGTH: i64 = 1000;
 
 /// Width of a pin stub on met3 or met4.
 pub const PIN_WIDTH: i64 = 400;
+
+/// Least distance from the edge to a via or jog behind a pin, so that the LEF's opening around the stub
+/// holds nothing but the stub's own straight run.
+pub const PIN_CLEAR: i64 = PIN_LENGTH + MET4_WIDE_SPACE.value + PIN_WIDTH / 2;
 
 /// The part of `route` within `PIN_LENGTH` of the side of `edge` that it reaches.
 pub fn edge_stub(route: &Rect, edge: &Rect) -> Rect {
@@ -92,8 +96,9 @@ pub fn edge_stub(route: &Rect, edge: &Rect) -> Rect {
 
 /// A met4 pin on the bottom or top side of `edge`, on the met4 track nearest `x`, reached from met3 at
 /// (x, y) through a via3, a met4 jog along y and a met4 run to the edge. Returns the pin's stub, which is
-/// drawn as well.
+/// drawn as well. The via must stand `PIN_CLEAR` or more from the edge.
 pub fn met4_edge_pin(cell: &mut Cell, edge: &Rect, x: i64, y: i64) -> Rect {
+    assert!((y - edge.y0).min(edge.y1 - y) >= PIN_CLEAR, "a pin's via3 stands {} nm from the edge", (y - edge.y0).min(edge.y1 - y));
     let track = Track::of(Layer::Met4).nearest(edge.x0, x);
     let half = PIN_WIDTH / 2;
     via3(cell, x, y);

@@ -130,14 +130,15 @@ impl Layer {
         }
     }
 
-    /// Least space between two shapes of a routing layer.
-    pub fn min_space(self) -> Option<i64> {
+    /// Least space from any shape of a routing layer to one 3 um wide or wider, which is the most that
+    /// the layer ever asks.
+    pub fn wide_space(self) -> Option<i64> {
         let rule = match self {
             Layer::Li => LI_SPACE,
-            Layer::Met1 => MET1_SPACE,
-            Layer::Met2 => MET2_SPACE,
-            Layer::Met3 => MET3_SPACE,
-            Layer::Met4 => MET4_SPACE,
+            Layer::Met1 => MET1_WIDE_SPACE,
+            Layer::Met2 => MET2_WIDE_SPACE,
+            Layer::Met3 => MET3_WIDE_SPACE,
+            Layer::Met4 => MET4_WIDE_SPACE,
             Layer::Met5 => MET5_SPACE,
             _ => return None,
         };
@@ -277,6 +278,7 @@ pub const MET1_ENCLOSE_MCON_ONE_WAY: Rule = klayout("m1.5", 60);
 pub const MET1_WIDTH: Rule = klayout("m1.1", 140);
 pub const MET1_SPACE: Rule = klayout("m1.2", 140);
 pub const MET1_AREA: Rule = klayout("m1.6", 83000);
+pub const MET1_WIDE_SPACE: Rule = klayout("m1.3ab", 280);
 
 // via1 and met2
 pub const VIA1: Rule = klayout("via.1a_a", 150);
@@ -288,6 +290,7 @@ pub const MET2_ENCLOSE_VIA1_ONE_WAY: Rule = klayout("m2.5", 85);
 pub const MET2_WIDTH: Rule = klayout("m2.1", 140);
 pub const MET2_SPACE: Rule = klayout("m2.2", 140);
 pub const MET2_AREA: Rule = klayout("m2.6", 67600);
+pub const MET2_WIDE_SPACE: Rule = klayout("m2.3ab", 280);
 
 // via2
 pub const VIA2: Rule = klayout("via2.1a_a", 200);
@@ -381,6 +384,7 @@ pub const RULES: &[Rule] = &[
     MET1_WIDTH,
     MET1_SPACE,
     MET1_AREA,
+    MET1_WIDE_SPACE,
     VIA1,
     VIA1_SPACE,
     MET1_ENCLOSE_VIA1,
@@ -390,6 +394,7 @@ pub const RULES: &[Rule] = &[
     MET2_WIDTH,
     MET2_SPACE,
     MET2_AREA,
+    MET2_WIDE_SPACE,
     VIA2,
     VIA2_SPACE,
     MET2_ENCLOSE_VIA2,

@@ -21,11 +21,15 @@ fn rect(r: &Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
 }
 
-/// The obstruction of one layer. A routing layer is blocked everywhere but in the openings, each a pin
-/// grown by the layer's spacing, and inside an opening the drawn metal that is not the pin is blocked
-/// too, so that every shape stays under a PIN or an OBS. A cut layer is blocked over the whole box.
+/// The obstruction of one layer. A routing layer is blocked everywhere but in the openings, and inside an
+/// opening the drawn metal that is not the pin is blocked too, so that every shape stays under a PIN or an
+/// OBS. A cut layer is blocked over the whole box.
+///
+/// An opening is the pin grown by the layer's spacing to wide metal, not its least spacing: the blanket is
+/// wide, and OpenROAD's router found no access point on a pin whose opening left only 0.3 um of met3 or
+/// met4 to it.
 pub fn obstruction(cell: &Cell, layer: Layer, bbox: &Rect) -> Vec<Rect> {
-    let Some(space) = layer.min_space() else { return vec![*bbox] };
+    let Some(space) = layer.wide_space() else { return vec![*bbox] };
     let pins: Vec<Rect> = cell.pins.iter().filter(|p| p.layer == layer).map(|p| p.rect).collect();
     let openings: Vec<Rect> = pins.iter().filter_map(|p| p.grow(space).intersection(bbox)).collect();
     let mut blocked = subtract_all(&[*bbox], &openings);
@@ -163,12 +167,12 @@ mod tests {
         for pin in &cell.pins {
             assert!(!met3.iter().any(|r| r.overlaps(&pin.rect)), "OBS over pin {}", pin.name);
         }
-        let opening = Rect::at(0, 3500, 2300, 4500);
+        let opening = Rect::at(0, 3400, 2400, 4600);
         let in_opening: Vec<Rect> = met3.iter().filter_map(|r| r.intersection(&opening)).collect();
-        assert_eq!(area(&in_opening), 300 * 400);
+        assert_eq!(area(&in_opening), 400 * 400);
 
         // everything else is blocked, without overlaps
-        let open_area = 2300 * 1000 - 300 * 400 + 2300 * 1000;
+        let open_area = 2400 * 1200 - 400 * 400 + 2400 * 1200;
         assert_eq!(area(&met3), bbox.area() - open_area);
 
         // a layer with no pin and a cut layer are blocked whole

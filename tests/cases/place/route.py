@@ -26,6 +26,10 @@ def tcl(command):
 tcl("initialize_floorplan -die_area {0 0 580 300} -core_area {10.12 10.88 569.94 288.32} -site unithd")
 tcl("make_tracks")
 
+# OpenROAD's own check of each macro abstract, after the tracks so that it checks pins against them too
+tcl("check_ip -master furl_hpf")
+tcl("check_ip -master furl_relax_osc")
+
 # Macro pins sit on the tracks relative to the macro's origin, so each origin is on a multiple of the
 # vertical layers' common pitch (0.92 um) in x and of the horizontal layers' (3.4 um) in y.
 tcl("place_inst -name hpf -origin {27.6 27.2} -orientation R0 -status FIRM")

@@ -2,7 +2,7 @@
 module furl_place_top (hpf_in, hpf_out, hpf_ref, hpf_vcm, hpf_ibias, osc_ibias, clk);
   input hpf_in;
   output hpf_out;
-  input hpf_ref;
+  output hpf_ref;
   input hpf_vcm;
   input hpf_ibias;
   input osc_ibias;

@@ -130,11 +130,13 @@ every point, the crossings and the reason for the charge.
 
 Both blocks are meant to be placed as macros in a digital top level, so their LEFs keep a router out of them. Each
 LEF that `furl build` writes blocks every routing and cut layer from li1 to met5 over the whole cell, except an
-opening around each pin on the pin's own layer: the pin grown by that layer's least spacing. Drawn metal inside an
+opening around each pin on the pin's own layer: the pin grown by that layer's spacing to wide metal (0.4 µm on
+met3 and met4), because the blanket itself is wide. With only the least spacing (0.3 µm) OpenROAD's router found no
+access point on two of the pins. Drawn metal inside an
 opening that is not the pin (the route that carries on into the cell) is blocked as well, so every shape lies under
 a PIN or an OBS.
 
-A pin of either block is a stub that reaches 2 µm into the cell from its edge, 0.4 µm wide (0.6 µm for the
+A pin of either block is a stub that reaches 1 µm into the cell from its edge, 0.4 µm wide (0.6 µm for the
 high-pass's `in`). It is on a layer whose tracks cross that edge (met3 on the left and right, met4 on the top and
 bottom) and centred on one of that layer's tracks, counted from the cell's origin with the pitch and offset of the
 kit's standard-cell technology LEF. A macro placed with its origin on a multiple of 0.92 µm in x and 0.68 µm in y
@@ -158,7 +160,7 @@ therefore has every pin on a track. `Kit::open` reads those pitches and offsets 
 Directions come from each cell's pin table, the one that the datasheet and the xschem symbol use. Each signal pin
 carries `ANTENNAGATEAREA` and `ANTENNADIFFAREA`, the gate area and the junction area of the devices on its net (40
 µm² of gate on the high-pass's `vcm`, its four follower units of W/L 1/10). OpenROAD's `check_ip` on both macros,
-read with the kit's technology and standard-cell LEFs, reports no finding.
+read with the kit's technology and standard-cell LEFs, reports no finding (the place test below runs it).
 
 The primitives' LEFs are written the same way, but their pins lie inside their rings, so a router could reach them
 only through the blocked layers. They are views for furl's own generators and for the sign-off's `lef` check, not
@@ -201,12 +203,18 @@ polygons, as furl writes it, and refuses instances, paths and diagonal edges.
 580 × 300 µm die with OpenROAD and the kit's tech and standard-cell LEFs. The top level `tests/cases/place/top.v`
 puts a `sky130_fd_sc_hd__buf_2` on the oscillator's `clk` and takes every signal pin of both macros to a die pin of
 its own on the far side of the die, so that a straight route would cross a macro. `tests/cases/place/route.py`
-routes met1 to met5 and writes a table that `furl::place` judges. The case `place_macros` fails when a routed shape
+first runs OpenROAD's `check_ip` on both masters after `make_tracks`, then routes met1 to met5 and writes a table
+that `furl::place` judges. The case `place_macros` fails when `check_ip` reports anything, when a routed shape
 enters a macro's box anywhere but inside that macro's own pin on the same layer and net, when a signal pin has no
 access point or no route, or when detailed routing ends with violations. The supplies are left to a PDN and are
-not routed. The planted case `place_macros_obs_removed` deletes the OBS of both LEFs and must report routes inside
-the macros. On the LEFs of today, whose OBS is only the drawn metal, `place_macros` finds 128 routed shapes inside
-the macros and is listed in `tests/misses`. One OpenROAD run takes about 2 s.
+not routed. On the built LEFs it judges 108 routed shapes and finds no intrusion and no violation.
+
+Three planted cases go with it. `place_macros_obs_removed` deletes the OBS of both LEFs and must report routes
+inside the macros (37 shapes). `place_pin_under_area` cuts the high-pass's `vdd` pin to 0.4 × 0.595 µm, 5 nm short
+of met4's least area, and `check_ip` must refuse it; `place_pin_shortened` cuts it to 0.4 × 0.6 µm, just inside,
+and must pass. `check_ip` does not catch a pin moved 50 nm off its track while the track still crosses the pin, so
+the exact centring is held by the pin cases of `cargo test` (`size_pins_at_the_edge`, `relax_pins_at_edge`). One
+OpenROAD run takes about 2 s.
 
 ## Tools
 
