@@ -91,8 +91,8 @@ the extracted netlist.
    * - sine_at_fc
      - output over input of a transient sine at the fc that .ac measured, 0.707 within 2 %
      - 0.693 to 0.721
-     - 0.7093, tt
-     - 0.7093, tt
+     - 0.7079, tt
+     - 0.7079, tt
      - met
    * - fc_ratio
      - fc at 20 nA over fc at 10 nA
@@ -109,8 +109,8 @@ the extracted netlist.
    * - offset
      - out minus ref at DC, mean plus and minus three sigma
      - -6 to 6 mV
-     - -4.283 mV, ff_caplow temp=0 vdd=1.98, 3sigma of 20 samples
-     - 3.417 mV, ss_caphigh temp=0 vdd=1.98, 3sigma of 20 samples
+     - -4.284 mV, ff_caplow temp=0 vdd=1.98, 3sigma of 20 samples
+     - 3.416 mV, ss_caphigh temp=0 vdd=1.98, 3sigma of 20 samples
      - met
    * - idd
      - VDD pin current, bias pin excluded
@@ -139,6 +139,6 @@ the extracted netlist.
    * - ecg
      - CENELEC triangle, 0.4 and 6.4 mV, 2 ms rise, 13 ms fall
      - at most 5 %
-     - 0.5318 %, ss_caphigh
-     - 0.6756 %, ff_caplow
+     - 0.5319 %, ss_caphigh
+     - 0.6753 %, ff_caplow
      - met (stretch)

@@ -2,7 +2,7 @@
 //! writes after OpenROAD's global and detailed routing.
 
 use crate::error::{Error, Result};
-use crate::geom::{um_text, Rect};
+use crate::geom::{subtract_all, um_text, Rect};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
 use std::path::Path;
@@ -83,30 +83,6 @@ impl fmt::Display for Finding {
     }
 }
 
-fn shared(a: &Rect, b: &Rect) -> Option<Rect> {
-    let r = Rect { x0: a.x0.max(b.x0), y0: a.y0.max(b.y0), x1: a.x1.min(b.x1), y1: a.y1.min(b.y1) };
-    (r.x0 < r.x1 && r.y0 < r.y1).then_some(r)
-}
-
-/// What is left of `pieces` after `cut` is taken out, as rectangles.
-fn subtract(pieces: Vec<Rect>, cut: &Rect) -> Vec<Rect> {
-    let mut left = Vec::new();
-    for p in pieces {
-        let Some(c) = shared(&p, cut) else {
-            left.push(p);
-            continue;
-        };
-        let candidates = [
-            Rect { x0: p.x0, y0: p.y0, x1: c.x0, y1: p.y1 },
-            Rect { x0: c.x1, y0: p.y0, x1: p.x1, y1: p.y1 },
-            Rect { x0: c.x0, y0: p.y0, x1: c.x1, y1: c.y0 },
-            Rect { x0: c.x0, y0: c.y1, x1: c.x1, y1: p.y1 },
-        ];
-        left.extend(candidates.into_iter().filter(|r| r.x0 < r.x1 && r.y0 < r.y1));
-    }
-    left
-}
-
 /// Every finding. A routed shape may lie inside a macro's box only where it is inside one of that macro's
 /// pin shapes on the same layer and net.
 pub fn judge(facts: &Facts) -> Vec<Finding> {
@@ -115,9 +91,14 @@ pub fn judge(facts: &Facts) -> Vec<Finding> {
     // routed shapes inside macros
     for wire in &facts.wires {
         for m in &facts.macros {
-            let Some(inside) = shared(&wire.rect, &m.rect) else { continue };
-            let own = facts.pins.iter().filter(|p| p.instance == m.instance && p.layer == wire.layer && p.net == wire.net);
-            let left = own.fold(vec![inside], |pieces, p| subtract(pieces, &p.rect));
+            let Some(inside) = wire.rect.intersection(&m.rect) else { continue };
+            let own: Vec<Rect> = facts
+                .pins
+                .iter()
+                .filter(|p| p.instance == m.instance && p.layer == wire.layer && p.net == wire.net)
+                .map(|p| p.rect)
+                .collect();
+            let left = subtract_all(&[inside], &own);
             if let Some(first) = left.first() {
                 let part = left.iter().fold(*first, |a, r| a.union(r));
                 findings.push(Finding::Intrusion { wire: wire.clone(), instance: m.instance.clone(), part });

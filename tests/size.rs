@@ -672,5 +672,11 @@ fn pins_at_the_edge() -> Result<(), String> {
         let wanted = hpf::directions().iter().find(|(n, _)| *n == pin.name).map(|(_, d)| *d).unwrap_or(furl::cell::Direction::Inout);
         ensure(pin.direction == wanted, || format!("{} is {:?}, the pin table says {wanted:?}", pin.name, pin.direction))?;
     }
-    Ok(())
+
+    // by hand: vcm reaches the gates of both followers, each of its units on a side, none of the dummies
+    let follower = sizing.hpf.follower;
+    let by_hand = 2 * i64::from(sizing.hpf.follower_units) * i64::from(follower.fingers) * follower.w * follower.l;
+    let (gate, diffusion) = furl::write::lef::antenna_areas(&cell, "vcm");
+    println!("        vcm antenna gate area {} um² from the devices, {} um² by hand", gate as f64 / 1e6, by_hand as f64 / 1e6);
+    ensure(gate == by_hand && diffusion == 0, || format!("vcm gate area {gate} nm² and diffusion {diffusion} nm², {by_hand} nm² of gate by hand"))
 }

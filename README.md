@@ -72,7 +72,7 @@ extracted netlist and catches the seven planted faults:
 |---|---|---|
 | fc | 0.753 to 1.008 Hz | 0.4 to 2 Hz |
 | passband | -0.012 dB at worst | at least -0.1 dB |
-| sine_at_fc | 0.7093 at tt (fc 0.8386 Hz) | 0.693 to 0.721 |
+| sine_at_fc | 0.7079 at tt (fc 0.8386 Hz) | 0.693 to 0.721 |
 | fc_ratio | 1.882 to 1.979 | 1.8 to 2.2 |
 | thd | 0.028 to 0.046 % | at most 1 % |
 | offset | -4.28 to 3.42 mV (mean ± 3σ, 20 samples) | within ±6 mV |
@@ -120,8 +120,8 @@ in dummies, which LVS drops. `lef/furl_relax_osc.lef` is its committed abstract,
 `signoff run signoff/relax.toml` signs it off on its extracted netlist. The osc bench starts from 0 V with 10 nA
 into `ibias`, waits two periods of `clk` and measures two, and the start-up bench steps the supply up in 1 µs and
 counts the periods to the first edge of `clk`. `furl clock` takes their figures from the table that each deck
-writes. Over the five corners, 1.62 to 1.98 V and 0 to 70 C, the clock runs at 7.63 to 11.15 kHz and the cell
-draws 37.0 to 44.5 nA, against the stretch rows of 5 to 20 kHz and 100 nA, and `clk` makes its first edge within
+writes. Over the five corners, 1.62 to 1.98 V and 0 to 70 C, the clock runs at 7.61 to 11.15 kHz and the cell
+draws 37.2 to 44.7 nA, against the stretch rows of 5 to 20 kHz and 100 nA, and `clk` makes its first edge within
 1.24 of its periods, against the three of our own `startup` row. The switching charge is 0.93 to 1.25 pC a period,
 more than the 1 pC that finding DR-3 of the design review allows. `studies/relax_osc.rst` gives the figures at
 every point, the crossings and the reason for the charge.
