@@ -294,14 +294,14 @@ fn harness_edge_pins() -> Result<(), String> {
         cell.pin("b", Layer::Met4, bottom, PinUse::Signal);
         cell
     };
-    let (left, bottom) = (Rect::at(0, 820, 2000, 1220), Rect::at(1180, 0, 1580, 600));
+    let (left, bottom) = (Rect::at(0, 820, 1000, 1220), Rect::at(1180, 0, 1580, 600));
     harness::edge_pins(&cell(left, bottom))?;
     let bad = [
         ("an area 5 nm short", left, Rect::at(1180, 0, 1580, 595)),
-        ("a centre 5 nm off its track", Rect::at(0, 825, 2000, 1225), bottom),
-        ("a stub 5 nm too deep", Rect::at(0, 820, 2005, 1220), bottom),
-        ("a met3 pin on the bottom edge", Rect::at(1160, 0, 1560, 2000), bottom),
-        ("a pin off the edge", Rect::at(5, 820, 2005, 1220), bottom),
+        ("a centre 5 nm off its track", Rect::at(0, 825, 1000, 1225), bottom),
+        ("a stub 5 nm too deep", Rect::at(0, 820, 1005, 1220), bottom),
+        ("a met3 pin on the bottom edge", Rect::at(1160, 0, 1560, 1000), bottom),
+        ("a pin off the edge", Rect::at(5, 820, 1005, 1220), bottom),
     ];
     for (what, a, b) in bad {
         ensure(harness::edge_pins(&cell(a, b)).is_err(), || format!("{what} passed"))?;

@@ -104,11 +104,7 @@ pub fn met4_edge_pin(cell: &mut Cell, edge: &Rect, x: i64, y: i64) -> Rect {
     via3(cell, x, y);
     cell.add(Layer::Met4, Rect::at(x.min(track) - half, y - half, x.max(track) + half, y + half));
     let bottom = y - edge.y0 < edge.y1 - y;
-    let run = if bottom {
-        Rect::at(track - half, edge.y0, track + half, (y + half).max(edge.y0 + PIN_LENGTH))
-    } else {
-        Rect::at(track - half, (y - half).min(edge.y1 - PIN_LENGTH), track + half, edge.y1)
-    };
+    let run = if bottom { Rect::at(track - half, edge.y0, track + half, y + half) } else { Rect::at(track - half, y - half, track + half, edge.y1) };
     cell.add(Layer::Met4, run);
     let stub = edge_stub(&run, edge);
     cell.add(Layer::Met4, stub);
