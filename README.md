@@ -261,11 +261,12 @@ held to two cores by `taskset -c 0,1` on this 8-core machine.
 
 | run | 2 cores |
 |---|---|
-| `.ci/run`, whole | 23 min 34 s |
-| `signoff run signoff/primitives.toml`, its slowest check (pex) | 68 s |
-| `signoff run signoff/hpf.toml`, its spec check (about 360 ngspice runs) and its seven faults | 878 s and 167 s |
-| `signoff run signoff/relax.toml`, its spec check (40 transient runs) | 771 s |
+| `.ci/run`, whole | 27 min 27 s |
+| `signoff run signoff/primitives.toml`, its slowest check (pex) | 86 s |
+| `signoff run signoff/hpf.toml`, its spec check (about 360 ngspice runs) and its seven faults | 1,063 s and 187 s |
+| `signoff run signoff/relax.toml`, its spec check (40 transient runs) | 922 s |
+| `cargo test --release --test place`, four OpenROAD runs | about 6 s (1.5 s a run) |
 
-The rest is the build and `cargo test`, whose sizing and bench cases run about 70 ngspice decks and two extractions
-of the high-pass. The three sign-off runs go side by side on the two cores, so each takes longer than it would
+These are from the clean-clone run of `.ci/run` on commit 27d6697. The rest is the build and `cargo test`, whose
+sizing and bench cases run about 70 ngspice decks and two extractions of the high-pass. The three sign-off runs go side by side on the two cores, so each takes longer than it would
 alone and the whole is less than their sum.
