@@ -948,7 +948,15 @@ pub fn predict(desc: &Description, cal: &Calibration, hpf: Hpf, filled: Vec<&'st
 
 /// fc and fc_ratio at any process corner, cap corner, supply and temperature inside the calibration, for
 /// points that the specification's corners do not name (a slow process with low caps, say).
-pub fn point(desc: &Description, cal: &Calibration, hpf: &Hpf, process: &str, cap: &str, vdd: f64, temp: f64) -> Result<(f64, f64)> {
+/// The model at one point: fc, fc at twice the bias over fc, and the offset of out minus ref, one sigma, V.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct AtPoint {
+    pub fc: f64,
+    pub fc_ratio: f64,
+    pub offset: Offset,
+}
+
+pub fn point(desc: &Description, cal: &Calibration, hpf: &Hpf, process: &str, cap: &str, vdd: f64, temp: f64) -> Result<AtPoint> {
     if !CORNERS.contains(&process) {
         return Err(Error::new("point", format!("unknown process corner '{process}' ({})", CORNERS.join(", "))));
     }
@@ -959,7 +967,9 @@ pub fn point(desc: &Description, cal: &Calibration, hpf: &Hpf, process: &str, ca
     let cc = hpf.cc_units() as f64 * model.mim_unit(cap, hpf.mim);
     let op = model.op(process, temp, vdd, hpf.divider.stages, desc.bias)?;
     let double = model.op(process, temp, vdd, hpf.divider.stages, 2.0 * desc.bias)?;
-    Ok((op.fc(cc), double.fc(cc) / op.fc(cc)))
+    let matching = vt_matching(&desc.kit)?;
+    let offset = offset(&op, matching, &cal.follower_unit, cal.follower_units, &cal.ladder_unit);
+    Ok(AtPoint { fc: op.fc(cc), fc_ratio: double.fc(cc) / op.fc(cc), offset })
 }
 
 /// The band of the noise row, Hz.

@@ -627,11 +627,18 @@ fn fc_extracted() -> Result<(), String> {
 /// A point at a specification corner predicts what the table gives there.
 fn point_matches_the_table() -> Result<(), String> {
     let (desc, cal, sizing) = sized()?;
+    let mut offsets = Vec::new();
     for p in sizing.predictions.iter().chain(&sizing.hot) {
-        let (fc, ratio) = size::point(&desc, &cal, &sizing.hpf, p.corner, size::cap_corner(p.corner), p.vdd, p.temp).map_err(|e| e.to_string())?;
+        let at = size::point(&desc, &cal, &sizing.hpf, p.corner, size::cap_corner(p.corner), p.vdd, p.temp).map_err(|e| e.to_string())?;
+        let (fc, ratio) = (at.fc, at.fc_ratio);
         ensure((fc / p.fc - 1.0).abs() < 1e-12 && (ratio / p.fc_ratio - 1.0).abs() < 1e-12, || format!("{} {} V {} C: {fc} against {}", p.corner, p.vdd, p.temp, p.fc))?;
+        if p.temp != desc.hot_temp {
+            offsets.push(at.offset.total);
+        }
     }
-    Ok(())
+    // the table's worst offset is the greatest of the points'
+    let worst = offsets.iter().copied().fold(0.0, f64::max);
+    ensure((worst / sizing.offset_worst.0 - 1.0).abs() < 1e-12, || format!("worst offset σ {worst} against the table's {}", sizing.offset_worst.0))
 }
 
 fn point_refuses() -> Result<(), String> {

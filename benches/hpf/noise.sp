@@ -9,7 +9,14 @@ vin in 0 dc 0 ac 1
 set num_threads=1
 * Linear steps, because at 50 points a decade ngspice's total of a flat spectrum reads about 2 % low.
 noise v(out,ref) vin lin 3000 0.5 150 1
-let vn_uvrms = onoise_total * 1e6
-print vn_uvrms
+* The band's power by the trapezoid rule over the spectrum. ngspice's onoise_total sums each device's own
+* power-law integral, which is NaN for a wiring resistor whose share of the spectrum is a few rounding
+* errors wide, although the spectrum itself is finite.
+setplot noise1
+let band = integ(onoise_spectrum * onoise_spectrum)
+let vn_uvrms = sqrt(band[length(band) - 1]) * 1e6
+* 1 for a finite, positive figure: NaN compares false both ways
+let measured = (vn_uvrms gt 0) * (vn_uvrms lt 1e6)
+print vn_uvrms measured
 .endc
 .end

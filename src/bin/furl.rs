@@ -173,10 +173,21 @@ fn size(file: &Path, points: &[String]) -> Result<(), String> {
         let parts: Vec<&str> = text.split(',').collect();
         let [process, cap, vdd, temp] = parts[..] else { return Err(bad()) };
         let (vdd, temp): (f64, f64) = (vdd.parse().map_err(|_| bad())?, temp.parse().map_err(|_| bad())?);
-        let (fc, ratio) = furl::size::point(&desc, &cal, &sizing.hpf, process, cap, vdd, temp).map_err(|e| format!("--point {text}: {}", e.message))?;
-        rows.push(format!("| {process} | {cap} | {vdd} | {temp} | {fc:.4} | {ratio:.4} |"));
+        let at = furl::size::point(&desc, &cal, &sizing.hpf, process, cap, vdd, temp).map_err(|e| format!("--point {text}: {}", e.message))?;
+        let o = at.offset;
+        rows.push(format!(
+            "| {process} | {cap} | {vdd} | {temp} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} |",
+            at.fc,
+            at.fc_ratio,
+            o.total * 1e3,
+            o.followers * 1e3,
+            o.sinks * 1e3
+        ));
     }
-    println!("| process | cap | vdd V | temp C | fc Hz | fc_ratio |\n|---|---|---|---|---|---|\n{}", rows.join("\n"));
+    println!(
+        "| process | cap | vdd V | temp C | fc Hz | fc_ratio | offset σ mV | followers σ mV | sinks σ mV |\n|---|---|---|---|---|---|---|---|---|\n{}",
+        rows.join("\n")
+    );
     Ok(())
 }
 
