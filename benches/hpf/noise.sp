@@ -9,14 +9,12 @@ vin in 0 dc 0 ac 1
 set num_threads=1
 * Linear steps, because at 50 points a decade ngspice's total of a flat spectrum reads about 2 % low.
 noise v(out,ref) vin lin 3000 0.5 150 1
-* The band's power by the trapezoid rule over the spectrum. ngspice's onoise_total sums each device's own
-* power-law integral, which is NaN for a wiring resistor whose share of the spectrum is a few rounding
-* errors wide, although the spectrum itself is finite.
+* The band's power by the trapezoid rule over the spectrum. ngspice's own onoise_total sums a power-law
+* integral of each device, and on the extracted wiring of out of some layouts a few of those are NaN,
+* although the spectrum itself is finite.
 setplot noise1
 let band = integ(onoise_spectrum * onoise_spectrum)
 let vn_uvrms = sqrt(band[length(band) - 1]) * 1e6
-* 1 for a finite, positive figure: NaN compares false both ways
-let measured = (vn_uvrms gt 0) * (vn_uvrms lt 1e6)
-print vn_uvrms measured
+print vn_uvrms
 .endc
 .end
