@@ -16,7 +16,7 @@ views:
 	$(FURL) build $(DESIGNS) --out build
 
 test: views
-	$(FURL) rules build/gds/*.gds
+	$(FURL) rules $(DESIGNS:%=--design %) build/gds/*.gds
 	cargo test --release --locked
 	@$(MAKE) --no-print-directory -j$(words $(CONFIGS)) $(SIGNOFF_RUNS)
 

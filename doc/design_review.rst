@@ -361,3 +361,50 @@ Found while building
        widely.
      - The tap_moved ``[[fault]]`` of ``signoff/hpf.toml``.
      - met
+
+Checks on any high-pass
+-----------------------
+
+A held-out high-pass (ladder units of W/L 1.5/6, ten stages, fc target 1.2 Hz, the rest as in
+``designs/hpf.toml``) was sized, calibrated, built and signed off in a scratch copy. It met every binding row, and
+three of our checks and benches did not hold on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 24 16 16
+
+   * - id
+     - severity
+     - case
+     - consequence
+     - test or run
+     - status
+   * - H-1
+     - serious
+     - The noise bench printed ``vn_uvrms = -nan`` at every corner on the held-out layout, although the
+       spectrum was finite. ngspice's ``onoise_total`` adds a power-law integral for each device, and those of
+       four wiring resistors of 1.55 to 1.86 Ω on ``out`` in the extracted netlist were NaN. The stretch row was
+       never measured, and nothing failed.
+     - A figure from ngspice's own total can't be trusted on an extracted netlist, and a stretch row gates
+       nothing, so a NaN there passes unseen.
+     - ``bench_noise_heldout_extracted`` and ``bench_noise_two_integrals`` in ``cargo test --release --test
+       benches``; the rows ``noise_measured``, ``fc_hot_measured`` and ``ecg_measured`` of
+       ``signoff/hpf.toml`` with the faults ``noise_nan`` and ``noise_missing``; ``freq_measured`` and
+       ``current_measured`` of ``signoff/relax.toml`` with ``osc_table_missing``.
+     - met: the deck integrates the spectrum by the trapezoid rule. The held-out case, kept in
+       ``tests/cases/hpf_heldout/``, reads 13.69 µVrms extracted against 13.78 µVrms on its schematic at tt,
+       27 C, and on the committed schematic the deck's figure is within 0.01 % of ngspice's total (12.772
+       against 12.771 µVrms), both in that test run.
+   * - H-3
+     - serious
+     - ``furl rules`` asked for the core n-well ring by the cell's name (``furl_hpf``). With the tap of the
+       core ring deleted along its whole top edge, the GDS failed under its own name and passed once its top
+       cell was renamed.
+     - Any variant or renamed high-pass, such as the two of the second release, escaped the rule.
+     - ``rules_hpf_top_tap_deleted``, ``rules_hpf_renamed``, ``rules_cell_not_described``,
+       ``rules_core_not_asked_of_a_primitive`` and ``rules_design_missing`` in ``cargo test --release --test
+       rules``.
+     - met: ``furl rules`` takes the descriptions with ``--design``. Every high-pass description asks for the
+       core ring, and a GDS cell that no description names is refused. The renamed, damaged layout is refused
+       with the committed description alone and fails ``core: n-well ring ... is open in tap`` with a
+       description that names it.

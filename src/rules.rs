@@ -16,10 +16,6 @@ pub const TAP_DISTANCE: i64 = 15_000;
 /// to about 1.3 um wide and fails one that has lost three neighbouring contacts.
 pub const CONTACT_GAP: i64 = 1_000;
 
-/// Cells whose whole core must lie in an n-well ring tied to vdd, whether or not they hold PMOS. The
-/// high-pass needs it to collect minority carriers before they reach its picoampere nodes.
-pub const CORE_RING_CELLS: &[&str] = &["furl_hpf"];
-
 const LABEL_DATATYPES: [i16; 2] = [5, 16];
 const PIN_DATATYPE: i16 = 16;
 

@@ -7,12 +7,15 @@ use furl::cells::hpf;
 use furl::measure;
 use furl::size::{self, Calibration, Model, Sizing};
 use std::path::{Path, PathBuf};
+use std::process::Command;
 
 const CASES: &[harness::Case] = &[
     ("bench_ratio_against_model", ratio_against_model),
     ("bench_sine_against_ac", sine_against_ac),
     ("bench_thd_against_four", thd_against_four),
     ("bench_noise_against_kt_c", noise_against_kt_c),
+    ("bench_noise_two_integrals", noise_two_integrals),
+    ("bench_noise_heldout_extracted", noise_heldout_extracted),
     ("bench_ecg_against_hand", ecg_against_hand),
     ("bench_decks_keep_the_rules", decks_keep_the_rules),
 ];
@@ -103,6 +106,40 @@ fn noise_against_kt_c() -> Result<(), String> {
     let (log, _) = run_bench("noise", "")?;
     let measured = value(&read_values(&log), "vn_uvrms").map_err(|e| e.to_string())?;
     close("noise µVrms, ngspice against κ·kT/C", measured, sizing.noise_band().sqrt() * 1e6, 0.25)
+}
+
+/// The deck's trapezoid integral of the spectrum against ngspice's own total, which sums each device's
+/// power-law integral between the points.
+fn noise_two_integrals() -> Result<(), String> {
+    let (log, _) = run_bench("noise", "setplot noise2\nlet vn_total_uvrms = onoise_total * 1e6\nprint vn_total_uvrms\n")?;
+    let values = read_values(&log);
+    let trapezoid = value(&values, "vn_uvrms").map_err(|e| e.to_string())?;
+    let total = value(&values, "vn_total_uvrms").map_err(|e| e.to_string())?;
+    close("noise µVrms, trapezoid against ngspice's total", trapezoid, total, 0.01)
+}
+
+/// The noise bench on the held-out high-pass of tests/cases/hpf_heldout, extracted with `signoff sim`, against
+/// the same bench on its schematic. Its extracted wiring on out once made ngspice's total NaN.
+fn noise_heldout_extracted() -> Result<(), String> {
+    let built = Command::new(env!("CARGO_BIN_EXE_furl"))
+        .current_dir(root())
+        .args(["build", "tests/cases/hpf_heldout/hpf.toml", "--out", "build/heldout"])
+        .output()
+        .map_err(|e| e.to_string())?;
+    ensure(built.status.success(), || format!("furl build: {}", String::from_utf8_lossy(&built.stderr)))?;
+    let figure = |netlist: &str| -> Result<f64, String> {
+        let out = scratch(&format!("bench-heldout-{netlist}"));
+        let mut command = Command::new("signoff");
+        command.current_dir(root()).args(["sim", "tests/cases/hpf_heldout/signoff.toml", "noise", "--corner", "tt", "--out"]).arg(&out);
+        if netlist == "schematic" {
+            command.arg("--schematic");
+        }
+        let run = command.output().map_err(|e| format!("signoff sim: {e}"))?;
+        ensure(run.status.success(), || format!("signoff sim on the {netlist}: {}", String::from_utf8_lossy(&run.stderr)))?;
+        let log = std::fs::read_to_string(out.join("spec/noise/tt/run.log")).map_err(|e| format!("the {netlist} run's log: {e}"))?;
+        value(&read_values(&log), "vn_uvrms").map_err(|e| format!("the {netlist}: {e}"))
+    };
+    close("held-out noise µVrms, extracted against schematic", figure("extracted")?, figure("schematic")?, 0.10)
 }
 
 /// Each triangle's peak error against a first-order high-pass at the fc of the same schematic, applied to

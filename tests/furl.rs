@@ -121,7 +121,8 @@ const CASES: &[harness::Case] = &[
     ("cli_unknown_option", || cli_refused(&["size", "missing.toml", "--bogus"], &["--bogus"])),
     ("cli_missing_out", || cli_refused(&["build", "missing.toml"], &["--out"])),
     ("cli_missing_limits", || cli_refused(&["datasheet", "values.csv"], &["LIMITS.toml"])),
-    ("cli_missing_core", || cli_refused(&["rules", "--core"], &["--core"])),
+    ("cli_missing_design", || cli_refused(&["rules", "build/gds/furl_hpf.gds"], &["--design"])),
+    ("cli_missing_design_value", || cli_refused(&["rules", "--design"], &["--design"])),
 ];
 
 fn main() {

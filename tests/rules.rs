@@ -53,11 +53,15 @@ const CASES: &[harness::Case] = &[
     ("rules_bult10_psdm_moved_along", || bult10_psdm_moved("along", 0, 500, "open in psdm")),
     ("rules_bult10_psdm_moved_across", || bult10_psdm_moved("across", -500, 0, "in its licon")),
     ("rules_core_ring_present", core_ring_present),
-    ("rules_core_ring_deleted", || core_ring_absent("furl_rules_core", true)),
-    ("rules_core_asked_by_name", || core_ring_absent("furl_hpf", false)),
+    ("rules_core_ring_deleted", || core_ring_absent("furl_hpf")),
+    ("rules_core_not_asked_of_a_primitive", || core_ring_absent(NFET)),
     ("rules_core_substrate_ring_deleted", core_substrate_ring_deleted),
     ("rules_core_ring_open_nsdm", core_ring_open_nsdm),
-    ("rules_core_cell_absent", core_cell_absent),
+    ("rules_cell_not_described", cell_not_described),
+    ("rules_hpf_top_tap_deleted", hpf_top_tap_deleted),
+    ("rules_hpf_renamed", hpf_renamed),
+    ("rules_design_missing", || design_refused("missing")),
+    ("rules_design_garbled", || design_refused("garbled")),
     ("rules_gds_missing", gds_missing),
     ("rules_gds_truncated", || gds_garbled("truncated")),
     ("rules_gds_junk", || gds_garbled("junk")),
@@ -74,10 +78,12 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
+const PRIMITIVES: [&str; 2] = ["designs/primitives.toml", "designs/sizes.toml"];
+
 /// Every cell that the two primitive descriptions build.
 fn built_cells() -> Result<Vec<Cell>, String> {
     let mut cells = Vec::new();
-    for file in ["designs/primitives.toml", "designs/sizes.toml"] {
+    for file in PRIMITIVES {
         let design = design::load(&root().join(file)).map_err(|e| e.to_string())?;
         cells.extend(design.cells.iter().map(|spec| spec.build()));
     }
@@ -88,8 +94,14 @@ fn built(name: &str) -> Result<Cell, String> {
     built_cells()?.into_iter().find(|c| c.name == name).ok_or(format!("no cell {name} in designs/"))
 }
 
+/// The descriptions of the primitives are always given; `options` may add more.
 fn furl_rules(files: &[PathBuf], options: &[&str]) -> Result<std::process::Output, String> {
-    Command::new(env!("CARGO_BIN_EXE_furl")).arg("rules").args(options).args(files).output().map_err(|e| e.to_string())
+    let mut command = Command::new(env!("CARGO_BIN_EXE_furl"));
+    command.arg("rules");
+    for file in PRIMITIVES {
+        command.arg("--design").arg(root().join(file));
+    }
+    command.args(options).args(files).output().map_err(|e| e.to_string())
 }
 
 /// Runs `furl rules` on the files: whether it passed, and its lines.
@@ -311,7 +323,7 @@ fn distance_case(distance: i64) -> Result<(), String> {
     let gate = gate_at(0, 0);
     let hole = gate.grow(distance - gate.height() / 2);
     ensure(hand_distance(gate, hole) == distance, || format!("hand distance {}", hand_distance(gate, hole)))?;
-    let cell = units_in_ring("furl_rules_distance", &[(0, 0)], hole);
+    let cell = units_in_ring(NFET, &[(0, 0)], hole);
     let case = format!("distance-{distance}");
     if distance <= TAP_DISTANCE {
         passes(&case, &cell, &[])?;
@@ -327,7 +339,7 @@ fn two_devices(case: &str, places: [(i64, i64); 2]) -> Result<(), String> {
     let distances = places.map(|(x, y)| hand_distance(gate_at(x, y), hole));
     ensure(distances[0] != distances[1], || format!("equal distances {distances:?}"))?;
     let far = if distances[0] > distances[1] { 0 } else { 1 };
-    let cell = units_in_ring("furl_rules_two", &places, hole);
+    let cell = units_in_ring(NFET, &places, hole);
     let line = passes(case, &cell, &[])?;
     let expected = format!("the farthest {} um from it at {}", um_text(distances[far]), box_text(&gate_at(places[far].0, places[far].1)));
     ensure(line.contains("2 NMOS gates") && line.contains(&expected), || format!("expected '{expected}': {line}"))
@@ -447,44 +459,117 @@ fn core_cell(name: &str) -> Result<(Cell, RingSides, RingSides), String> {
     Ok((cell, inner, outer))
 }
 
+fn high_pass() -> [&'static str; 2] {
+    ["--design", concat!(env!("CARGO_MANIFEST_DIR"), "/designs/hpf.toml")]
+}
+
 fn core_ring_present() -> Result<(), String> {
-    let (cell, _, outer) = core_cell("furl_rules_core")?;
-    let line = passes("core", &cell, &["--core", "furl_rules_core"])?;
+    let (cell, _, outer) = core_cell("furl_hpf")?;
+    let line = passes("core", &cell, &high_pass())?;
     let ring = outer.bottom.union(&outer.top);
     let says = format!("the core's 2 devices in the n-well ring {} tied to vdd", box_text(&ring));
     ensure(line.contains(&says) && line.contains("1 NMOS gate in a substrate ring"), || format!("expected '{says}': {line}"))
 }
 
-/// The core cell without its n-well ring, which the cell asks for by option or by its name.
-fn core_ring_absent(name: &str, by_option: bool) -> Result<(), String> {
+/// The core cell without its n-well ring: a high-pass's description asks for the ring, a primitive's does not.
+fn core_ring_absent(name: &str) -> Result<(), String> {
     let (mut cell, _, outer) = core_cell(name)?;
     delete_ring(&mut cell, &outer, RingKind::Nwell);
     ensure(cell.layer_shapes(Layer::Nwell).next().is_none(), || "n-well left after the ring was deleted".into())?;
-    let options: &[&str] = if by_option { &["--core", name] } else { &[] };
-    let line = fails(&format!("core-absent-{name}"), &cell, options, &["core: in no n-well ring (2 devices)"])?;
+    let case = format!("core-absent-{name}");
+    if name == NFET {
+        let line = passes(&case, &cell, &high_pass())?;
+        return ensure(!line.contains("core"), || format!("a primitive was asked for the core ring: {line}"));
+    }
+    let line = fails(&case, &cell, &high_pass(), &["core: in no n-well ring (2 devices)"])?;
     ensure(!line.contains("substrate ring"), || format!("the substrate ring failed too: {line}"))
 }
 
 fn core_substrate_ring_deleted() -> Result<(), String> {
-    let (mut cell, inner, _) = core_cell("furl_rules_core")?;
+    let (mut cell, inner, _) = core_cell("furl_hpf")?;
     delete_ring(&mut cell, &inner, RingKind::Substrate);
-    let line = fails("core-substrate", &cell, &["--core", "furl_rules_core"], &["in no substrate ring (1 device)"])?;
+    let line = fails("core-substrate", &cell, &high_pass(), &["in no substrate ring (1 device)"])?;
     ensure(!line.contains("core:"), || format!("the core ring failed too: {line}"))
 }
 
 fn core_ring_open_nsdm() -> Result<(), String> {
-    let (mut cell, _, outer) = core_cell("furl_rules_core")?;
+    let (mut cell, _, outer) = core_cell("furl_hpf")?;
     let implant = outer.right.grow(IMPLANT_ENCLOSE_N.value);
     cell.shapes.retain(|s| !(s.layer == Layer::Nsdm && s.rect == implant));
-    fails("core-nsdm", &cell, &["--core", "furl_rules_core"], &["core: n-well ring", "is open in nsdm"])?;
+    fails("core-nsdm", &cell, &high_pass(), &["core: n-well ring", "is open in nsdm"])?;
     Ok(())
 }
 
-fn core_cell_absent() -> Result<(), String> {
-    let (ok, lines) = run(&[write("core-absent", &built(NFET)?)?], &["--core", "furl_rules_nothing"])?;
+/// A cell that no description names is refused, beside one that passes.
+fn cell_not_described() -> Result<(), String> {
+    let mut stranger = built(NFET)?;
+    stranger.name = "furl_rules_nothing".into();
+    let folder = scratch("rules-not-described");
+    let files = [write_in(&folder, &built(NFET)?)?, write_in(&folder, &stranger)?];
+    let (ok, lines) = run(&files, &high_pass())?;
     ensure(!ok, || "passed".into())?;
     ensure(lines.len() == 2 && lines[0].contains("  pass  "), || format!("{lines:?}"))?;
-    ensure(lines[1].starts_with("furl_rules_nothing  ERROR  "), || format!("{lines:?}"))
+    ensure(lines[1].starts_with("furl_rules_nothing  ERROR  no description given names this cell"), || format!("{lines:?}"))
+}
+
+// the committed high-pass with its core ring broken
+
+/// The high-pass of designs/hpf.toml with the tap of its core ring deleted along the whole top edge.
+fn hpf_without_top_tap(name: &str) -> Result<Cell, String> {
+    let desc = furl::cells::hpf::load(&root().join("designs/hpf.toml")).map_err(|e| e.to_string())?;
+    let cal = furl::size::Calibration::load(&desc.calibration).map_err(|e| e.to_string())?;
+    let mut cell = furl::size::size(&desc, &cal).map_err(|e| e.to_string())?.hpf.layout();
+    let outline = cell.bbox().ok_or("empty")?;
+    let top = cell
+        .layer_shapes(Layer::Tap)
+        .filter(|r| r.width() * 10 > outline.width() * 9)
+        .max_by_key(|r| r.y1)
+        .copied()
+        .ok_or("no tap across the top")?;
+    let before = cell.shapes.len();
+    cell.shapes.retain(|s| !(s.layer == Layer::Tap && s.rect == top));
+    ensure(cell.shapes.len() + 1 == before, || "the top tap was not deleted".into())?;
+    cell.name = name.into();
+    Ok(cell)
+}
+
+fn hpf_top_tap_deleted() -> Result<(), String> {
+    let cell = hpf_without_top_tap("furl_hpf")?;
+    fails("hpf-top-tap", &cell, &high_pass(), &["core: "])?;
+    Ok(())
+}
+
+/// The same layout under another name passes neither with the committed description alone nor with one that
+/// names it.
+fn hpf_renamed() -> Result<(), String> {
+    let cell = hpf_without_top_tap("furl_hpf_renamed")?;
+    let folder = scratch("rules-hpf-renamed");
+    let gds = write_in(&folder, &cell)?;
+    let (ok, lines) = run(std::slice::from_ref(&gds), &high_pass())?;
+    ensure(!ok && lines.len() == 1, || format!("{lines:?}"))?;
+    ensure(lines[0].starts_with("furl_hpf_renamed  ERROR  no description given names this cell"), || format!("{lines:?}"))?;
+
+    let text = std::fs::read_to_string(root().join("designs/hpf.toml")).map_err(|e| e.to_string())?;
+    let renamed = text.replacen("name = \"furl_hpf\"", "name = \"furl_hpf_renamed\"", 1);
+    ensure(renamed != text, || "the description's name was not found".into())?;
+    let description = folder.join("hpf_renamed.toml");
+    std::fs::write(&description, renamed).map_err(|e| e.to_string())?;
+    let (ok, lines) = run(&[gds], &["--design", &description.display().to_string()])?;
+    ensure(!ok && lines.len() == 1, || format!("{lines:?}"))?;
+    ensure(lines[0].starts_with("furl_hpf_renamed  FAIL  ") && lines[0].contains("core: "), || format!("{lines:?}"))
+}
+
+/// A description that can't be read stops the whole run, with no line for any cell.
+fn design_refused(how: &str) -> Result<(), String> {
+    let folder = scratch(&format!("rules-design-{how}"));
+    let description = folder.join("hpf.toml");
+    if how == "garbled" {
+        std::fs::write(&description, "[hpf\nname = ").map_err(|e| e.to_string())?;
+    }
+    let gds = write_in(&folder, &built(NFET)?)?;
+    let output = furl_rules(&[gds], &["--design", &description.display().to_string()])?;
+    harness::refused("furl rules", &output, &description.display().to_string())?;
+    ensure(output.stdout.is_empty(), || format!("printed {}", String::from_utf8_lossy(&output.stdout)))
 }
 
 // inputs it must refuse

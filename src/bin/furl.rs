@@ -38,9 +38,10 @@ enum Command {
     },
     /// Check furl's own guard-ring rule on written GDS
     Rules {
-        /// Ask every device of CELL to lie in one n-well ring, as the high-pass does
-        #[arg(long, value_name = "CELL")]
-        core: Vec<String>,
+        /// Description that builds the cells; every GDS cell must be named by one, and a high-pass's asks for the
+        /// core ring
+        #[arg(long = "design", value_name = "DESCRIPTION.toml", required = true)]
+        designs: Vec<PathBuf>,
         #[arg(value_name = "GDS", required = true)]
         files: Vec<PathBuf>,
     },
@@ -202,30 +203,32 @@ fn calibrate(file: &Path, work: &Path) -> Result<(), String> {
     Ok(())
 }
 
-fn rules(files: &[PathBuf], core: &[String]) -> Result<(), String> {
+fn rules(designs: &[PathBuf], files: &[PathBuf]) -> Result<(), String> {
+    let mut described: Vec<furl::cells::Described> = Vec::new();
+    for design in designs {
+        described.extend(furl::cells::described(design).map_err(|e| e.to_string())?);
+    }
     let mut failed = 0;
-    let mut cells = Vec::new();
     for file in files {
-        match furl::rules::read(file) {
-            Ok(layout) => {
-                let wants_core = furl::rules::CORE_RING_CELLS.contains(&layout.name.as_str()) || core.contains(&layout.name);
-                let report = furl::rules::check(&layout, wants_core);
-                println!("{}", report.line());
-                failed += usize::from(!report.passed());
-                cells.push(layout.name);
-            }
+        let layout = match furl::rules::read(file) {
+            Ok(layout) => layout,
             Err(e) => {
                 println!("{}  ERROR  {}", file.display(), e.message);
                 failed += 1;
+                continue;
             }
-        }
-    }
-    for name in core.iter().filter(|n| !cells.contains(n)) {
-        println!("{name}  ERROR  --core names a cell that none of the files holds");
-        failed += 1;
+        };
+        let Some(cell) = described.iter().find(|d| d.name == layout.name) else {
+            println!("{}  ERROR  no description given names this cell, so the rule can't tell whether it needs the core ring", layout.name);
+            failed += 1;
+            continue;
+        };
+        let report = furl::rules::check(&layout, cell.core_ring);
+        println!("{}", report.line());
+        failed += usize::from(!report.passed());
     }
     if failed > 0 {
-        return Err(format!("rules: {failed} of {} cells failed", files.len() + core.iter().filter(|n| !cells.contains(n)).count()));
+        return Err(format!("rules: {failed} of {} cells failed", files.len()));
     }
     Ok(())
 }
@@ -308,7 +311,7 @@ fn main() -> ExitCode {
         Command::Build { files, out } => build(&files, &out),
         Command::Size { file, points } => size(&file, &points),
         Command::Calibrate { file, work } => calibrate(&file, &work),
-        Command::Rules { core, files } => rules(&files, &core),
+        Command::Rules { designs, files } => rules(&designs, &files),
         Command::Compose { files, work } => compose(&files, &work),
         Command::Ratio { files } => ratio(&files),
         Command::Measure { bench } => measure(&bench),

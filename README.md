@@ -25,7 +25,7 @@ it off. The relaxation oscillator `furl_relax_osc` is drawn whole from `designs/
 | `furl calibrate designs/hpf.toml` | writes `data/calibration.toml` from ngspice runs on the kit |
 | `furl ratio designs/primitives.toml designs/sizes.toml` | prints, for each mirror, every branch's current over the reference's as the kit's models give it, at tt 27 C and at its least and greatest over the corners and 0 to 70 C |
 | `furl compose designs/primitives.toml designs/sizes.toml` | writes `data/composition.toml`, the series composition that `furl ratio` reads |
-| `furl rules build/gds/*.gds` | furl's own guard-ring rule on written GDS |
+| `furl rules --design designs/hpf.toml build/gds/furl_hpf.gds` | furl's own guard-ring rule on written GDS, with the descriptions that name its cells |
 | `furl measure sine\|thd\|ecg WAVE [FC]` | the figure of a high-pass bench from the waveform its deck wrote |
 | `make datasheet` | writes `doc/datasheet.rst` from the values of the last `signoff run signoff/hpf.toml` |
 | `furl clock osc FOLDER` | the figures of one run of the oscillator's osc bench, from the table that the deck wrote in FOLDER (`furl clock startup FOLDER` for the start-up bench) |
@@ -92,7 +92,16 @@ The benches are plain ngspice decks under `benches/hpf/`. The sine, thd and ecg 
 over the last four whole periods of the input, resampled evenly, and the peak of each triangle over the output
 just before it. `cargo test --release --test benches` runs each deck on the schematic at tt, 27 C and holds it
 against a second calculation (the model's fc ratio, the `.ac` magnitude at fc, ngspice's own `.four`, κ·kT/C,
-and a first-order high-pass applied to the triangle by hand).
+ngspice's own noise total, and a first-order high-pass applied to the triangle by hand).
+
+The noise deck integrates the spectrum itself by the trapezoid rule. ngspice's own total adds up a power-law
+integral for each device, and on one held-out layout four wiring resistors on `out` made it NaN while the spectrum
+was finite. That high-pass (ladder units of W/L 1.5/6, ten stages, fc target 1.2 Hz) is kept as a case in
+`tests/cases/hpf_heldout/` with its own calibration, and `bench_noise_heldout_extracted` builds it, extracts it
+with `signoff sim` and holds its noise within 10 % of its schematic's (13.69 against 13.78 µVrms at tt, 27 C in that test). The noise, fc_hot
+and ecg rows are stretch rows, which gate nothing, so `signoff/hpf.toml` adds our own binding rows that take the
+same figures and ask only that each was measured; a NaN or a missing figure fails them (faults `noise_nan` and
+`noise_missing`). `signoff/relax.toml` does the same for the oscillator's freq and current (`osc_table_missing`).
 
 For xschem, `furl build` writes `build/xschem/furl_hpf.sym` from the cell's pins, in the subcircuit's port order,
 and `signoff/hpf.toml` holds the committed `xschem/furl_hpf.sym` equal to it. The testbench
@@ -168,7 +177,7 @@ macros for a digital flow.
 
 ## Guard-ring rule
 
-`furl rules GDS...` is our own layout rule for guard rings. Extraction carries no substrate, so a deleted or broken
+`furl rules --design DESCRIPTION.toml... GDS...` is our own layout rule for guard rings. Extraction carries no substrate, so a deleted or broken
 ring passes DRC, LVS and every extracted figure, and this rule is what fails it. It reads each GDS file on its own
 and prints one line per cell, and it exits non-zero when any cell fails or any file can't be read. It asks for the
 following.
@@ -179,9 +188,9 @@ following.
 - No gate lies more than 15 µm from its ring, the tap distance of the kit's latch-up rules LU.2 and LU.3. Distances
   are measured the way the kit's decks grow shapes, as the larger of the x and y distances, and the line of a
   passing cell gives the farthest gate.
-- The cells listed in `CORE_RING_CELLS` in `src/rules.rs`, so far `furl_hpf` alone, also need every device (MiM
-  capm included) inside one closed n-well ring tied to `vdd`, although the high-pass holds no PMOS (R2-2 in the
-  design review). `--core CELL` asks the same of any other cell.
+- A high-pass also needs every device (MiM capm included) inside one closed n-well ring tied to `vdd`, although it
+  holds no PMOS (R2-2 in the design review). The rule learns which cells are high-passes from the descriptions
+  given with `--design`, never from a cell's name, and it refuses a GDS cell that none of them names.
 
 A ring is closed only where its whole stack is. Tap, its implant (psdm outside nwell on a substrate ring, nsdm and
 nwell on an n-well ring), li1 and met1 must overlap all the way around the device, and the licon and mcon cuts
@@ -194,8 +203,8 @@ of `cargo test --release --test rules`) it prints
     furl_bult10  FAIL  substrate ring (0.125, 0.125)-(303.335, 7.425) um is open in psdm at (0.125, 6.925)-(303.335, 7.425) um (33 devices): the first is NMOS gate (1.81, 3.655)-(9.81, 5.655) um
 
 On the built primitives the farthest gate is 5.523 µm from its ring, in `furl_ccpair` (`make views`, then
-`target/release/furl rules build/gds/*.gds`). The rule reads one flat structure of rectangles and rectilinear
-polygons, as furl writes it, and refuses instances, paths and diagonal edges.
+`furl rules` on `build/gds/*.gds` with the four descriptions, as `make test` runs it). The rule reads one flat
+structure of rectangles and rectilinear polygons, as furl writes it, and refuses instances, paths and diagonal edges.
 
 ## Macros in a top level
 
