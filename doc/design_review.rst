@@ -390,7 +390,7 @@ three of our checks and benches did not hold on it.
      - ``bench_noise_heldout_extracted`` and ``bench_noise_two_integrals`` in ``cargo test --release --test
        benches``; the rows ``noise_measured``, ``fc_hot_measured`` and ``ecg_measured`` of
        ``signoff/hpf.toml`` with the faults ``noise_nan`` and ``noise_missing``; ``freq_measured`` and
-       ``current_measured`` of ``signoff/relax.toml`` with ``osc_table_missing``.
+       ``current_measured`` of ``signoff/relax.toml`` with ``osc_freq_nan``.
      - met: the deck integrates the spectrum by the trapezoid rule. The held-out case, kept in
        ``tests/cases/hpf_heldout/``, reads 13.69 µVrms extracted against 13.78 µVrms on its schematic at tt,
        27 C, and on the committed schematic the deck's figure is within 0.01 % of ngspice's total (12.772
