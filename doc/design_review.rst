@@ -395,6 +395,19 @@ three of our checks and benches did not hold on it.
        ``tests/cases/hpf_heldout/``, reads 13.69 µVrms extracted against 13.78 µVrms on its schematic at tt,
        27 C, and on the committed schematic the deck's figure is within 0.01 % of ngspice's total (12.772
        against 12.771 µVrms), both in that test run.
+   * - H-2
+     - minor
+     - ``furl size`` predicted a 3σ offset of 4.41 mV for the held-out case, and a 400-sample Monte Carlo at tt,
+       0 C, 1.98 V on the extracted cell gave 4.66 mV, 5.4 % more.
+     - If the model read low, the sizing would pass an offset that the cell misses.
+     - ``studies/offset_model.rst``: per-device slopes of the offset at that point, and ``signoff sim
+       signoff/hpf.toml offset`` with 5000 fixed-seed samples on the schematic and the extracted cell, and on
+       the extracted held-out case.
+     - met: both terms of the model agree with the linear sum of the slopes within 0.6 %, and over 5000
+       samples the model lies 1.7 % over the extracted ``furl_hpf`` (1.3062 against 1.2849 mV) and 0.9 %
+       over the extracted held-out case (1.4695 against 1.4563 mV). Seeds 1 to 1000 alone draw 3.8 to 8.0 %
+       under the model in all three runs, and the draws themselves, not the model, are low there. The model
+       gives no mean, and the extracted cell's mean is -0.079 mV over 5000 samples.
    * - H-3
      - serious
      - ``furl rules`` asked for the core n-well ring by the cell's name (``furl_hpf``). With the tap of the

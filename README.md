@@ -61,6 +61,9 @@ for which no automatic size meets them all, is refused with the row named. The s
 `data/calibration.toml`, which `furl calibrate designs/hpf.toml` writes from 23 single-threaded ngspice runs on
 the kit, four at a time (about a minute). Calibrate again whenever a device unit, the follower count, the bias or
 the supply range of the description changes, because `furl size` refuses data taken with other values.
+`furl size designs/hpf.toml --point tt,nominal,1.98,0` prints fc, fc_ratio and the offset sigma with its follower
+and sink terms at one point. `studies/offset_model.rst` holds that offset sigma against a linear analysis of each
+device's share and against 5000-sample Monte Carlo runs of the extracted cell, 1.7 % apart at that point.
 
 The committed design has ten stages of W/L 1.4/11.4 ladder units folded into three rows, followers of W/L 1/10 two
 a side, `Cc` of 5 x 9 units of 30 x 30 µm (81.8 pF) and `ref` of 2 x 9 units cut to 25.0 pF. `studies/hpf_margin.rst`
