@@ -69,7 +69,7 @@ The committed design has ten stages of W/L 1.4/11.4 ladder units folded into thr
 a side, `Cc` of 5 x 9 units of 30 x 30 µm (81.8 pF) and `ref` of 2 x 9 units cut to 25.0 pF. `studies/hpf_margin.rst`
 gives the trials that led to it, and `doc/hpf_layout.rst` describes the floorplan and holds the extracted
 junctions against the schematic's. `signoff run signoff/hpf.toml` measures every row of the specification on the
-extracted netlist and catches the seven planted faults:
+extracted netlist and catches the nine planted faults:
 
 | row | figure on the extracted cell | limit |
 |---|---|---|
