@@ -7,7 +7,7 @@ use crate::calibrate::{models, read_values, run, value, Job, OPTIONS};
 use crate::cell::Cell;
 use crate::cells::hpf::mos_lines;
 use crate::error::{Error, Result};
-use crate::prim::mos::{MosUnit, Nets, Polarity};
+use crate::prim::mos::{MosUnit, Nets, Polarity, Vt};
 use crate::design::Design;
 use crate::ratio::{mirrors, Composition, Key, PointData, ReferenceData, SetData, UnitData};
 use crate::size::CORNERS;
@@ -202,6 +202,7 @@ pub fn compose(kit: &Kit, keys: &[Key], work: &Path) -> Result<Composition> {
         .zip(points)
         .map(|(key, point)| SetData {
             device: key.unit.polarity.name().to_string(),
+            vt: (key.unit.vt != Vt::Standard).then(|| key.unit.vt.name().to_string()),
             unit: UnitData { w_um: um(key.unit.w), l_um: um(key.unit.l), fingers: key.unit.fingers },
             reference: ReferenceData { parallel: key.reference.parallel, series: key.reference.series, current_na: key.current_na },
             point,
@@ -239,6 +240,9 @@ pub fn to_toml(data: &Composition, command: &str) -> String {
     for set in &data.set {
         let (u, r) = (&set.unit, &set.reference);
         let _ = writeln!(t, "\n[[set]]\ndevice = \"{}\"", set.device);
+        if let Some(vt) = &set.vt {
+            let _ = writeln!(t, "vt = \"{vt}\"");
+        }
         let _ = writeln!(t, "unit = {{ w_um = {}, l_um = {}, fingers = {} }}", figure(u.w_um), figure(u.l_um), u.fingers);
         let _ = writeln!(t, "reference = {{ parallel = {}, series = {}, current_na = {} }}", r.parallel, r.series, figure(r.current_na));
         for p in &set.point {
@@ -284,7 +288,7 @@ mod tests {
 
     fn key(polarity: Polarity, reference: (u32, u32), fingers: u32) -> Key {
         Key {
-            unit: MosUnit { polarity, w: 2000, l: 8000, fingers },
+            unit: MosUnit { polarity, vt: Vt::Standard, w: 2000, l: 8000, fingers },
             reference: Branch { parallel: reference.0, series: reference.1 },
             current_na: 10.0,
         }

@@ -7,14 +7,14 @@ use crate::geom::{um_text, Nm};
 use crate::prim::bult::{Bult, MAX_ROWS, MAX_STAGES, MIN_STAGES};
 use crate::prim::mim::{self, Mim};
 use crate::prim::mirror::{Branch, Mirror, Order};
-use crate::prim::mos::{MosUnit, Polarity};
+use crate::prim::mos::{MosUnit, Polarity, Vt};
 use crate::prim::pair::Pair;
 use crate::prim::pnp::{self, PnpArray};
 use crate::prim::ring::RingKind;
 use crate::prim::row::ring_kind;
 use crate::ratio::{Operating, REFERENCE_NA};
 use crate::prim::rxhigh::{self, Serpentine};
-use crate::tech::sky130::{Bin, PNP_05V5, RES_XHIGH_PO};
+use crate::tech::sky130::{Bin, LVT_PFET_LENGTH, PNP_05V5, RES_XHIGH_PO};
 use crate::tech::Kit;
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -50,6 +50,7 @@ struct CellEntry {
     name: String,
     primitive: String,
     device: Option<String>,
+    vt: Option<String>,
     ring: Option<String>,
     w: Option<f64>,
     l: Option<f64>,
@@ -74,6 +75,7 @@ impl CellEntry {
     fn given(&self) -> Vec<&'static str> {
         [
             ("device", self.device.is_some()),
+            ("vt", self.vt.is_some()),
             ("ring", self.ring.is_some()),
             ("w", self.w.is_some()),
             ("l", self.l.is_some()),
@@ -147,8 +149,8 @@ pub const MAX_FINGERS: i64 = 64;
 /// Most units in parallel or in series in one mirror branch.
 pub const MAX_UNITS: i64 = 64;
 
-pub(crate) fn unit(field: &str, polarity: Polarity, w: Option<f64>, l: Option<f64>, fingers: Option<i64>, kit: &Kit) -> Result<MosUnit> {
-    let model = polarity.model();
+pub(crate) fn unit(field: &str, polarity: Polarity, vt: Vt, w: Option<f64>, l: Option<f64>, fingers: Option<i64>, kit: &Kit) -> Result<MosUnit> {
+    let model = polarity.model(vt);
     let bins: Vec<Bin> = kit.bins(model)?;
     let w = w.ok_or_else(|| Error::new(format!("{field}w"), "missing"))?;
     let l = l.ok_or_else(|| Error::new(format!("{field}l"), "missing"))?;
@@ -159,7 +161,10 @@ pub(crate) fn unit(field: &str, polarity: Polarity, w: Option<f64>, l: Option<f6
         return Err(Error::new(format!("{field}fingers"), format!("{fingers} is outside 1 to {MAX_FINGERS}")));
     }
     let least_w = bins.iter().map(|b| b.wmin).min().unwrap_or(0);
-    let least_l = bins.iter().map(|b| b.lmin).min().unwrap_or(0);
+    let mut least_l = bins.iter().map(|b| b.lmin).min().unwrap_or(0);
+    if (polarity, vt) == (Polarity::P, Vt::Low) {
+        least_l = least_l.max(LVT_PFET_LENGTH.value);
+    }
     if w < least_w {
         return Err(Error::new(
             format!("{field}w"),
@@ -185,7 +190,7 @@ pub(crate) fn unit(field: &str, polarity: Polarity, w: Option<f64>, l: Option<f6
             format!("no model bin of {model} holds w = {} um, l = {} um", um_text(w), um_text(l)),
         ));
     }
-    Ok(MosUnit { polarity, w, l, fingers: fingers as u32 })
+    Ok(MosUnit { polarity, vt, w, l, fingers: fingers as u32 })
 }
 
 /// A MiM unit side, on the grid and inside the range that furl draws.
@@ -248,6 +253,15 @@ fn polarity(field: &str, device: Option<&str>) -> Result<Polarity> {
     }
 }
 
+fn vt(field: &str, asked: Option<&str>) -> Result<Vt> {
+    match asked {
+        None => Ok(Vt::Standard),
+        Some(name) => Vt::from_name(name).ok_or_else(|| {
+            Error::new(format!("{field}vt"), format!("unknown threshold flavour '{name}' ({}, {})", Vt::Standard.name(), Vt::Low.name()))
+        }),
+    }
+}
+
 /// The ring a cell asks for must be the one its devices need: a pfet sits in an n-well ring, an nfet in a
 /// substrate ring.
 fn ring(field: &str, asked: Option<&str>, polarity: Polarity) -> Result<()> {
@@ -269,10 +283,10 @@ fn ring(field: &str, asked: Option<&str>, polarity: Polarity) -> Result<()> {
 
 fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
     let allowed: &[&str] = match c.primitive.as_str() {
-        "nfet" | "pfet" => &["ring", "w", "l", "fingers"],
+        "nfet" | "pfet" => &["vt", "ring", "w", "l", "fingers"],
         "bult" => &["ring", "stages", "unit", "rows"],
-        "mirror" => &["device", "ring", "unit", "branches", "order", "reference_na", "drain_v"],
-        "pair" => &["ring", "unit", "units"],
+        "mirror" => &["device", "vt", "ring", "unit", "branches", "order", "reference_na", "drain_v"],
+        "pair" => &["device", "vt", "ring", "unit", "units"],
         "mim" => &["unit", "rows", "columns"],
         "rxhigh" => &["w", "l", "segments"],
         "pnp" => &["size", "groups", "rows", "columns", "order", "dummies"],
@@ -288,15 +302,16 @@ fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
     }
     let name = c.name.clone();
     let unit_entry = || c.unit.as_ref().ok_or_else(|| Error::new(format!("{field}unit"), "missing"));
-    let mos = |polarity: Polarity| -> Result<MosUnit> {
+    let mos = |polarity: Polarity, vt: Vt| -> Result<MosUnit> {
         let u = unit_entry()?;
-        unit(&format!("{field}unit."), polarity, Some(u.w), Some(u.l), u.fingers, kit)
+        unit(&format!("{field}unit."), polarity, vt, Some(u.w), Some(u.l), u.fingers, kit)
     };
     match c.primitive.as_str() {
         "nfet" | "pfet" => {
             let polarity = polarity(field, Some(&c.primitive))?;
+            let vt = vt(field, c.vt.as_deref())?;
             ring(field, c.ring.as_deref(), polarity)?;
-            Ok(Spec::Unit { name, unit: unit(field, polarity, c.w, c.l, c.fingers, kit)? })
+            Ok(Spec::Unit { name, unit: unit(field, polarity, vt, c.w, c.l, c.fingers, kit)? })
         }
         "bult" => {
             ring(field, c.ring.as_deref(), Polarity::N)?;
@@ -308,7 +323,7 @@ fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
             if !(1..=MAX_ROWS as i64).contains(&rows) {
                 return Err(Error::new(format!("{field}rows"), format!("{rows} is outside 1 to {MAX_ROWS}")));
             }
-            let bult = Bult { unit: mos(Polarity::N)?, stages: stages as u32, rows: rows as u32 };
+            let bult = Bult { unit: mos(Polarity::N, Vt::Standard)?, stages: stages as u32, rows: rows as u32 };
             if !bult.folds() {
                 return Err(Error::new(format!("{field}rows"), format!("{stages} stages are too few to fold into {rows} rows")));
             }
@@ -316,8 +331,9 @@ fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
         }
         "mirror" => {
             let polarity = polarity(field, c.device.as_deref())?;
+            let vt = vt(field, c.vt.as_deref())?;
             ring(field, c.ring.as_deref(), polarity)?;
-            let unit = mos(polarity)?;
+            let unit = mos(polarity, vt)?;
             let entries = c.branches.as_ref().ok_or_else(|| Error::new(format!("{field}branches"), "missing"))?;
             if entries.len() < 2 {
                 return Err(Error::new(format!("{field}branches"), "a mirror needs the reference and at least one output branch"));
@@ -343,8 +359,10 @@ fn cell_spec(field: &str, c: &CellEntry, kit: &Kit) -> Result<Spec> {
             Ok(Spec::Mirror { name, mirror })
         }
         "pair" => {
-            ring(field, c.ring.as_deref(), Polarity::N)?;
-            let unit = mos(Polarity::N)?;
+            let polarity = polarity(field, c.device.as_deref())?;
+            let vt = vt(field, c.vt.as_deref())?;
+            ring(field, c.ring.as_deref(), polarity)?;
+            let unit = mos(polarity, vt)?;
             let units = c.units.ok_or_else(|| Error::new(format!("{field}units"), "missing"))?;
             if units < 2 || units % 2 == 1 || units > MAX_UNITS {
                 return Err(Error::new(

@@ -7,7 +7,7 @@ use crate::design::{Design, Spec};
 use crate::error::{Error, Result};
 use crate::geom::um_text;
 use crate::prim::mirror::{output, Branch, Mirror};
-use crate::prim::mos::{MosUnit, Polarity};
+use crate::prim::mos::{MosUnit, Polarity, Vt};
 use crate::size::{bracket, CORNERS};
 use serde::Deserialize;
 use std::path::Path;
@@ -40,7 +40,7 @@ impl Key {
     }
 
     pub fn describe(&self) -> String {
-        format!("{} {}, {} nA into a {} reference", self.unit.polarity.name(), unit_text(&self.unit), self.current_na, shape(self.reference))
+        format!("{} {}, {} nA into a {} reference", self.unit.kind(), unit_text(&self.unit), self.current_na, shape(self.reference))
     }
 }
 
@@ -89,6 +89,9 @@ pub struct PointData {
 #[serde(deny_unknown_fields)]
 pub struct SetData {
     pub device: String,
+    /// the threshold flavour, absent for the standard one
+    #[serde(default)]
+    pub vt: Option<String>,
     pub unit: UnitData,
     pub reference: ReferenceData,
     pub point: Vec<PointData>,
@@ -97,9 +100,10 @@ pub struct SetData {
 impl SetData {
     pub fn key(&self) -> Key {
         let polarity = if self.device == "pfet" { Polarity::P } else { Polarity::N };
+        let vt = self.vt.as_deref().and_then(Vt::from_name).unwrap_or_default();
         let nm = |um: f64| (um * 1000.0).round() as i64;
         Key {
-            unit: MosUnit { polarity, w: nm(self.unit.w_um), l: nm(self.unit.l_um), fingers: self.unit.fingers },
+            unit: MosUnit { polarity, vt, w: nm(self.unit.w_um), l: nm(self.unit.l_um), fingers: self.unit.fingers },
             reference: Branch { parallel: self.reference.parallel, series: self.reference.series },
             current_na: self.reference.current_na,
         }
@@ -161,6 +165,9 @@ impl Composition {
             if set.device != "nfet" && set.device != "pfet" {
                 return bad(&what, format!("unknown device '{}' (nfet, pfet)", set.device));
             }
+            if let Some(vt) = set.vt.as_deref().filter(|vt| Vt::from_name(vt) != Some(Vt::Low)) {
+                return bad(&what, format!("unknown vt '{vt}' ({}, or none for the standard flavour)", Vt::Low.name()));
+            }
             let r = &set.reference;
             if !all_positive(&[set.unit.w_um, set.unit.l_um, r.current_na]) || set.unit.fingers == 0 || r.parallel == 0 {
                 return bad(&what, "sizes, fingers, the reference's strings and its current must be above zero".into());
@@ -219,9 +226,13 @@ impl Composition {
         if polarity.is_empty() {
             return Err(Error::new("device", format!("the composition data hold no {}; run furl compose", key.unit.polarity.name())));
         }
-        let unit: Vec<&SetData> = polarity.iter().copied().filter(|s| s.key().unit == key.unit).collect();
+        let kind: Vec<&SetData> = polarity.iter().copied().filter(|s| s.key().unit.vt == key.unit.vt).collect();
+        if kind.is_empty() {
+            return Err(Error::new("vt", format!("the composition data hold no {}; run furl compose", key.unit.kind())));
+        }
+        let unit: Vec<&SetData> = kind.iter().copied().filter(|s| s.key().unit == key.unit).collect();
         if unit.is_empty() {
-            return Err(stale("unit", taken(polarity, &|k| unit_text(&k.unit))));
+            return Err(stale("unit", taken(kind, &|k| unit_text(&k.unit))));
         }
         let reference: Vec<&SetData> = unit.iter().copied().filter(|s| s.key().reference == key.reference).collect();
         if reference.is_empty() {
@@ -404,6 +415,7 @@ mod tests {
         }
         SetData {
             device: "nfet".into(),
+            vt: None,
             unit: UnitData { w_um: 2.0, l_um: 8.0, fingers: 1 },
             reference: ReferenceData { parallel: reference.0, series: reference.1, current_na: 10.0 },
             point,
@@ -417,7 +429,7 @@ mod tests {
 
     fn mirror(branches: &[(u32, u32)]) -> Mirror {
         Mirror {
-            unit: MosUnit { polarity: Polarity::N, w: 2000, l: 8000, fingers: 1 },
+            unit: MosUnit { polarity: Polarity::N, vt: Vt::Standard, w: 2000, l: 8000, fingers: 1 },
             branches: branches.iter().map(|&(parallel, series)| Branch { parallel, series }).collect(),
             order: crate::prim::mirror::Order::Row,
         }
@@ -497,6 +509,9 @@ mod tests {
         let mut p = good.clone();
         p.unit.polarity = Polarity::P;
         assert_eq!(field(&p, &at), "device");
+        let mut lvt = good.clone();
+        lvt.unit.vt = Vt::Low;
+        assert_eq!(field(&lvt, &at), "vt");
         for unit in [MosUnit { w: 2500, ..good.unit }, MosUnit { l: 4000, ..good.unit }, MosUnit { fingers: 2, ..good.unit }] {
             assert_eq!(field(&Mirror { unit, ..good.clone() }, &at), "unit");
         }
@@ -540,6 +555,21 @@ mod tests {
         assert!((r[1] / string(4, 0, 27.0, 1.0) - 1.0).abs() < 1e-5, "{r:?}");
     }
 
+    /// An lvt set beside a standard one of the same unit, reference and current is a set of its own.
+    #[test]
+    fn lvt_set_read_back() {
+        let mut lvt = data(1.0);
+        lvt.set[1] = SetData { vt: Some("lvt".into()), ..lvt.set[0].clone() };
+        let text = crate::compose::to_toml(&lvt, "furl compose case.toml");
+        assert_eq!(text.matches("vt = \"lvt\"").count(), 1, "{text}");
+        let read = Composition::parse("case.toml", &text).unwrap();
+        assert_eq!((read.set[0].key().unit.vt, read.set[1].key().unit.vt), (Vt::Standard, Vt::Low));
+        let mut m = mirror(&[(1, 1), (1, 4)]);
+        m.unit.vt = Vt::Low;
+        assert!(read.ratios(&m, &operating(&[None, None]), "tt", 27.0).is_ok());
+        assert!(read.set[1].key().describe().starts_with("nfet lvt W/L 2/8"), "{}", read.set[1].key().describe());
+    }
+
     #[test]
     fn garbled_data_refused() {
         let good = text();
@@ -548,6 +578,7 @@ mod tests {
             ("series", good.replacen("series = [1, 2, 3", "series = [1, 3, 2", 1), "series"),
             ("drain_v", good.replacen("drain_v = [0.1, 0.5, 1.8]", "drain_v = [0.5, 0.1, 1.8]", 1), "drain_v"),
             ("device", good.replacen("device = \"nfet\"", "device = \"nokit\"", 1), "set 1"),
+            ("vt", good.replacen("device = \"nfet\"", "device = \"nfet\"\nvt = \"hvt\"", 1), "set 1"),
             ("at_diode", good.replacen("at_diode = [1.0,", "at_diode = [1.5,", 1), "set 1, point tt 0 C"),
             ("row", good.replacen("  [1.01,", "  [1.01, 1.0,", 1), "set 1, point tt 0 C"),
             ("nan", good.replacen("  [1.01,", "  [nan,", 1), "set 1, point tt 0 C"),

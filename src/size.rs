@@ -220,12 +220,12 @@ impl Calibration {
 
     pub fn ladder_unit(&self) -> MosUnit {
         let (w, l) = Calibration::unit(&self.ladder_unit);
-        MosUnit { polarity: crate::prim::mos::Polarity::N, w, l, fingers: 1 }
+        MosUnit { polarity: crate::prim::mos::Polarity::N, vt: crate::prim::mos::Vt::Standard, w, l, fingers: 1 }
     }
 
     pub fn follower_unit(&self) -> MosUnit {
         let (w, l) = Calibration::unit(&self.follower_unit);
-        MosUnit { polarity: crate::prim::mos::Polarity::N, w, l, fingers: 1 }
+        MosUnit { polarity: crate::prim::mos::Polarity::N, vt: crate::prim::mos::Vt::Standard, w, l, fingers: 1 }
     }
 }
 
@@ -698,7 +698,7 @@ impl Boxes {
 /// of the specification is refused, whether its sizes were given or auto.
 pub fn size(desc: &Description, cal: &Calibration) -> Result<Sizing> {
     let field = |name: &str| format!("{}: {name}", desc.file);
-    check_rules(&[MIM_SPACE], &std::fs::read_to_string(desc.kit.klayout_deck()).unwrap_or_default(), "")
+    check_rules(&[MIM_SPACE], &std::fs::read_to_string(desc.kit.klayout_deck()).unwrap_or_default(), "", "")
         .map_err(|e| Error::new(field("kit"), e.message))?;
     let model = Model::new(cal);
 

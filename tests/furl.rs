@@ -7,7 +7,7 @@ use furl::design::{self, Spec};
 use furl::extracted::{self, MimFigures, Netlist};
 use furl::geom::Rect;
 use furl::prim::bult::Bult;
-use furl::prim::mos::{MosUnit, Polarity};
+use furl::prim::mos::{MosUnit, Polarity, Vt};
 use furl::tech::sky130::{Kit, Layer, MimModel};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -47,11 +47,13 @@ const CASES: &[harness::Case] = &[
     ("nmirror_composed_ngspice", || composed_ngspice("designs/primitives.toml", "furl_nmirror")),
     ("pmirror_composed_ngspice", || composed_ngspice("designs/primitives.toml", "furl_pmirror")),
     ("pmirror_short_composed_ngspice", || composed_ngspice("designs/sizes.toml", "furl_pmirror_short")),
+    ("plvt_mirror_composed_ngspice", || composed_ngspice("designs/primitives.toml", "furl_plvt_mirror")),
     ("composed_check_limits", composed_check_limits),
     ("ratio_refuses_missing_data", || ratio_refused("nodata", &data_path(), "\"/nonexistent/composition.toml\"", "/nonexistent/composition.toml")),
     ("ratio_refuses_garbled_data", ratio_refuses_garbled_data),
     ("ratio_refuses_other_unit", || ratio_refused("unit", "unit = { w = 2.0, l = 8.0 }\nbranches", "unit = { w = 2.5, l = 8.0 }\nbranches", "cell 'furl_nmirror': unit")),
     ("ratio_refuses_other_reference", || ratio_refused("reference", "[{ parallel = 1, series = 1 }, { parallel = 4, series = 1 }, { parallel = 1, series = 4 }]\norder = \"row\"", "[{ parallel = 1, series = 2 }, { parallel = 4, series = 1 }, { parallel = 1, series = 4 }]\norder = \"row\"", "cell 'furl_nmirror': branches[0]")),
+    ("ratio_refuses_other_vt", || ratio_refused("vt", "device = \"nfet\"\nunit = { w = 2.0", "device = \"nfet\"\nvt = \"lvt\"\nunit = { w = 2.0", "cell 'furl_nmirror': vt")),
     ("ratio_refuses_other_current", || ratio_refused("current", "order = \"row\"\n", "order = \"row\"\nreference_na = 20.0\n", "cell 'furl_nmirror': reference_na")),
     ("ratio_refuses_drain_past_range", || ratio_refused("drain", "order = \"row\"\ndrain_v = 0.9", "order = \"row\"\ndrain_v = 1.801", "branches[1].drain_v")),
     ("bad_mirror_drain_on_reference", || bad_description("drainref", &catalogue_with("{ parallel = 1, series = 1 }, { parallel = 4", "{ parallel = 1, series = 1, drain_v = 0.5 }, { parallel = 4"), "branches[0].drain_v")),
@@ -65,6 +67,20 @@ const CASES: &[harness::Case] = &[
     ("bad_pmirror_substrate_ring", || bad_description("pring", &mirror_text("pfet", "4.0", "4", "1", "ring = \"substrate\"", "row"), "ring")),
     ("bad_nmirror_nwell_ring", || bad_description("nring", &mirror_text("nfet", "2.0", "4", "1", "ring = \"nwell\"", "row"), "ring")),
     ("bad_mirror_centroid_two_odd", || bad_description("odd", &mirror_text("nfet", "2.0", "3", "1", "", "centroid"), "order")),
+    ("lvt_unit_layers", lvt_unit_layers),
+    ("lvt_mirror_one_lvtn", lvt_mirror_one_lvtn),
+    ("lvt_netlists_name_the_model", lvt_netlists_name_the_model),
+    ("lvt_pair_on_vdd", lvt_pair_on_vdd),
+    ("lvt_edges_accepted", lvt_edges_accepted),
+    ("bad_unit_vt", || bad_description("unitvt", &lvt_unit_text("pfet", "hvt", "4.0", "4.0"), "vt")),
+    ("bad_unit_vt_case", || bad_description("unitvtcase", &lvt_unit_text("pfet", "LVT", "4.0", "4.0"), "vt")),
+    ("bad_mirror_vt", || bad_description("mirrorvt", &mirror_text("pfet", "4.0", "1", "1", "vt = \"low\"", "row"), "vt")),
+    ("bad_pair_vt", || bad_description("pairvt", &pair_text(2).replace("units = 2", "units = 2\nvt = \"slow\""), "vt")),
+    ("bad_bult_vt", || bad_description("bultvt", &bult_text(8, "2.0", "8.0").replace("stages = 8", "stages = 8\nvt = \"lvt\""), "vt")),
+    ("bad_plvt_length_under", || bad_description("plvtl", &lvt_unit_text("pfet", "lvt", "4.0", "0.345"), "l")),
+    ("bad_nlvt_width_under", || bad_description("nlvtw", &lvt_unit_text("nfet", "lvt", "0.415", "4.0"), "w")),
+    ("lvt_threshold_ngspice", lvt_threshold_ngspice),
+    ("lvt_extracted", lvt_extracted),
     ("divider_check_limits", divider_check_limits),
     ("read_values_refuses_garble", read_values_refuses_garble),
     ("harness_judges", harness_judges),
@@ -160,7 +176,7 @@ fn pair_text(units: i64) -> String {
 }
 
 fn unit_2_8() -> MosUnit {
-    MosUnit { polarity: Polarity::N, w: 2000, l: 8000, fingers: 1 }
+    MosUnit { polarity: Polarity::N, vt: Vt::Standard, w: 2000, l: 8000, fingers: 1 }
 }
 
 // geometry and kit
@@ -560,6 +576,175 @@ fn ratio_check_limits() -> Result<(), String> {
     ensure(check_ratio("case", f64::NAN, 4.0, 0.02).is_err(), || "nan passed".into())
 }
 
+// the low-threshold flavour
+
+fn lvt_unit_text(device: &str, vt: &str, w: &str, l: &str) -> String {
+    format!("kit = \"sky130A\"\n\n[[cell]]\nname = \"furl_unit_case\"\nprimitive = \"{device}\"\nvt = \"{vt}\"\nw = {w}\nl = {l}\n")
+}
+
+fn lvt_unit(polarity: Polarity, w: i64, l: i64, fingers: u32) -> MosUnit {
+    MosUnit { polarity, vt: Vt::Low, w, l, fingers }
+}
+
+/// The gates of a cell: poly over diffusion.
+fn gates(cell: &Cell) -> Vec<Rect> {
+    let diffs: Vec<Rect> = cell.layer_shapes(Layer::Diff).copied().collect();
+    cell.layer_shapes(Layer::Poly).flat_map(|p| diffs.iter().filter_map(|d| p.intersection(d))).filter(|g| g.area() > 0).collect()
+}
+
+/// Every gate inside one lvtn rectangle with the kit's enclosure, and every lvtn rectangle as wide and as
+/// large as the kit asks.
+fn check_lvtn(cell: &Cell) -> Result<(), String> {
+    use furl::tech::sky130::{LVTN_AREA, LVTN_ENCLOSE_GATE, LVTN_WIDTH};
+    let lvtn: Vec<Rect> = cell.layer_shapes(Layer::Lvtn).copied().collect();
+    let gates = gates(cell);
+    ensure(!lvtn.is_empty() && !gates.is_empty(), || format!("{}: {} lvtn shapes over {} gates", cell.name, lvtn.len(), gates.len()))?;
+    for gate in &gates {
+        let wanted = gate.grow(LVTN_ENCLOSE_GATE.value);
+        ensure(lvtn.iter().any(|r| r.contains(&wanted)), || format!("{}: gate {gate:?} is not enclosed by {} nm of lvtn (lvtn.4b)", cell.name, LVTN_ENCLOSE_GATE.value))?;
+    }
+    for r in &lvtn {
+        ensure(r.width().min(r.height()) >= LVTN_WIDTH.value, || format!("{}: lvtn {r:?} under {} nm wide (lvtn.1a)", cell.name, LVTN_WIDTH.value))?;
+        ensure(r.area() >= LVTN_AREA.value, || format!("{}: lvtn {r:?} under {} nm² (lvtn.13)", cell.name, LVTN_AREA.value))?;
+    }
+    Ok(())
+}
+
+/// The catalogue's lvt unit on GDS layer 125/44 over its gate, its netlist on the lvt model, and the
+/// standard unit with no lvtn at all. The smallest lvt units of either polarity meet the same rules.
+fn lvt_unit_layers() -> Result<(), String> {
+    ensure(Layer::Lvtn.gds() == (125, 44), || format!("lvtn is {:?}", Layer::Lvtn.gds()))?;
+    let (_, spec) = catalogue_spec("furl_pfet_lvt_unit")?;
+    let Spec::Unit { unit, .. } = &spec else { return Err("furl_pfet_lvt_unit is not a unit cell".into()) };
+    ensure((unit.polarity, unit.vt, unit.w, unit.l) == (Polarity::P, Vt::Low, 4000, 4000), || format!("unit {unit:?}"))?;
+    let cell = spec.build();
+    check_lvtn(&cell)?;
+    let nwell = cell.layer_shapes(Layer::Nwell).copied().reduce(|a, b| a.union(&b)).ok_or("no n-well")?;
+    let lvtn = cell.layer_shapes(Layer::Lvtn).copied().reduce(|a, b| a.union(&b)).ok_or("no lvtn")?;
+    ensure(nwell.contains(&lvtn), || format!("lvtn {lvtn:?} leaves the n-well {nwell:?}"))?;
+
+    let standard = catalogue()?.into_iter().find(|c| c.name == "furl_pfet_unit").ok_or("no furl_pfet_unit")?;
+    ensure(standard.layer_shapes(Layer::Lvtn).count() == 0, || "the standard unit draws lvtn".into())?;
+    for unit in [lvt_unit(Polarity::P, 420, 350, 3), lvt_unit(Polarity::N, 420, 150, 4), lvt_unit(Polarity::N, 5000, 20000, 2)] {
+        check_lvtn(&furl::prim::unit_cell("furl_unit_case", &unit)).map_err(|e| format!("{unit:?}: {e}"))?;
+    }
+    Ok(())
+}
+
+/// A row of lvt units lies under one lvtn, because each unit's own would sit 40 nm from its neighbour's.
+fn lvt_mirror_one_lvtn() -> Result<(), String> {
+    let (_, spec) = catalogue_spec("furl_plvt_mirror")?;
+    let cell = spec.build();
+    check_lvtn(&cell)?;
+    let lvtn: Vec<Rect> = cell.layer_shapes(Layer::Lvtn).copied().collect();
+    let whole = lvtn.iter().copied().reduce(|a, b| a.union(&b)).ok_or("no lvtn")?;
+    ensure(lvtn.contains(&whole), || format!("the lvtn of {} is not one rectangle over the row: {lvtn:?}", cell.name))?;
+    let units = cell.devices.len();
+    ensure(gates(&cell).len() == units, || format!("{} gates for {units} devices", gates(&cell).len()))
+}
+
+/// Every device line of an lvt cell names the lvt model of its polarity, and no standard cell's does.
+fn lvt_netlists_name_the_model() -> Result<(), String> {
+    use furl::tech::sky130::{NFET_01V8_LVT, PFET_01V8_LVT};
+    let model_of = |spice: &str| -> Vec<String> {
+        spice.lines().filter(|l| l.starts_with('X')).map(|l| l.split_whitespace().nth(5).unwrap_or_default().to_string()).collect()
+    };
+    for cell in catalogue()? {
+        let spice = furl::write::spice::subcircuit(&cell);
+        let models = model_of(&spice);
+        let lvt = cell.name.contains("lvt");
+        let wanted = lvt.then_some(PFET_01V8_LVT);
+        ensure(lvt == models.iter().any(|m| m.ends_with("_lvt")), || format!("{}: models {models:?}", cell.name))?;
+        if let Some(model) = wanted {
+            ensure(!models.is_empty() && models.iter().all(|m| m == model), || format!("{}: models {models:?}", cell.name))?;
+        }
+    }
+    let text = lvt_unit_text("nfet", "lvt", "2.0", "8.0");
+    let design = design::parse("nlvt.toml", &text).map_err(|e| e.to_string())?;
+    let spice = furl::write::spice::subcircuit(&design.cells[0].build());
+    ensure(model_of(&spice) == [NFET_01V8_LVT], || format!("nfet lvt unit:\n{spice}"))
+}
+
+/// A pair of pfet lvt units has its dummies and ring on vdd, and an nfet pair keeps vss.
+fn lvt_pair_on_vdd() -> Result<(), String> {
+    use furl::prim::pair::Pair;
+    let text = pair_text(2).replace("primitive = \"pair\"", "primitive = \"pair\"\ndevice = \"pfet\"\nvt = \"lvt\"").replace("l = 10.0", "l = 4.0");
+    let design = design::parse("plvtpair.toml", &text).map_err(|e| e.to_string())?;
+    let Spec::Pair { pair, .. } = &design.cells[0] else { return Err("not a pair".into()) };
+    ensure(pair.unit == lvt_unit(Polarity::P, 4000, 4000, 1), || format!("unit {:?}", pair.unit))?;
+    let cell = pair.build("furl_pair_case");
+    ensure(cell.ports() == ["ga", "sa", "da", "gb", "sb", "db", "vdd"], || format!("ports {:?}", cell.ports()))?;
+    let dummies = cell.devices.iter().filter(|d| d.terminals.iter().all(|t| t == "vdd")).count();
+    ensure(dummies == 2 && cell.devices.iter().all(|d| d.terminals[3] == "vdd"), || format!("{dummies} dummies, bodies not all on vdd"))?;
+    check_lvtn(&cell)?;
+    let nfet = Pair { unit: MosUnit { polarity: Polarity::N, vt: Vt::Standard, w: 4000, l: 10000, fingers: 1 }, units: 2 }.build("furl_pair_case");
+    ensure(nfet.ports().last().map(String::as_str) == Some("vss"), || format!("nfet pair ports {:?}", nfet.ports()))
+}
+
+/// The least sizes of both lvt models: 0.42 um wide, 0.35 um long for the pfet (poly.1b) and 0.15 um
+/// for the nfet, and an explicit standard flavour.
+fn lvt_edges_accepted() -> Result<(), String> {
+    for (device, vt, w, l) in [("pfet", "lvt", "0.42", "0.35"), ("nfet", "lvt", "0.42", "0.15"), ("pfet", "lvt", "4.0", "4.0"), ("pfet", "standard", "0.42", "0.15")] {
+        design::parse("edge.toml", &lvt_unit_text(device, vt, w, l)).map_err(|e| format!("refused {device} {vt} {w}/{l}: {e}"))?;
+    }
+    Ok(())
+}
+
+/// Each lvt unit of W/L 4/4 against the standard unit of the same size, diode-connected at 10 nA, tt 27 C:
+/// the lvt's gate-source voltage must be lower by at least 50 mV, far more than the solver's tolerance.
+fn lvt_threshold_ngspice() -> Result<(), String> {
+    let mut cells = Vec::new();
+    for polarity in [Polarity::N, Polarity::P] {
+        for vt in [Vt::Standard, Vt::Low] {
+            let unit = MosUnit { polarity, vt, w: 4000, l: 4000, fingers: 1 };
+            cells.push(furl::prim::unit_cell(&format!("furl_{}_{}", polarity.name(), vt.name()), &unit));
+        }
+    }
+    let body = "vdd vdd 0 1.8
+        xns nsd nsd 0 0 furl_nfet_standard
+insd 0 nsd 10n
+xnl nld nld 0 0 furl_nfet_lvt
+inld 0 nld 10n
+        xps psd psd vdd vdd furl_pfet_standard
+ipsd psd 0 10n
+xpl pld pld vdd vdd furl_pfet_lvt
+ipld pld 0 10n
+        .control
+set num_threads=1
+op
+let ns = v(nsd)
+let nl = v(nld)
+let ps = 1.8 - v(psd)
+let pl = 1.8 - v(pld)
+print ns nl ps pl
+.endc
+";
+    let log = ngspice("lvt_threshold", &cells.iter().collect::<Vec<_>>(), body)?;
+    let v = read_values(&log, &["ns", "nl", "ps", "pl"])?;
+    println!("        W/L 4/4 at 10 nA, tt 27 C: nfet {:.4} V, nfet lvt {:.4} V, pfet {:.4} V, pfet lvt {:.4} V", v["ns"], v["nl"], v["ps"], v["pl"]);
+    for (what, standard, low) in [("nfet", v["ns"], v["nl"]), ("pfet", v["ps"], v["pl"])] {
+        ensure(low > 0.0 && standard - low >= 0.05, || format!("{what}: lvt {low:.4} V against standard {standard:.4} V"))?;
+    }
+    Ok(())
+}
+
+/// Magic extracts the catalogue's lvt unit and mirror as lvt devices, each of the described size.
+fn lvt_extracted() -> Result<(), String> {
+    use furl::tech::sky130::PFET_01V8_LVT;
+    for name in ["furl_pfet_lvt_unit", "furl_plvt_mirror"] {
+        let (_, spec) = catalogue_spec(name)?;
+        let described = spec.build();
+        let netlist = signoff_extract(spec.build())?;
+        let models: Vec<&str> = netlist.instances.iter().map(|i| i.model.as_str()).collect();
+        ensure(models.len() == described.devices.len() && models.iter().all(|m| *m == PFET_01V8_LVT), || format!("{name}: extracted {models:?}"))?;
+        for i in &netlist.instances {
+            let size = (i.parameters.get("w").copied(), i.parameters.get("l").copied());
+            ensure(size == (Some(4.0), Some(4.0)), || format!("{name}: {} has w, l {size:?}", i.name))?;
+        }
+    }
+    Ok(())
+}
+
 fn mirror_centroid_symmetric() -> Result<(), String> {
     use furl::prim::mirror::{Branch, Mirror, Order};
     let mirror = Mirror {
@@ -579,7 +764,7 @@ fn mirror_centroid_symmetric() -> Result<(), String> {
 fn pair_order_and_sources() -> Result<(), String> {
     use furl::prim::pair::Pair;
     for (units, pattern) in [(2, "abba"), (4, "abbaabba")] {
-        let pair = Pair { unit: MosUnit { polarity: Polarity::N, w: 4000, l: 10000, fingers: 1 }, units };
+        let pair = Pair { unit: MosUnit { polarity: Polarity::N, vt: Vt::Standard, w: 4000, l: 10000, fingers: 1 }, units };
         let order: String = pair.slots().iter().filter(|s| !s.dummy).map(|s| s.gate[1..].to_string()).collect();
         ensure(order == pattern, || format!("{units} a side gives {order}"))?;
         let cell = pair.build("furl_pair_case");

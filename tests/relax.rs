@@ -469,9 +469,9 @@ fn relax_osc_schematic_against_study() -> Result<(), String> {
 // the rows' channel above
 
 fn relax_row_gate_reach() -> Result<(), String> {
-    use furl::prim::mos::{MosUnit, Polarity};
+    use furl::prim::mos::{MosUnit, Polarity, Vt};
     use furl::prim::row::{self, Slot};
-    let unit = MosUnit { polarity: Polarity::P, w: 4000, l: 8000, fingers: 1 };
+    let unit = MosUnit { polarity: Polarity::P, vt: Vt::Standard, w: 4000, l: 8000, fingers: 1 };
     let slots = |r: usize| -> Vec<Slot> {
         let mut s = vec![Slot::dummy(&format!("l{r}"), "vdd")];
         s.extend((0..3).map(|k| Slot::new(&format!("m{r}_{k}"), &format!("d{r}_{k}"), "g", "vdd")));

@@ -8,10 +8,10 @@ use furl::cell::{Cell, PinUse, Shape};
 use furl::design;
 use furl::geom::{um_text, Rect};
 use furl::prim::mim::Mim;
-use furl::prim::mos::{self, MosUnit, Nets, Polarity};
+use furl::prim::mos::{self, MosUnit, Nets, Polarity, Vt};
 use furl::prim::ring::{Ring, RingKind, RingSides, RING_WIDTH};
 use furl::rules::{box_text, CONTACT_GAP, TAP_DISTANCE};
-use furl::tech::sky130::{IMPLANT_ENCLOSE_N, IMPLANT_ENCLOSE_P, NFET_01V8, NWELL_ENCLOSE_NTAP, PFET_01V8};
+use furl::tech::sky130::{IMPLANT_ENCLOSE_N, IMPLANT_ENCLOSE_P, NFET_01V8, NFET_01V8_LVT, NWELL_ENCLOSE_NTAP, PFET_01V8, PFET_01V8_LVT};
 use furl::tech::Layer;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -227,12 +227,13 @@ fn built_cells_pass() -> Result<(), String> {
     ensure(lines.len() == cells.len(), || format!("{} lines for {} cells", lines.len(), cells.len()))?;
     for (cell, line) in cells.iter().zip(&lines) {
         ensure(line.starts_with(&format!("{}  pass  ", cell.name)), || format!("failed: {line}"))?;
-        let count = |model: &str| cell.devices.iter().filter(|d| d.model == model).count();
-        for (model, kind) in [(NFET_01V8, "NMOS gate"), (PFET_01V8, "PMOS gate")] {
-            let n = count(model);
+        let count = |models: [&str; 2]| cell.devices.iter().filter(|d| models.contains(&d.model)).count();
+        let (nmos, pmos) = ([NFET_01V8, NFET_01V8_LVT], [PFET_01V8, PFET_01V8_LVT]);
+        for (models, kind) in [(nmos, "NMOS gate"), (pmos, "PMOS gate")] {
+            let n = count(models);
             ensure(n == 0 || line.contains(&format!("  {n} {kind}")), || format!("{} has {n} {kind}s: {line}", cell.name))?;
         }
-        if count(NFET_01V8) + count(PFET_01V8) == 0 {
+        if count(nmos) + count(pmos) == 0 {
             ensure(line.ends_with("no MOS gates"), || line.to_string())?;
         }
     }
@@ -288,7 +289,7 @@ fn contact_gap(name: &str, layer: Layer, gap: i64) -> Result<(), String> {
 // distances
 
 fn unit() -> MosUnit {
-    MosUnit { polarity: Polarity::N, w: 2000, l: 8000, fingers: 1 }
+    MosUnit { polarity: Polarity::N, vt: Vt::Standard, w: 2000, l: 8000, fingers: 1 }
 }
 
 /// The unit's gate when it is drawn at (dx, dy).

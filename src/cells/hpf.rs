@@ -295,7 +295,7 @@ fn mos_unit(field: &str, value: &Value, bins: &[Bin]) -> Result<Option<MosUnit>>
     if !bins.iter().any(|b| b.holds(w, l)) {
         return Err(Error::new(field, format!("no model bin of {NFET_01V8} holds w = {} um, l = {} um", um_text(w), um_text(l))));
     }
-    Ok(Some(MosUnit { polarity: crate::prim::mos::Polarity::N, w, l, fingers: 1 }))
+    Ok(Some(MosUnit { polarity: crate::prim::mos::Polarity::N, vt: crate::prim::mos::Vt::Standard, w, l, fingers: 1 }))
 }
 
 fn mim_unit(field: &str, value: &Value) -> Result<Option<MimUnit>> {

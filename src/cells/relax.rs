@@ -8,7 +8,7 @@ use crate::cell::{Cell, PinUse};
 use crate::error::{Error, Result};
 use crate::geom::{snap_down, Rect};
 use crate::prim::mim::{self, Mim};
-use crate::prim::mos::{MosUnit, Polarity};
+use crate::prim::mos::{MosUnit, Polarity, Vt};
 use crate::prim::route;
 use crate::prim::row::{self, Row, Slot};
 use crate::tech::Kit;
@@ -384,7 +384,7 @@ pub fn parse(file: &str, text: &str) -> Result<Relax> {
     let r = &entry.relax;
     crate::design::check_name(&format!("{file}: relax.name"), &r.name)?;
     let unit = |key: &str, polarity: Polarity, u: &UnitEntry| {
-        crate::design::unit(&format!("{file}: relax.{key}."), polarity, Some(u.w), Some(u.l), None, &kit)
+        crate::design::unit(&format!("{file}: relax.{key}."), polarity, Vt::Standard, Some(u.w), Some(u.l), None, &kit)
     };
     Ok(Relax {
         name: r.name.clone(),

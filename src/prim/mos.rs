@@ -14,10 +14,12 @@ pub enum Polarity {
 }
 
 impl Polarity {
-    pub fn model(self) -> &'static str {
-        match self {
-            Polarity::N => NFET_01V8,
-            Polarity::P => PFET_01V8,
+    pub fn model(self, vt: Vt) -> &'static str {
+        match (self, vt) {
+            (Polarity::N, Vt::Standard) => NFET_01V8,
+            (Polarity::P, Vt::Standard) => PFET_01V8,
+            (Polarity::N, Vt::Low) => NFET_01V8_LVT,
+            (Polarity::P, Vt::Low) => PFET_01V8_LVT,
         }
     }
 
@@ -37,9 +39,32 @@ impl Polarity {
     }
 }
 
+/// Threshold flavour. A low-threshold unit is the standard one with lvtn over its diffusion.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default)]
+pub enum Vt {
+    #[default]
+    Standard,
+    Low,
+}
+
+impl Vt {
+    /// The name that descriptions and the composition data use.
+    pub fn name(self) -> &'static str {
+        match self {
+            Vt::Standard => "standard",
+            Vt::Low => "lvt",
+        }
+    }
+
+    pub fn from_name(name: &str) -> Option<Vt> {
+        [Vt::Standard, Vt::Low].into_iter().find(|vt| vt.name() == name)
+    }
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct MosUnit {
     pub polarity: Polarity,
+    pub vt: Vt,
     /// width of one finger, nm
     pub w: i64,
     /// gate length, nm
@@ -95,6 +120,25 @@ fn met1_strap_width() -> i64 {
 }
 
 impl MosUnit {
+    pub fn model(&self) -> &'static str {
+        self.polarity.model(self.vt)
+    }
+
+    /// The unit's kind as a description names it, such as `pfet` or `pfet lvt`.
+    pub fn kind(&self) -> String {
+        match self.vt {
+            Vt::Standard => self.polarity.name().to_string(),
+            vt => format!("{} {}", self.polarity.name(), vt.name()),
+        }
+    }
+
+    /// The lvtn of a low-threshold unit over diffusion `diff`, or over a row of such units. It covers the
+    /// whole diffusion, so every gate is enclosed by the kit's margin and no source or drain is left
+    /// outside it.
+    pub fn lvtn(&self, diff: Rect) -> Option<Rect> {
+        (self.vt == Vt::Low).then(|| diff.grow(LVTN_ENCLOSE_GATE.value))
+    }
+
     pub fn width(&self) -> i64 {
         let f = self.fingers as i64;
         f * self.l + (f + 1) * region_length()
@@ -145,6 +189,9 @@ impl MosUnit {
             let grow = |size: i64| NWELL_ENCLOSE_PDIFF.value.max(crate::geom::snap_up((NWELL_WIDTH.value - size + 1) / 2));
             let (gx, gy) = (grow(width), grow(w));
             add(Layer::Nwell, Rect::at(-gx, -gy, width + gx, w + gy));
+        }
+        if let Some(lvtn) = self.lvtn(diff) {
+            add(Layer::Lvtn, lvtn);
         }
 
         // source and drain straps
@@ -218,7 +265,7 @@ impl MosUnit {
             let suffix = if f == 1 { String::new() } else { format!("_{i}") };
             cell.devices.push(Device {
                 name: format!("{name}{suffix}"),
-                model: self.polarity.model(),
+                model: self.model(),
                 terminals: vec![nets.drain.into(), nets.gate.into(), nets.source.into(), nets.body.into()],
                 w,
                 l,

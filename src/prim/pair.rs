@@ -1,10 +1,11 @@
-//! Common-centroid pair: two matched nfets A and B from identical units in ABBA order (ABBAABBA and so
-//! on for more units), a dummy at each end, inside a substrate ring. Every unit has its own diffusion, so
-//! the two sources have the same area and perimeter and junction leakage adds no systematic offset.
+//! Common-centroid pair: two matched devices A and B from identical units in ABBA order (ABBAABBA and so
+//! on for more units), a dummy at each end, inside the ring of their polarity. Every unit has its own
+//! diffusion, so the two sources have the same area and perimeter and junction leakage adds no systematic
+//! offset.
 
 use crate::cell::{Cell, PinUse};
 use crate::geom::snap_down;
-use crate::prim::mos::MosUnit;
+use crate::prim::mos::{MosUnit, Polarity};
 use crate::prim::row::{self, Slot};
 use crate::tech::Layer;
 use std::collections::BTreeMap;
@@ -22,8 +23,13 @@ pub const SIDES: [&str; 2] = ["a", "b"];
 pub const GATE_STEP: i64 = 1000;
 
 impl Pair {
+    /// The rail that the dummies and the ring are on.
+    pub fn rail(&self) -> &'static str {
+        crate::prim::body_net(self.unit.polarity)
+    }
+
     pub fn slots(&self) -> Vec<Slot> {
-        let mut slots = vec![Slot::dummy("dl", "vss")];
+        let mut slots = vec![Slot::dummy("dl", self.rail())];
         let mut count = [0u32; 2];
         for i in 0..2 * self.units {
             let side = if matches!(i % 4, 0 | 3) { 0 } else { 1 };
@@ -31,7 +37,7 @@ impl Pair {
             slots.push(Slot::new(&format!("m{x}{}", count[side]), &format!("d{x}"), &format!("g{x}"), &format!("s{x}")));
             count[side] += 1;
         }
-        slots.push(Slot::dummy("dr", "vss"));
+        slots.push(Slot::dummy("dr", self.rail()));
         slots
     }
 
@@ -45,14 +51,15 @@ impl Pair {
 
     pub fn build(&self, name: &str) -> Cell {
         let mut cell = Cell::new(name);
-        let row = row::draw(&mut cell, &self.unit, &self.slots(), "vss", &self.gate_reach());
+        let row = row::draw(&mut cell, &self.unit, &self.slots(), self.rail(), &self.gate_reach());
         let above = row.above.as_ref().expect("two gate nets rise to a channel");
         for x in SIDES {
             cell.pin(&format!("g{x}"), Layer::Met2, above.tracks[&format!("g{x}")], PinUse::Signal);
             cell.pin(&format!("s{x}"), Layer::Met2, row.below.tracks[&format!("s{x}")], PinUse::Signal);
             cell.pin(&format!("d{x}"), Layer::Met2, row.below.tracks[&format!("d{x}")], PinUse::Signal);
         }
-        cell.pin("vss", Layer::Met1, row.ring.bottom, PinUse::Ground);
+        let use_ = if self.unit.polarity == Polarity::N { PinUse::Ground } else { PinUse::Power };
+        cell.pin(self.rail(), Layer::Met1, row.ring.bottom, use_);
         cell.normalise();
         cell
     }

@@ -212,6 +212,11 @@ fn draw_body(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str, reach:
     let (implant, enclosure) = unit.polarity.implant();
     cell.add(implant, span.grow(enclosure));
 
+    // Neighbours' own lvtn would leave gaps under lvtn.2, so one lvtn spans the row.
+    if let Some(lvtn) = unit.lvtn(span) {
+        cell.add(Layer::Lvtn, lvtn);
+    }
+
     // gate buses over runs of neighbours on one net
     let mut runs: Vec<(String, Rect)> = Vec::new();
     for (p, s) in placed.iter().zip(slots) {

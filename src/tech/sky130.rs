@@ -35,9 +35,11 @@ pub enum Layer {
     PolyRes,
     /// marks an n-well as a pnp base
     PnpId,
+    /// the low-threshold implant of the lvt devices
+    Lvtn,
 }
 
-pub const LAYERS: [Layer; 23] = [
+pub const LAYERS: [Layer; 24] = [
     Layer::Nwell,
     Layer::Diff,
     Layer::Tap,
@@ -61,6 +63,7 @@ pub const LAYERS: [Layer; 23] = [
     Layer::Urpm,
     Layer::PolyRes,
     Layer::PnpId,
+    Layer::Lvtn,
 ];
 
 impl Layer {
@@ -89,6 +92,7 @@ impl Layer {
             Layer::Urpm => (79, 20),
             Layer::PolyRes => (66, 13),
             Layer::PnpId => (82, 44),
+            Layer::Lvtn => (125, 44),
         }
     }
 
@@ -208,6 +212,9 @@ pub enum Deck {
     Klayout,
     /// The drc section of `libs.tech/magic/sky130A.tech`, values in nm or nm².
     Magic,
+    /// `libs.tech/klayout/drc/sky130A.lydrc`, values in um or um². The sign-off deck leaves out the lvtn
+    /// enclosure of a gate and the lvtn area, and this deck of the kit states them.
+    KlayoutFull,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -224,6 +231,10 @@ const fn klayout(name: &'static str, value: i64) -> Rule {
 
 const fn magic(name: &'static str, value: i64) -> Rule {
     Rule { name, value, deck: Deck::Magic }
+}
+
+const fn klayout_full(name: &'static str, value: i64) -> Rule {
+    Rule { name, value, deck: Deck::KlayoutFull }
 }
 
 // diffusion and tap
@@ -342,6 +353,13 @@ pub const XRES_NDIFF_SPACE: Rule = magic("rpm.3 + rpm.6 + nsd.5a", 525);
 pub const URPM_WIDTH: Rule = klayout("urpm.1a", 1270);
 pub const URPM_SPACE: Rule = klayout("urpm.2", 840);
 
+// low-threshold implant
+pub const LVTN_WIDTH: Rule = klayout("lvtn.1a", 380);
+pub const LVTN_SPACE: Rule = klayout("lvtn.2", 380);
+pub const LVTN_ENCLOSE_GATE: Rule = klayout_full("lvtn.4b", 180);
+pub const LVTN_AREA: Rule = klayout_full("lvtn.13", 265_000);
+pub const LVT_PFET_LENGTH: Rule = magic("poly.1b", 350);
+
 pub const RULES: &[Rule] = &[
     DIFF_WIDTH,
     DIFF_SPACE,
@@ -436,10 +454,17 @@ pub const RULES: &[Rule] = &[
     XRES_NDIFF_SPACE,
     URPM_WIDTH,
     URPM_SPACE,
+    LVTN_WIDTH,
+    LVTN_SPACE,
+    LVTN_ENCLOSE_GATE,
+    LVTN_AREA,
+    LVT_PFET_LENGTH,
 ];
 
 pub const NFET_01V8: &str = "sky130_fd_pr__nfet_01v8";
 pub const PFET_01V8: &str = "sky130_fd_pr__pfet_01v8";
+pub const NFET_01V8_LVT: &str = "sky130_fd_pr__nfet_01v8_lvt";
+pub const PFET_01V8_LVT: &str = "sky130_fd_pr__pfet_01v8_lvt";
 pub const CAP_MIM_M3_1: &str = "sky130_fd_pr__cap_mim_m3_1";
 
 /// The widths of res_xhigh_po in nm, each a model of its own.
@@ -516,7 +541,8 @@ impl Kit {
         let kit = Kit { name: name.to_string(), root: pdk_root.join(name) };
         let klayout_text = read(&kit.klayout_deck())?;
         let magic_text = read(&kit.magic_tech())?;
-        check_rules(RULES, &klayout_text, &magic_text)?;
+        let full_text = read(&kit.klayout_full_deck())?;
+        check_rules(RULES, &klayout_text, &magic_text, &full_text)?;
         check_tracks(&TRACKS, &read(&kit.tech_lef())?)?;
         Ok(kit)
     }
@@ -528,6 +554,10 @@ impl Kit {
 
     pub fn klayout_deck(&self) -> PathBuf {
         self.root.join(format!("libs.tech/klayout/drc/{}_mr.drc", self.name))
+    }
+
+    pub fn klayout_full_deck(&self) -> PathBuf {
+        self.root.join(format!("libs.tech/klayout/drc/{}.lydrc", self.name))
     }
 
     pub fn magic_tech(&self) -> PathBuf {
@@ -719,12 +749,13 @@ fn read(path: &Path) -> Result<String> {
 }
 
 /// Checks every rule against the value its deck states under the same name.
-pub fn check_rules(rules: &[Rule], klayout_text: &str, magic_text: &str) -> Result<()> {
+pub fn check_rules(rules: &[Rule], klayout_text: &str, magic_text: &str, full_text: &str) -> Result<()> {
     let magic_statements = magic_drc_statements(magic_text);
     for rule in rules {
         let found = match rule.deck {
             Deck::Klayout => klayout_values(klayout_text, rule.name),
             Deck::Magic => magic_values(&magic_statements, rule.name),
+            Deck::KlayoutFull => klayout_values(full_text, rule.name),
         };
         if found.is_empty() {
             return Err(Error::new("kit", format!("rule {} is not in the kit's {:?} deck", rule.name, rule.deck)));
@@ -880,6 +911,10 @@ mod tests {
 poly.width(0.15, euclidian).output("poly.1a", "poly.1a : min. poly width : 0.15um")
 li.output("li.6", "li.6 : min. li area : 0.0561um²")
 "#;
+    const FULL: &str = r#"
+lvtn.enclosing(gate.not(uhvi), 0.18, euclidian).output("lvtn.4b", "lvtn.4b : min. lvtn enclosing to gate : 0.18um")
+lvtn.with_area(0..0.265).output("lvtn.13", "lvtn.13 : min. lvtn area : 0.265um²")
+"#;
     const MAGIC: &str = "drc\n overhang *poly allfetsstd,allfetsspecial 130 \"poly overhang of transistor < %d (poly.8)\"\n spacing a b 190 touching_illegal \\\n\t\"poly contact spacing to diffusion < %d (licon.14)\"\nend\n";
 
     #[test]
@@ -894,11 +929,16 @@ li.output("li.6", "li.6 : min. li area : 0.0561um²")
     #[test]
     fn a_changed_rule_is_refused() {
         let rules = [klayout("poly.1a", 150), magic("poly.8", 130)];
-        assert!(check_rules(&rules, KLAYOUT, MAGIC).is_ok());
+        assert!(check_rules(&rules, KLAYOUT, MAGIC, FULL).is_ok());
         let wrong = [klayout("poly.1a", 155)];
-        assert!(check_rules(&wrong, KLAYOUT, MAGIC).is_err());
+        assert!(check_rules(&wrong, KLAYOUT, MAGIC, FULL).is_err());
         let missing = [magic("poly.99", 1)];
-        assert!(check_rules(&missing, KLAYOUT, MAGIC).is_err());
+        assert!(check_rules(&missing, KLAYOUT, MAGIC, FULL).is_err());
+        assert!(check_rules(&[klayout_full("lvtn.4b", 180), klayout_full("lvtn.13", 265_000)], KLAYOUT, MAGIC, FULL).is_ok());
+        assert!(check_rules(&[klayout_full("lvtn.4b", 185)], KLAYOUT, MAGIC, FULL).is_err());
+        // each deck is read for its own rules only
+        assert!(check_rules(&[klayout("lvtn.4b", 180)], KLAYOUT, MAGIC, FULL).is_err());
+        assert!(check_rules(&[klayout_full("poly.1a", 150)], KLAYOUT, MAGIC, FULL).is_err());
     }
 
     const TECH_LEF: &str = "LAYER met3\n  TYPE ROUTING ;\n  DIRECTION HORIZONTAL ;\n\n  PITCH 0.68 ;\n  OFFSET 0.34 ;\n  # SPACING 0.3 ;\nEND met3\n\nLAYER met4\n  DIRECTION VERTICAL ;\n  PITCH 0.92 ;\n  OFFSET 0.46 ;\nEND met4\n";

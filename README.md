@@ -5,7 +5,7 @@ primitive is one parameter struct that writes a SPICE subcircuit, GDS and LEF fr
 change of ratio, stage count or size is one edit in `designs/` and a rebuild. The primitives are the building
 blocks of a sub-hertz gm-C high-pass for ECG front ends and of a nanoamp relaxation oscillator.
 
-Built so far: the unit `nfet_01v8` and `pfet_01v8`, the p+ substrate and n-well guard rings, series-parallel
+Built so far: the unit `nfet_01v8` and `pfet_01v8` in the standard and the low threshold flavour, the p+ substrate and n-well guard rings, series-parallel
 mirrors of either polarity, the common-centroid pair, the Bult divider with any stage count from 2 to 16 in one to
 four rows, the MiM capacitor array with its met5 shield tied to the bottom plate, the `res_xhigh_po` serpentine
 and the `pnp_05v5` array. `designs/primitives.toml` holds one cell of each, and `designs/sizes.toml` the same
@@ -35,6 +35,14 @@ description gives one error that names the field and writes nothing. For the hig
 first and refuses it when a predicted figure misses a binding row of the specification.
 
 Two description files that name one cell are refused in the same way, with the cell and both files named.
+
+A unit, a mirror or a pair takes `vt = "lvt"` for the kit's `nfet_01v8_lvt` or `pfet_01v8_lvt`, and is standard
+without it. The lvt unit is the standard one with lvtn (GDS 125/44) over its diffusion, 0.18 µm past every edge of
+the diffusion and so of every gate (lvtn.4b, stated only in the kit's `sky130A.lydrc`). A row of lvt units shares
+one lvtn, because the units' own would stand 40 nm apart against the 0.38 µm spacing of lvtn.2. An lvt pfet is at
+least 0.35 µm long (poly.1b). The catalogue's `furl_pfet_lvt_unit` and `furl_plvt_mirror` use the W/L 4/4 unit of
+the PTAT reference's mirror. Diode-connected at 10 nA, tt 27 C, that pfet needs 0.338 V of gate against 0.882 V for
+the standard pfet of the same size (`cargo test --release --test furl lvt_threshold`).
 
 A serpentine (`primitive = "rxhigh"`) takes one of the kit's widths (`w` = 0.35, 0.69, 1.41, 2.85 or 5.73 µm),
 the body length of a segment between its contact slots (`l`) and the number of segments. Each segment is one
@@ -261,7 +269,7 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 | `lef/` | the committed LEFs of the high-pass and the oscillator |
 
 The rule values that the generators draw to are in `src/tech/sky130.rs`, each under the kit's rule name. `Kit::open`
-reads the kit's KLayout deck and Magic technology file and refuses to draw if any value differs from the kit's.
+reads the kit's two KLayout decks and its Magic technology file and refuses to draw if any value differs from the kit's.
 
 ## CI time
 
