@@ -213,7 +213,7 @@ of `cargo test --release --test rules`) it prints
 
     furl_bult10  FAIL  substrate ring (0.125, 0.125)-(303.335, 7.425) um is open in psdm at (0.125, 6.925)-(303.335, 7.425) um (33 devices): the first is NMOS gate (1.81, 3.655)-(9.81, 5.655) um
 
-On the built primitives the farthest gate is 5.523 µm from its ring, in `furl_ccpair` (`make views`, then
+On the built primitives the farthest gate is 9 µm from its ring, in `furl_bult16_folded` (`make views`, then
 `furl rules` on `build/gds/*.gds` with the four descriptions, as `make test` runs it). The rule reads one flat
 structure of rectangles and rectilinear polygons, as furl writes it, and refuses instances, paths and diagonal edges.
 
