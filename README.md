@@ -112,7 +112,8 @@ was finite. That high-pass (ladder units of W/L 1.5/6, ten stages, fc target 1.2
 with `signoff sim` and holds its noise within 10 % of its schematic's (13.69 against 13.78 µVrms at tt, 27 C in that test). The noise, fc_hot
 and ecg rows are stretch rows, which gate nothing, so `signoff/hpf.toml` adds our own binding rows that take the
 same figures and ask only that each was measured; a NaN or a missing figure fails them (faults `noise_nan` and
-`noise_missing`). `signoff/relax.toml` does the same for the oscillator's freq and current (`osc_freq_nan`).
+`noise_missing`). `signoff/relax.toml` does the same for the oscillator's freq and current (`osc_freq_nan`, which runs only with
+`--release` because it reruns the osc bench at all twenty points).
 
 For xschem, `furl build` writes `build/xschem/furl_hpf.sym` from the cell's pins, in the subcircuit's port order,
 and `signoff/hpf.toml` holds the committed `xschem/furl_hpf.sym` equal to it. The testbench
