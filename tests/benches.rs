@@ -18,6 +18,7 @@ const CASES: &[harness::Case] = &[
     ("bench_noise_heldout_extracted", noise_heldout_extracted),
     ("bench_ecg_against_hand", ecg_against_hand),
     ("bench_decks_keep_the_rules", decks_keep_the_rules),
+    ("bench_ptat_decks_keep_the_rules", ptat_decks_keep_the_rules),
 ];
 
 fn main() {
@@ -173,4 +174,24 @@ fn decks_keep_the_rules() -> Result<(), String> {
         ensure(!text.contains(" m="), || format!("{name}: m="))?;
     }
     ensure(Path::new(&folder).join("ac.sp").exists(), || "no ac deck".into())
+}
+
+/// The PTAT reference's decks: a title line, one thread, abstol and gmin at 1e-16, the cell fed from {vdd}, and
+/// every figure that signoff/ptat.limits.toml names printed by its deck.
+fn ptat_decks_keep_the_rules() -> Result<(), String> {
+    let folder = root().join("benches/ptat");
+    let limits = std::fs::read_to_string(root().join("signoff/ptat.limits.toml")).map_err(|e| e.to_string())?;
+    let figures: Vec<&str> = limits.lines().filter_map(|l| l.strip_prefix("figure = \"")?.strip_suffix('"')).filter(|f| !f.contains("area_um2")).collect();
+    ensure(figures.len() >= 8, || format!("{} figures in the limits", figures.len()))?;
+    for figure in figures {
+        let (bench, name) = figure.split_once('.').ok_or(format!("figure {figure}"))?;
+        let text = std::fs::read_to_string(folder.join(format!("{bench}.sp"))).map_err(|e| format!("{bench}.sp: {e}"))?;
+        ensure(text.starts_with("* furl_ptat "), || format!("{bench}.sp: no title line"))?;
+        ensure(text.contains("set num_threads=1"), || format!("{bench}.sp: not one thread"))?;
+        ensure(text.contains(".option abstol=1e-16 gmin=1e-16"), || format!("{bench}.sp: abstol and gmin"))?;
+        ensure(text.contains("{vdd}"), || format!("{bench}.sp: not fed from {{vdd}}"))?;
+        let printed = text.lines().any(|l| l.starts_with("print ") && l.split_whitespace().any(|w| w == name));
+        ensure(printed, || format!("{bench}.sp prints no {name}"))?;
+    }
+    Ok(())
 }
