@@ -365,7 +365,7 @@ Found while building
 Checks on any high-pass
 -----------------------
 
-A held-out high-pass (ladder units of W/L 1.5/6, ten stages, fc target 1.2 Hz, the rest as in
+A variant high-pass (ladder units of W/L 1.5/6, ten stages, fc target 1.2 Hz, the rest as in
 ``designs/hpf.toml``) was sized, calibrated, built and signed off in a scratch copy. It met every binding row, and
 three of our checks and benches did not hold on it.
 
@@ -381,31 +381,31 @@ three of our checks and benches did not hold on it.
      - status
    * - H-1
      - serious
-     - The noise bench printed ``vn_uvrms = -nan`` at every corner on the held-out layout, although the
+     - The noise bench printed ``vn_uvrms = -nan`` at every corner on the variant layout, although the
        spectrum was finite. ngspice's ``onoise_total`` adds a power-law integral for each device, and those of
        four wiring resistors of 1.55 to 1.86 Ω on ``out`` in the extracted netlist were NaN. The stretch row was
        never measured, and nothing failed.
      - A figure from ngspice's own total can't be trusted on an extracted netlist, and a stretch row gates
        nothing, so a NaN there passes unseen.
-     - ``bench_noise_heldout_extracted`` and ``bench_noise_two_integrals`` in ``cargo test --release --test
+     - ``bench_noise_variant_extracted`` and ``bench_noise_two_integrals`` in ``cargo test --release --test
        benches``; the rows ``noise_measured``, ``fc_hot_measured`` and ``ecg_measured`` of
        ``signoff/hpf.toml`` with the faults ``noise_nan`` and ``noise_missing``; ``freq_measured`` and
        ``current_measured`` of ``signoff/relax.toml`` with ``osc_freq_nan``.
-     - met: the deck integrates the spectrum by the trapezoid rule. The held-out case, kept in
-       ``tests/cases/hpf_heldout/``, reads 13.69 µVrms extracted against 13.78 µVrms on its schematic at tt,
+     - met: the deck integrates the spectrum by the trapezoid rule. The variant case, kept in
+       ``tests/cases/hpf_variant/``, reads 13.69 µVrms extracted against 13.78 µVrms on its schematic at tt,
        27 C, and on the committed schematic the deck's figure is within 0.01 % of ngspice's total (12.772
        against 12.771 µVrms), both in that test run.
    * - H-2
      - minor
-     - ``furl size`` predicted a 3σ offset of 4.41 mV for the held-out case, and a 400-sample Monte Carlo at tt,
+     - ``furl size`` predicted a 3σ offset of 4.41 mV for the variant case, and a 400-sample Monte Carlo at tt,
        0 C, 1.98 V on the extracted cell gave 4.66 mV, 5.4 % more.
      - If the model read low, the sizing would pass an offset that the cell misses.
      - ``studies/offset_model.rst``: per-device slopes of the offset at that point, and ``signoff sim
        signoff/hpf.toml offset`` with 5000 fixed-seed samples on the schematic and the extracted cell, and on
-       the extracted held-out case.
+       the extracted variant case.
      - met: both terms of the model agree with the linear sum of the slopes within 0.6 %, and over 5000
        samples the model lies 1.7 % over the extracted ``furl_hpf`` (1.3062 against 1.2849 mV) and 0.9 %
-       over the extracted held-out case (1.4695 against 1.4563 mV). Seeds 1 to 1000 alone draw 3.8 to 8.0 %
+       over the extracted variant case (1.4695 against 1.4563 mV). Seeds 1 to 1000 alone draw 3.8 to 8.0 %
        under the model in all three runs, and the draws themselves, not the model, are low there. The model
        gives no mean, and the extracted cell's mean is -0.079 mV over 5000 samples.
    * - H-3

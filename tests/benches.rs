@@ -15,7 +15,7 @@ const CASES: &[harness::Case] = &[
     ("bench_thd_against_four", thd_against_four),
     ("bench_noise_against_kt_c", noise_against_kt_c),
     ("bench_noise_two_integrals", noise_two_integrals),
-    ("bench_noise_heldout_extracted", noise_heldout_extracted),
+    ("bench_noise_variant_extracted", noise_variant_extracted),
     ("bench_ecg_against_hand", ecg_against_hand),
     ("bench_decks_keep_the_rules", decks_keep_the_rules),
     ("bench_ptat_decks_keep_the_rules", ptat_decks_keep_the_rules),
@@ -119,19 +119,19 @@ fn noise_two_integrals() -> Result<(), String> {
     close("noise µVrms, trapezoid against ngspice's total", trapezoid, total, 0.01)
 }
 
-/// The noise bench on the held-out high-pass of tests/cases/hpf_heldout, extracted with `signoff sim`, against
+/// The noise bench on the variant high-pass of tests/cases/hpf_variant, extracted with `signoff sim`, against
 /// the same bench on its schematic. Its extracted wiring on out once made ngspice's total NaN.
-fn noise_heldout_extracted() -> Result<(), String> {
+fn noise_variant_extracted() -> Result<(), String> {
     let built = Command::new(env!("CARGO_BIN_EXE_furl"))
         .current_dir(root())
-        .args(["build", "tests/cases/hpf_heldout/hpf.toml", "--out", "build/heldout"])
+        .args(["build", "tests/cases/hpf_variant/hpf.toml", "--out", "build/variant"])
         .output()
         .map_err(|e| e.to_string())?;
     ensure(built.status.success(), || format!("furl build: {}", String::from_utf8_lossy(&built.stderr)))?;
     let figure = |netlist: &str| -> Result<f64, String> {
-        let out = scratch(&format!("bench-heldout-{netlist}"));
+        let out = scratch(&format!("bench-variant-{netlist}"));
         let mut command = Command::new("signoff");
-        command.current_dir(root()).args(["sim", "tests/cases/hpf_heldout/signoff.toml", "noise", "--corner", "tt", "--out"]).arg(&out);
+        command.current_dir(root()).args(["sim", "tests/cases/hpf_variant/signoff.toml", "noise", "--corner", "tt", "--out"]).arg(&out);
         if netlist == "schematic" {
             command.arg("--schematic");
         }
@@ -140,7 +140,7 @@ fn noise_heldout_extracted() -> Result<(), String> {
         let log = std::fs::read_to_string(out.join("spec/noise/tt/run.log")).map_err(|e| format!("the {netlist} run's log: {e}"))?;
         value(&read_values(&log), "vn_uvrms").map_err(|e| format!("the {netlist}: {e}"))
     };
-    close("held-out noise µVrms, extracted against schematic", figure("extracted")?, figure("schematic")?, 0.10)
+    close("variant noise µVrms, extracted against schematic", figure("extracted")?, figure("schematic")?, 0.10)
 }
 
 /// Each triangle's peak error against a first-order high-pass at the fc of the same schematic, applied to

@@ -1,5 +1,5 @@
-# The held-out high-pass, for the benches of benches/hpf run on a high-pass other than the committed one.
-# tests/benches.rs builds it from tests/cases/hpf_heldout/hpf.toml into build/heldout and runs its noise
+# The variant high-pass, for the benches of benches/hpf run on a high-pass other than the committed one.
+# tests/benches.rs builds it from tests/cases/hpf_variant/hpf.toml into build/variant and runs its noise
 # bench with `signoff sim`, on the extracted cell and on the schematic. Its cell keeps the name furl_hpf so
 # that the decks instantiate it unchanged.
 kind = "analog"
@@ -13,8 +13,8 @@ temp = 27
 
 [library]
 cells = ["furl_hpf"]
-layout = "build/heldout/gds/{cell}.gds"
-schematic = "build/heldout/spice/{cell}.spice"
+layout = "build/variant/gds/{cell}.gds"
+schematic = "build/variant/spice/{cell}.spice"
 parasitics = "rc"
 
 [[bench]]

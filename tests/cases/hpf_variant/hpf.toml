@@ -1,5 +1,5 @@
-# A held-out high-pass: designs/hpf.toml with ladder units of W/L 1.5/6, ten stages and an fc target of 1.2 Hz.
-# Its own calibration beside it is written by `furl calibrate tests/cases/hpf_heldout/hpf.toml`. The cell keeps
+# A variant high-pass: designs/hpf.toml with ladder units of W/L 1.5/6, ten stages and an fc target of 1.2 Hz.
+# Its own calibration beside it is written by `furl calibrate tests/cases/hpf_variant/hpf.toml`. The cell keeps
 # the name furl_hpf so that the decks of benches/hpf instantiate it unchanged.
 kit = "sky130A"
 calibration = "calibration.toml"

@@ -1,4 +1,4 @@
-# Written by `furl calibrate tests/cases/hpf_heldout/hpf.toml`: ngspice on the kit's models, one process a corner and temperature.
+# Written by `furl calibrate tests/cases/hpf_variant/hpf.toml`: ngspice on the kit's models, one process a corner and temperature.
 kit = "sky130A"
 bias_na = [10.0, 20.0]
 vcm_v = 0.9

@@ -106,9 +106,9 @@ against a second calculation (the model's fc ratio, the `.ac` magnitude at fc, n
 ngspice's own noise total, and a first-order high-pass applied to the triangle by hand).
 
 The noise deck integrates the spectrum itself by the trapezoid rule. ngspice's own total adds up a power-law
-integral for each device, and on one held-out layout four wiring resistors on `out` made it NaN while the spectrum
+integral for each device, and on one variant layout four wiring resistors on `out` made it NaN while the spectrum
 was finite. That high-pass (ladder units of W/L 1.5/6, ten stages, fc target 1.2 Hz) is kept as a case in
-`tests/cases/hpf_heldout/` with its own calibration, and `bench_noise_heldout_extracted` builds it, extracts it
+`tests/cases/hpf_variant/` with its own calibration, and `bench_noise_variant_extracted` builds it, extracts it
 with `signoff sim` and holds its noise within 10 % of its schematic's (13.69 against 13.78 µVrms at tt, 27 C in that test). The noise, fc_hot
 and ecg rows are stretch rows, which gate nothing, so `signoff/hpf.toml` adds our own binding rows that take the
 same figures and ask only that each was measured; a NaN or a missing figure fails them (faults `noise_nan` and
