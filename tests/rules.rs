@@ -58,6 +58,8 @@ const CASES: &[harness::Case] = &[
     ("rules_core_substrate_ring_deleted", core_substrate_ring_deleted),
     ("rules_core_ring_open_nsdm", core_ring_open_nsdm),
     ("rules_cell_not_described", cell_not_described),
+    ("rules_core_named_twice_primitive_first", || core_named_twice(true)),
+    ("rules_core_named_twice_high_pass_first", || core_named_twice(false)),
     ("rules_hpf_top_tap_deleted", hpf_top_tap_deleted),
     ("rules_hpf_renamed", hpf_renamed),
     ("rules_design_missing", || design_refused("missing")),
@@ -511,6 +513,24 @@ fn cell_not_described() -> Result<(), String> {
     ensure(!ok, || "passed".into())?;
     ensure(lines.len() == 2 && lines[0].contains("  pass  "), || format!("{lines:?}"))?;
     ensure(lines[1].starts_with("furl_rules_nothing  ERROR  no description given names this cell"), || format!("{lines:?}"))
+}
+
+/// The core cell without its n-well ring, named both by a primitive description and by the high-pass's: the
+/// core ring is asked in either order.
+fn core_named_twice(primitive_first: bool) -> Result<(), String> {
+    let (mut cell, _, outer) = core_cell("furl_hpf")?;
+    delete_ring(&mut cell, &outer, RingKind::Nwell);
+    let folder = scratch(&format!("rules-named-twice-{primitive_first}"));
+    let primitive = folder.join("primitive.toml");
+    let text = "kit = \"sky130A\"\n\n[[cell]]\nname = \"furl_hpf\"\nprimitive = \"nfet\"\nw = 2.0\nl = 8.0\n";
+    std::fs::write(&primitive, text).map_err(|e| e.to_string())?;
+    let primitive = primitive.display().to_string();
+    let [_, high_pass] = high_pass();
+    let order = if primitive_first { [primitive.as_str(), high_pass] } else { [high_pass, primitive.as_str()] };
+    let gds = write_in(&folder, &cell)?;
+    let (ok, lines) = run(&[gds], &["--design", order[0], "--design", order[1]])?;
+    ensure(!ok && lines.len() == 1, || format!("{lines:?}"))?;
+    ensure(lines[0].contains("core: in no n-well ring"), || format!("{lines:?}"))
 }
 
 // the committed high-pass with its core ring broken

@@ -218,12 +218,14 @@ fn rules(designs: &[PathBuf], files: &[PathBuf]) -> Result<(), String> {
                 continue;
             }
         };
-        let Some(cell) = described.iter().find(|d| d.name == layout.name) else {
+        // a cell that two descriptions name gets the core ring if either asks for it
+        let named: Vec<&furl::cells::Described> = described.iter().filter(|d| d.name == layout.name).collect();
+        if named.is_empty() {
             println!("{}  ERROR  no description given names this cell, so the rule can't tell whether it needs the core ring", layout.name);
             failed += 1;
             continue;
-        };
-        let report = furl::rules::check(&layout, cell.core_ring);
+        }
+        let report = furl::rules::check(&layout, named.iter().any(|d| d.core_ring));
         println!("{}", report.line());
         failed += usize::from(!report.passed());
     }
