@@ -263,7 +263,7 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 | `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice,xschem}`, `prim/*`, `cells/{hpf,floorplan,relax}`, `design`, `size`, `calibrate`, `ratio`, `compose`, `extracted`, `measure`, `datasheet`, `veriloga`, `clock`, `rules`, `place`, `bin/furl.rs` |
 | `designs/` | the descriptions that `furl build` reads |
 | `data/` | the data that `furl calibrate` and `furl compose` write, committed |
-| `benches/` | ngspice decks that the sign-off runs, the high-pass's under `benches/hpf/` and the oscillator's under `benches/relax/` |
+| `benches/` | ngspice decks that the sign-off runs, the high-pass's under `benches/hpf/` and the oscillator's under `benches/relax/`; `benches/ptat/` holds the PTAT reference's, whose cell is not drawn yet |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `tests/` | cargo tests; `tests/cases` holds their own inputs, `tests/misses` lists cases that fail and stay in, and `tests/faults` holds the planted faults |
 | `studies/` | decks run outside CI with `studies/run DECK.sp`, the margin study of the high-pass, and their notes |
