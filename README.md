@@ -282,12 +282,14 @@ held to two cores by `taskset -c 0,1` on this 8-core machine.
 
 | run | 2 cores |
 |---|---|
-| `.ci/run`, whole | 27 min 27 s |
-| `signoff run signoff/primitives.toml`, its slowest check (pex) | 86 s |
-| `signoff run signoff/hpf.toml`, its spec check (about 360 ngspice runs) and its seven faults | 1,063 s and 187 s |
-| `signoff run signoff/relax.toml`, its spec check (40 transient runs) | 922 s |
-| `cargo test --release --test place`, four OpenROAD runs | about 6 s (1.5 s a run) |
+| `.ci/run`, whole | 35 min 42 s |
+| `signoff run signoff/primitives.toml`, its slowest check (pex, 33 cells) | 98 s |
+| `signoff run signoff/hpf.toml`, its spec check (about 360 ngspice runs) and its nine faults | 1,275 s and 320 s |
+| `signoff run signoff/relax.toml`, its spec check (40 transient runs) | 1,105 s |
 
-These are from the clean-clone run of `.ci/run` on commit 27d6697. The rest is the build and `cargo test`, whose
-sizing and bench cases run about 70 ngspice decks and two extractions of the high-pass. The three sign-off runs go side by side on the two cores, so each takes longer than it would
-alone and the whole is less than their sum.
+These are from the clean-clone run of `.ci/run` on commit 876f939, made while helpers' simulations ran on four of
+the other cores. The relaxation oscillator's planted fault `osc_freq_nan` runs only with `--release` (about 11
+minutes on two cores) and is not in these figures. The rest is the build and `cargo test`, whose sizing and bench
+cases run about 70 ngspice decks and three extractions (`bench_noise_variant_extracted` builds the variant high-pass
+and runs `signoff sim` twice on it). The three sign-off runs go side by side on the two cores, so each takes longer
+than it would alone and the whole is less than their sum.
