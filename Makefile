@@ -1,7 +1,7 @@
 # Views from the descriptions, then one sign-off run a configuration, side by side
 
 FURL = target/release/furl
-DESIGNS = designs/primitives.toml designs/sizes.toml designs/hpf.toml designs/relax.toml
+DESIGNS = designs/primitives.toml designs/sizes.toml designs/hpf.toml designs/relax.toml designs/ptat.toml
 CONFIGS = primitives hpf relax
 SIGNOFF_RUNS = $(CONFIGS:%=signoff-%)
 

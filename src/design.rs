@@ -414,8 +414,13 @@ fn mirror_operating(field: &str, c: &CellEntry) -> Result<Operating> {
 }
 
 fn serpentine(field: &str, c: &CellEntry, kit: &Kit) -> Result<Serpentine> {
+    serpentine_of(field, c.w, c.l, c.segments, kit)
+}
+
+/// A serpentine of segments `w` wide and `l` long, checked against the kit and the sizes furl draws.
+pub(crate) fn serpentine_of(field: &str, w: Option<f64>, l: Option<f64>, segments: Option<i64>, kit: &Kit) -> Result<Serpentine> {
     let kit_error = |e: Error| Error::new(format!("{field}kit"), e.message);
-    let w = c.w.ok_or_else(|| Error::new(format!("{field}w"), "missing"))?;
+    let w = w.ok_or_else(|| Error::new(format!("{field}w"), "missing"))?;
     let w = Nm::from_um(&format!("{field}w"), w)?.nm();
     let Some(model) = rxhigh::model(w) else {
         let widths: Vec<String> = RES_XHIGH_PO.iter().map(|(w, _)| um_text(*w)).collect();
@@ -427,7 +432,7 @@ fn serpentine(field: &str, c: &CellEntry, kit: &Kit) -> Result<Serpentine> {
         return Err(Error::new(format!("{field}kit"), format!("Magic extracts {model} only for w from {low} to {high} um")));
     }
 
-    let l = c.l.ok_or_else(|| Error::new(format!("{field}l"), "missing"))?;
+    let l = l.ok_or_else(|| Error::new(format!("{field}l"), "missing"))?;
     let l = Nm::from_um(&format!("{field}l"), l)?.nm();
     let least = kit.least_length(model).map_err(kit_error)?;
     if l < least {
@@ -443,7 +448,7 @@ fn serpentine(field: &str, c: &CellEntry, kit: &Kit) -> Result<Serpentine> {
         return Err(Error::new(format!("{field}l"), format!("{} um is over the longest segment furl draws ({} um)", um_text(l), um_text(rxhigh::MAX_LENGTH))));
     }
 
-    let segments = c.segments.ok_or_else(|| Error::new(format!("{field}segments"), "missing"))?;
+    let segments = segments.ok_or_else(|| Error::new(format!("{field}segments"), "missing"))?;
     if !(1..=rxhigh::MAX_SEGMENTS as i64).contains(&segments) {
         return Err(Error::new(format!("{field}segments"), format!("{segments} is outside 1 to {}", rxhigh::MAX_SEGMENTS)));
     }
@@ -452,17 +457,7 @@ fn serpentine(field: &str, c: &CellEntry, kit: &Kit) -> Result<Serpentine> {
 
 fn pnp_array(field: &str, c: &CellEntry, kit: &Kit) -> Result<PnpArray> {
     let size = c.size.as_deref().ok_or_else(|| Error::new(format!("{field}size"), "missing"))?;
-    let Some(index) = PNP_05V5.iter().position(|(name, _, _)| *name == size) else {
-        let sizes: Vec<&str> = PNP_05V5.iter().map(|(name, _, _)| *name).collect();
-        return Err(Error::new(format!("{field}size"), format!("unknown pnp size '{size}' ({})", sizes.join(", "))));
-    };
-    let (_, side, model) = PNP_05V5[index];
-    let (low, high) = kit.extraction_window(model, "a1").map_err(|e| Error::new(format!("{field}kit"), e.message))?;
-    let area = (side as f64 / 1000.0).powi(2);
-    if !(area > low && area < high) {
-        return Err(Error::new(format!("{field}kit"), format!("Magic extracts {model} only for an emitter of {low} to {high} um², not {area} um²")));
-    }
-
+    let index = pnp_size(field, size, kit)?;
     let entries = c.groups.as_ref().ok_or_else(|| Error::new(format!("{field}groups"), "missing"))?;
     if !(1..=2).contains(&entries.len()) {
         return Err(Error::new(format!("{field}groups"), format!("{} groups: an array has one or two", entries.len())));
@@ -495,6 +490,21 @@ fn pnp_array(field: &str, c: &CellEntry, kit: &Kit) -> Result<PnpArray> {
         ));
     }
     Ok(array)
+}
+
+/// The index of a pnp_05v5 size that Magic extracts, refused with the sizes there are.
+pub(crate) fn pnp_size(field: &str, size: &str, kit: &Kit) -> Result<usize> {
+    let Some(index) = PNP_05V5.iter().position(|(name, _, _)| *name == size) else {
+        let sizes: Vec<&str> = PNP_05V5.iter().map(|(name, _, _)| *name).collect();
+        return Err(Error::new(format!("{field}size"), format!("unknown pnp size '{size}' ({})", sizes.join(", "))));
+    };
+    let (_, side, model) = PNP_05V5[index];
+    let (low, high) = kit.extraction_window(model, "a1").map_err(|e| Error::new(format!("{field}kit"), e.message))?;
+    let area = (side as f64 / 1000.0).powi(2);
+    if !(area > low && area < high) {
+        return Err(Error::new(format!("{field}kit"), format!("Magic extracts {model} only for an emitter of {low} to {high} um², not {area} um²")));
+    }
+    Ok(index)
 }
 
 fn grid_count(field: &str, count: Option<i64>, most: u32) -> Result<u32> {

@@ -126,6 +126,12 @@ fn build(files: &[PathBuf], out: &Path) -> Result<(), String> {
             cells.push(cell);
             continue;
         }
+        if is_ptat(file) {
+            let ptat = furl::cells::ptat::load(file).map_err(|e| e.to_string())?;
+            claim(&ptat.name)?;
+            cells.push(ptat.layout());
+            continue;
+        }
         if is_relax(file) {
             let relax = furl::cells::relax::load(file).map_err(|e| e.to_string())?;
             claim(&relax.name)?;
@@ -148,6 +154,10 @@ fn build(files: &[PathBuf], out: &Path) -> Result<(), String> {
 
 fn is_hpf(file: &Path) -> bool {
     std::fs::read_to_string(file).map(|t| furl::cells::hpf::is_hpf(&t)).unwrap_or(false)
+}
+
+fn is_ptat(file: &Path) -> bool {
+    std::fs::read_to_string(file).map(|t| furl::cells::ptat::is_ptat(&t)).unwrap_or(false)
 }
 
 fn is_relax(file: &Path) -> bool {

@@ -1,5 +1,6 @@
 pub mod floorplan;
 pub mod hpf;
+pub mod ptat;
 pub mod relax;
 
 use crate::cell::Direction;
@@ -21,6 +22,10 @@ pub fn described(path: &Path) -> Result<Vec<Described>> {
     if hpf::is_hpf(&text) {
         let desc = hpf::parse(&file, &text)?;
         return Ok(vec![Described { name: desc.name, core_ring: true }]);
+    }
+    if ptat::is_ptat(&text) {
+        let ptat = ptat::parse(&file, &text)?;
+        return Ok(vec![Described { name: ptat.name, core_ring: false }]);
     }
     if relax::is_relax(&text) {
         let relax = relax::parse(&file, &text)?;

@@ -174,13 +174,86 @@ impl MosUnit {
     /// Draws the unit with its diffusion's lower left corner at (dx, dy) and adds one device line a finger.
     pub fn draw(&self, cell: &mut Cell, name: &str, nets: &Nets, dx: i64, dy: i64) -> Placed {
         let sd = region_length();
-        let w = self.w;
-        let l = self.l;
-        let f = self.fingers as i64;
-        let width = self.width();
-        let mut add = |layer: Layer, r: Rect| cell.add(layer, r.translate(dx, dy));
+        let (w, l, f) = (self.w, self.l, self.fingers as i64);
+        let diff = self.body(cell, self.width(), dx, dy);
+        let regions: Vec<(i64, Terminal)> =
+            (0..=f).map(|j| (j * (sd + l) + sd / 2, if j % 2 == 0 { Terminal::Source } else { Terminal::Drain })).collect();
+        let straps = self.straps(cell, &regions, dx, dy);
+        let gates: Vec<i64> = (0..f).map(|i| sd + i * (sd + l)).collect();
+        let gate = self.gates(cell, &gates, self.width(), dx, dy);
 
-        // diffusion, implant, and the well of a pfet
+        // one device line a finger; an inner region is shared by two fingers
+        for i in 0..f {
+            let (left, right) = (i, i + 1);
+            let (drain_region, source_region) = if i % 2 == 0 { (right, left) } else { (left, right) };
+            let share = |j: i64| if j == 0 || j == f { 1 } else { 2 };
+            let area = |j: i64| sd * w / share(j);
+            let perimeter = |j: i64| 2 * (sd + w) / share(j);
+            let suffix = if f == 1 { String::new() } else { format!("_{i}") };
+            cell.devices.push(Device {
+                name: format!("{name}{suffix}"),
+                model: self.model(),
+                terminals: vec![nets.drain.into(), nets.gate.into(), nets.source.into(), nets.body.into()],
+                w,
+                l,
+                junctions: Some(Junctions {
+                    area_drain: area(drain_region),
+                    area_source: area(source_region),
+                    perimeter_drain: perimeter(drain_region),
+                    perimeter_source: perimeter(source_region),
+                }),
+            });
+        }
+
+        Placed { straps, gate, diff }
+    }
+
+    /// Length along x of `gates` units in series on one diffusion, contacted only at its two ends.
+    pub fn stack_width(&self, gates: u32) -> i64 {
+        let g = gates as i64;
+        2 * region_length() + g * self.l + (g - 1) * STACK_GAP
+    }
+
+    /// Draws `gates` single-finger units in series on one diffusion, from the source at the left end to the drain at
+    /// the right, with one device line a gate. Only the ends are contacted, so the inner nodes, named NAME_nK, carry
+    /// no routing and share the diffusion between neighbouring gates.
+    pub fn draw_stack(&self, cell: &mut Cell, name: &str, gates: u32, nets: &Nets, dx: i64, dy: i64) -> Placed {
+        assert!(self.fingers == 1 && gates >= 2, "a stack holds two or more single-finger gates");
+        let sd = region_length();
+        let (w, l, g) = (self.w, self.l, gates as i64);
+        let width = self.stack_width(gates);
+        let diff = self.body(cell, width, dx, dy);
+        let straps = self.straps(cell, &[(sd / 2, Terminal::Source), (width - sd / 2, Terminal::Drain)], dx, dy);
+        let xs: Vec<i64> = (0..g).map(|i| sd + i * (l + STACK_GAP)).collect();
+        let gate = self.gates(cell, &xs, width, dx, dy);
+
+        // the end regions hold contacts, an inner one is half of each neighbour's
+        let node = |k: i64| match k {
+            0 => nets.source.to_string(),
+            k if k == g => nets.drain.to_string(),
+            k => format!("{name}_n{k}"),
+        };
+        let (end_area, end_perimeter) = (sd * w, 2 * (sd + w));
+        let (inner_area, inner_perimeter) = (STACK_GAP * w / 2, STACK_GAP + w);
+        let junction = |k: i64| if k == 0 || k == g { (end_area, end_perimeter) } else { (inner_area, inner_perimeter) };
+        for k in 0..g {
+            let ((area_source, perimeter_source), (area_drain, perimeter_drain)) = (junction(k), junction(k + 1));
+            cell.devices.push(Device {
+                name: format!("{name}_{k}"),
+                model: self.model(),
+                terminals: vec![node(k + 1), nets.gate.into(), node(k), nets.body.into()],
+                w,
+                l,
+                junctions: Some(Junctions { area_drain, area_source, perimeter_drain, perimeter_source }),
+            });
+        }
+        Placed { straps, gate, diff }
+    }
+
+    /// Diffusion of `width` with its implant, the n-well of a pfet and the lvtn of a low-threshold unit.
+    fn body(&self, cell: &mut Cell, width: i64, dx: i64, dy: i64) -> Rect {
+        let w = self.w;
+        let mut add = |layer: Layer, r: Rect| cell.add(layer, r.translate(dx, dy));
         let diff = Rect::at(0, 0, width, w);
         add(Layer::Diff, diff);
         let (implant, enclosure) = self.polarity.implant();
@@ -193,8 +266,13 @@ impl MosUnit {
         if let Some(lvtn) = self.lvtn(diff) {
             add(Layer::Lvtn, lvtn);
         }
+        diff.translate(dx, dy)
+    }
 
-        // source and drain straps
+    /// Source and drain straps on li1 and met1, one at each centre x.
+    fn straps(&self, cell: &mut Cell, regions: &[(i64, Terminal)], dx: i64, dy: i64) -> Vec<Strap> {
+        let w = self.w;
+        let mut add = |layer: Layer, r: Rect| cell.add(layer, r.translate(dx, dy));
         let licon_rows = cut_row(DIFF_ENCLOSE_LICON_ONE_WAY.value, w - DIFF_ENCLOSE_LICON_ONE_WAY.value, LICON.value, LICON_SPACE.value)
             .expect("width under one contact");
         let li_y0 = licon_rows[0] - LI_ENCLOSE_LICON.value;
@@ -203,8 +281,7 @@ impl MosUnit {
         let met1_y0 = mcon_rows[0] - MET1_ENCLOSE_MCON_ONE_WAY.value;
         let met1_y1 = mcon_rows[mcon_rows.len() - 1] + MCON.value + MET1_ENCLOSE_MCON_ONE_WAY.value;
         let mut straps = Vec::new();
-        for j in 0..=f {
-            let cx = j * (sd + l) + sd / 2;
+        for &(cx, terminal) in regions {
             let x0 = cx - LICON.value / 2;
             for &y in &licon_rows {
                 add(Layer::Licon, Rect::at(x0, y, x0 + LICON.value, y + LICON.value));
@@ -217,16 +294,21 @@ impl MosUnit {
             let m1_half = met1_strap_width() / 2;
             let met1 = Rect::at(cx - m1_half, met1_y0, cx + m1_half, met1_y1);
             add(Layer::Met1, met1);
-            let terminal = if j % 2 == 0 { Terminal::Source } else { Terminal::Drain };
             straps.push(Strap { terminal, met1: met1.translate(dx, dy) });
         }
+        straps
+    }
 
-        // gates and the poly bar that joins them
+    /// Gates starting at each x, the poly bar that joins them above the diffusion, its contacts, and the met1 gate
+    /// bar over a unit `width` long, which is returned.
+    fn gates(&self, cell: &mut Cell, xs: &[i64], width: i64, dx: i64, dy: i64) -> Rect {
+        let sd = region_length();
+        let l = self.l;
+        let mut add = |layer: Layer, r: Rect| cell.add(layer, r.translate(dx, dy));
         let gy = self.gate_contact_y();
         let bar_y0 = gy - POLY_ENCLOSE_LICON_ONE_WAY.value;
         let bar_y1 = gy + LICON.value + POLY_ENCLOSE_LICON_ONE_WAY.value;
-        for i in 0..f {
-            let x0 = sd + i * (sd + l);
+        for &x0 in xs {
             add(Layer::Poly, Rect::at(x0, -POLY_ENDCAP.value, x0 + l, bar_y0));
         }
         let span_x0 = sd;
@@ -252,35 +334,15 @@ impl MosUnit {
         for &x in &cut_row(bar_x0, bar_x1, MCON.value, MCON_SPACE.value).expect("gate bar under one mcon") {
             add(Layer::Mcon, Rect::at(x, gy, x + MCON.value, gy + MCON.value));
         }
-        let gate = self.gate_bar(0, 0);
+        let gy0 = gy - MET1_ENCLOSE_MCON_ONE_WAY.value;
+        let gate = Rect::at(0, gy0, width, gy + MCON.value + MET1_ENCLOSE_MCON_ONE_WAY.value);
         add(Layer::Met1, gate);
-
-        // one device line a finger; an inner region is shared by two fingers
-        for i in 0..f {
-            let (left, right) = (i, i + 1);
-            let (drain_region, source_region) = if i % 2 == 0 { (right, left) } else { (left, right) };
-            let share = |j: i64| if j == 0 || j == f { 1 } else { 2 };
-            let area = |j: i64| sd * w / share(j);
-            let perimeter = |j: i64| 2 * (sd + w) / share(j);
-            let suffix = if f == 1 { String::new() } else { format!("_{i}") };
-            cell.devices.push(Device {
-                name: format!("{name}{suffix}"),
-                model: self.model(),
-                terminals: vec![nets.drain.into(), nets.gate.into(), nets.source.into(), nets.body.into()],
-                w,
-                l,
-                junctions: Some(Junctions {
-                    area_drain: area(drain_region),
-                    area_source: area(source_region),
-                    perimeter_drain: perimeter(drain_region),
-                    perimeter_source: perimeter(source_region),
-                }),
-            });
-        }
-
-        Placed { straps, gate: gate.translate(dx, dy), diff: diff.translate(dx, dy) }
+        gate.translate(dx, dy)
     }
 }
+
+/// Diffusion between two gates of a stack: the poly spacing, since no contact sits there.
+pub const STACK_GAP: i64 = POLY_SPACE.value;
 
 /// NPC around the poly contacts. The kit's decks set no enclosure outside the SRAM core; this keeps
 /// the npc over its minimum width.

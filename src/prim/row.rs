@@ -32,6 +32,28 @@ impl Slot {
     }
 }
 
+/// One place of a row: a slot drawn as its unit, or as a stack of that unit's gates in series on one diffusion.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Item {
+    pub slot: Slot,
+    pub unit: MosUnit,
+    pub gates: u32,
+}
+
+impl Item {
+    pub fn new(slot: Slot, unit: MosUnit, gates: u32) -> Item {
+        Item { slot, unit, gates }
+    }
+
+    pub fn width(&self) -> i64 {
+        if self.gates == 1 {
+            self.unit.width()
+        } else {
+            self.unit.stack_width(self.gates)
+        }
+    }
+}
+
 /// Space between neighbouring units' diffusions.
 pub fn unit_gap() -> i64 {
     DIFF_SPACE.value + 26 * GRID
@@ -134,7 +156,8 @@ pub fn draw_rows(cell: &mut Cell, unit: &MosUnit, rows: &[Vec<Slot>], rail: &str
         let row_reach: BTreeMap<String, i64> =
             joins.iter().chain(reach).filter(|(n, _)| drops.contains(*n) || gates.contains(*n)).map(|(n, x)| (n.clone(), *x)).collect();
         let gate_reached = gates.iter().any(|g| reach.contains_key(g));
-        let body = draw_body(&mut scratch, unit, slots, rail, &row_reach, gate_reached);
+        let items: Vec<Item> = slots.iter().map(|slot| Item::new(slot.clone(), *unit, 1)).collect();
+        let body = draw_items(&mut scratch, &items, rail, &row_reach, gate_reached);
         let b = scratch.bbox().expect("row has shapes");
         if let Some(top) = previous_top {
             offset = top + ROW_GAP - b.y0;
@@ -195,17 +218,64 @@ fn shift(body: RowBody, dy: i64) -> RowBody {
     }
 }
 
-/// One row's units, gate buses and channels, with its diffusion's bottom at y = 0. `gate_reached` is true when
+/// Draws rows of items, each left to right, the first at the bottom, all in one ring of the first item's
+/// polarity, and carries each row's rail track out to the ring. Unlike `draw_rows`, nets that several rows share
+/// are left for the caller to join, and items may differ in length and gate count; every item of a row must have
+/// the same width, polarity and threshold flavour.
+pub fn draw_block(cell: &mut Cell, rows: &[Vec<Item>], rail: &str, reach: &BTreeMap<String, i64>) -> Rows {
+    let mut bodies = Vec::new();
+    let mut previous_top: Option<i64> = None;
+    for items in rows {
+        let slots: Vec<Slot> = items.iter().map(|i| i.slot.clone()).collect();
+        let (drops, gates) = row_nets(&slots, rail);
+        let row_reach: BTreeMap<String, i64> =
+            reach.iter().filter(|(n, _)| drops.contains(*n) || gates.contains(*n)).map(|(n, x)| (n.clone(), *x)).collect();
+        let gate_reached = gates.iter().any(|g| reach.contains_key(g));
+        let mut scratch = Cell::new("row");
+        let body = draw_items(&mut scratch, items, rail, &row_reach, gate_reached);
+        let b = scratch.bbox().expect("row has shapes");
+        let offset = previous_top.map_or(0, |top| top + ROW_GAP - b.y0);
+        previous_top = Some(offset + b.y1);
+        for shape in scratch.shapes {
+            cell.add(shape.layer, shape.rect.translate(0, offset));
+        }
+        cell.devices.extend(scratch.devices);
+        bodies.push(shift(body, offset));
+    }
+    let polarity = rows.iter().flatten().next().expect("one item or more").unit.polarity;
+    let contents = cell.bbox().expect("cell has shapes");
+    let ring = Ring { kind: ring_kind(polarity), inner: contents.grow(RING_CLEARANCE), width: RING_WIDTH };
+    let sides = ring.draw(cell);
+    for body in &bodies {
+        if let Some(track) = body.below.tracks.get(rail) {
+            cell.add(Layer::Met2, Rect::at(sides.left.x0, track.y0, track.x0 + 2 * GRID, track.y1));
+            route::via1(cell, sides.left.centre().x, track.centre().y);
+        }
+    }
+    Rows { rows: bodies, ring: sides }
+}
+
+/// One row's items (units or stacks), each a unit gap right of the last, gate buses and channels, with its diffusion's bottom at y = 0. `gate_reached` is true when
 /// the caller asks a gate net's track to reach out, which needs the channel above even for one gate net.
-fn draw_body(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str, reach: &BTreeMap<String, i64>, gate_reached: bool) -> RowBody {
-    let pitch = unit.width() + unit_gap();
-    // units, and one implant over the row
-    let placed: Vec<Placed> = slots
+fn draw_items(cell: &mut Cell, items: &[Item], rail: &str, reach: &BTreeMap<String, i64>, gate_reached: bool) -> RowBody {
+    let unit = items.first().expect("one item or more").unit;
+    assert!(
+        items.iter().all(|i| i.unit.w == unit.w && i.unit.polarity == unit.polarity && i.unit.vt == unit.vt),
+        "the items of a row share width, polarity and flavour"
+    );
+    let slots: Vec<Slot> = items.iter().map(|i| i.slot.clone()).collect();
+    let slots = slots.as_slice();
+
+    // items, and one implant over the row
+    let mut x = 0;
+    let placed: Vec<Placed> = items
         .iter()
-        .enumerate()
-        .map(|(i, s)| {
+        .map(|item| {
+            let s = &item.slot;
             let nets = Nets { drain: &s.drain, gate: &s.gate, source: &s.source, body: rail };
-            unit.draw(cell, &s.name, &nets, i as i64 * pitch, 0)
+            let p = if item.gates == 1 { item.unit.draw(cell, &s.name, &nets, x, 0) } else { item.unit.draw_stack(cell, &s.name, item.gates, &nets, x, 0) };
+            x += item.width() + unit_gap();
+            p
         })
         .collect();
     let span = placed.iter().map(|p| p.diff).reduce(|a, b| a.union(&b)).expect("row has units");
@@ -265,7 +335,7 @@ fn draw_body(cell: &mut Cell, unit: &MosUnit, slots: &[Slot], rail: &str, reach:
                 Drop { net: n.clone(), strap: Rect::at(x0, bus.y0, x0 + stub, bus.y1) }
             })
             .collect();
-        let edge = unit.top() + 2 * route::track_pitch();
+        let edge = items.iter().map(|i| i.unit.top()).max().expect("one item or more") + 2 * route::track_pitch();
         Some(route::channel_reaching(cell, &rises, reach, edge, Side::Above))
     } else {
         None
