@@ -2,7 +2,7 @@
 
 FURL = target/release/furl
 DESIGNS = designs/primitives.toml designs/sizes.toml designs/hpf.toml designs/relax.toml designs/ptat.toml
-CONFIGS = primitives hpf relax
+CONFIGS = primitives hpf relax ptat
 SIGNOFF_RUNS = $(CONFIGS:%=signoff-%)
 
 .PHONY: all views test datasheet clean $(SIGNOFF_RUNS)

@@ -190,7 +190,7 @@ fn ptat_decks_keep_the_rules() -> Result<(), String> {
         ensure(text.contains("set num_threads=1"), || format!("{bench}.sp: not one thread"))?;
         ensure(text.contains(".option abstol=1e-16 gmin=1e-16"), || format!("{bench}.sp: abstol and gmin"))?;
         ensure(text.contains("{vdd}"), || format!("{bench}.sp: not fed from {{vdd}}"))?;
-        let printed = text.lines().any(|l| l.starts_with("print ") && l.split_whitespace().any(|w| w == name));
+        let printed = text.lines().any(|l| l.trim_start().starts_with("print ") && l.split_whitespace().any(|w| w == name));
         ensure(printed, || format!("{bench}.sp prints no {name}"))?;
     }
     Ok(())

@@ -16,11 +16,16 @@ viout iout 0 0.46
 .control
 set num_threads=1
 set found = 0
+set tries = 0
 foreach newton 0 1
   foreach guess 0 0.06 -0.06 0.12
     if $found = 0
-      alterparam guess = $guess
-      reset
+      if $tries > 0
+        alterparam guess = $guess
+        reset
+      end
+      let next = $tries + 1
+      set tries = "$&next"
       if $newton = 0
         option noopiter
       end

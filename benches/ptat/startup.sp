@@ -18,7 +18,7 @@ set top_v = "$&top"
 foreach ramp 1e-6 1e-3 100e-3
   alter @vdd[pwl] = [ 0 0 $ramp $top_v ]
   let stop = $ramp + 4e-3
-  let step = stop / 2000
+  let step = stop / 500
   set stop_v = "$&stop"
   tran $&step $&stop 0 $&step uic
   let iout = i(viout)
