@@ -5,11 +5,9 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 viout iout 0 0.46
 * the supply's final level, read by the control section
 vlevel level 0 {vdd}
-rlevel level 0 1meg
 .control
 set num_threads=1
-op
-let top = v(level)
+let top = @vlevel[dc]
 set top_v = "$&top"
 
 * Each run lasts 4 ms past its ramp, so the final value lies 2 ms past the 2 ms allowed. The settling time
