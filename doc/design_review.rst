@@ -421,3 +421,108 @@ three of our checks and benches did not hold on it.
        core ring, and a GDS cell that no description names is refused. The renamed, damaged layout is refused
        with the committed description alone and fails ``core: n-well ring ... is open in tap`` with a
        description that names it.
+
+The PTAT reference
+------------------
+
+The second release's plan fixed two cases of the PTAT reference in its review, RV2-3 and RV2-4, and the cell as
+drawn turned up seven more (P-1 to P-7). One reviewer read the plan, the generator, the benches and the studies,
+and ran the committed benches with extra prints on a copy of the extracted netlist at the six corners of the short
+form. Those reruns are not kept. The figures in the status column are from ``signoff run signoff/ptat.toml`` on
+commit f2a9980 unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 24 16 16
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - RV2-3
+     - serious
+     - Four branches of 10 nA (the core's two, ``iout`` and ``vref``) carry 13.4 nA each at ff with R low and
+       70 C, where ΔVbe is 64 mV. That is 53.5 nA against the 50 nA row before the start-up draws anything.
+     - The core runs at 5 nA a branch and ``iout`` is a copy of two branch units. ``vref`` is Q1's emitter, so
+       it needs no branch of its own (P-1), and no resistor is added.
+     - ``idd`` row of ``signoff run signoff/ptat.toml``.
+     - met: 15.9 nA at ss, 1.62 V, 0 C to 34.6 nA at ff with R low, 1.98 V and 70 C, of which about 7.8 nA is
+       the start-up's sense string in the reviewer's reruns (P-2).
+   * - RV2-4
+     - serious
+     - The plain loop gives line +7 to +11 % from 1.62 to 1.98 V, compliance -8.7 % and a 0 to 70 C ratio of
+       1.34 to 1.42, because 1 mV of gate-source difference is 2 % of ΔVbe.
+     - The NMOS pair (W/L 4/8) stands under lvt 3.75/1 cascodes gated by ``ng``, and each lvt PMOS string of
+       nine 1.2/20 gates under an lvt 1.2/1.2 cascode gated by ``pg``. The headroom study holds every saturated
+       device 0.1 V or more above its edge at the five corners at 0 C and 1.62 V and at 70 C and 1.98 V.
+     - ``line``, ``compliance`` and ``ptat`` rows of ``signoff run signoff/ptat.toml``; the study "Headroom of
+       the PTAT reference".
+     - partly met: line 0.123 to 0.146 %, compliance 0.042 to 0.064 % and a ratio of 1.2465 to 1.2502. The least
+       margin is MN1's 2 mV at ss, 70 C and 1.98 V. The ratio holds only because ngspice leaves the serpentine
+       flat over temperature (P-7).
+   * - P-1
+     - minor
+     - ``vref`` is the emitter of Q1 at the full branch current, and not one more pnp at a quarter of the core
+       current as the plan said. It sits 20 to 30 mV under the plan's figures, 0.60 V at 0 C, 0.54 V at 27 C
+       and 0.44 V at 70 C.
+     - The quarter branch is saved. Whatever loads ``vref`` loads the core, so a leak of 1 % of Q1's current
+       moves ``iout`` by about 0.5 %, and the start-up switch returns its current into Q1.
+     - ``vref`` and ``iout`` rows.
+     - met: ``vref`` is 0.440 to 0.603 V, 40 mV over the 0.4 V floor at 70 C. No bench loads ``vref``, so the
+       op-amp's own load on it is still to be checked with the op-amp.
+   * - P-2
+     - serious
+     - The start-up's sense string draws 5.1 to 7.8 nA at 1.98 V and 70 C against our aim of under 1 nA,
+       because its drive ``vdd - ng`` grows with supply and temperature. At ff with R low and 70 C the sense
+       overcomes the sinks between 2.02 and 2.06 V, and ``iout`` then rises 7.9 % at 2.06 V and 21 % at 2.10 V.
+       At 1.98 V it trips between 80 and 90 C.
+     - Every row holds over 1.62 to 1.98 V and 0 to 70 C, with 40 to 80 mV or 10 to 20 C to spare. No row runs
+       mismatch where the margin is least.
+     - The reviewer's reruns (not kept); the crossings run at 1.98 V and 70 C.
+     - open: the aim is missed by five to eight times. A stronger sink or a sense whose drive does not follow
+       ``vdd - ng`` is the lever. The area has 296 µm² left for it.
+   * - P-3
+     - minor
+     - The pair is pnp_05v5_W3p40L3p40 and not W0p68L0p68, for 54 to 67 mV less Veb, which the stack at sf,
+       0 C and 1.62 V needs. Its ΔVbe is 50.7, 55.5 and 63.1 mV at 0, 27 and 70 C. The 3 x 3 array has no ring
+       of dummy units, so Q8's units stand at its edge around Q1.
+     - ``iout`` by hand must use the W3p40 figures. A systematic difference between centre and edge units would
+       not show in simulation.
+     - The study "PTAT current against its devices": ``iout`` by hand against the extracted cell at tt, 27 C.
+     - met: 9.994 nA by hand against 10.003 nA, -0.08 %.
+   * - P-4
+     - minor
+     - The pair's drains sit at Vgs of the standard nfet less Vgs of the lvt cascode, 102 to 124 mV, which is
+       3.5 to 4.5 thermal voltages. At ss, 70 C and 1.98 V that is 2 mV over the 0.1 V bar.
+     - Both sides see the same drain voltage, so line and compliance stay small. The margin follows the two
+       flavours' thresholds and not the supply.
+     - ``line`` and ``compliance`` rows; the headroom study.
+     - met: line at most 0.146 % and compliance at most 0.064 %.
+   * - P-5
+     - minor
+     - The PMOS mirror strings, the sense string and the serpentine have no dummies at their ends, and MP1 and
+       MP2 stand in adjacent rows without interdigitation.
+     - The kit's models hold no edge or well-proximity terms, so only the random part shows, in the matching
+       row at tt.
+     - ``matching`` row (20 fixed-seed samples at tt); the crossings run at sf and fs.
+     - met in simulation: σ/mean 0.0169 against 0.02. The systematic part is not simulated.
+   * - P-6
+     - minor
+     - Magic's rc extraction cut the pnp arrays' ``vss`` into about 44,000 resistors and left one pnp's
+       collector on a piece of its own, so the sign-off counted 4 pnp devices against 3.
+     - The cell is extracted with parasitics ``c``, the one cell with MOS devices that is. Wire resistance does
+       not matter at these currents, but a collector tied to ``vss`` only through the substrate would pass.
+     - ``signoff run signoff/ptat.toml`` (lvs, pex).
+     - open: the metal path from every pnp collector to ``vss`` is not checked yet.
+   * - P-7
+     - serious
+     - ngspice drops tc1 and tc2 of the res_xhigh_po body, whose resistance is an equation of its voltage, so
+       the simulated serpentine stays at 11.10 MΩ from 0 to 70 C. With the model's own coefficients it falls
+       from 11.80 to 9.93 MΩ and the ratio becomes 1.48.
+     - The ``ptat`` row passes at 1.2465 to 1.2502 only because the resistor is flat in simulation. A series
+       resistor of positive coefficient that cancels it would need several times the cell's area with the
+       kit's resistors.
+     - The study "PTAT current against its devices", section "Temperature ratio".
+     - open, in ``signoff/pending`` with its best figure of 1.48 by hand.

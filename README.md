@@ -12,7 +12,8 @@ and the `pnp_05v5` array. `designs/primitives.toml` holds one cell of each, and 
 primitives at the edges of the sizes a description allows; both are signed off in `signoff/primitives.toml`. The
 high-pass `furl_hpf` is sized by `furl size` and drawn whole from `designs/hpf.toml`, and `signoff/hpf.toml` signs
 it off. The relaxation oscillator `furl_relax_osc` is drawn whole from `designs/relax.toml`, and
-`signoff/relax.toml` signs it off. What is not built yet is listed in `signoff/pending`.
+`signoff/relax.toml` signs it off. The PTAT reference `furl_ptat` is drawn whole from `designs/ptat.toml`, and
+`signoff/ptat.toml` signs it off. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -147,6 +148,18 @@ draws 37.2 to 44.7 nA, against the stretch rows of 5 to 20 kHz and 100 nA, and `
 more than the 1 pC that finding DR-3 of the design review allows. `studies/relax_osc.rst` gives the figures at
 every point, the crossings and the reason for the charge.
 
+## The PTAT reference
+
+`furl_ptat` is a ΔVbe/R loop: a 1:8 pair of pnp_05v5 W3p40L3p40 units in a 3 x 3 common centroid, a
+res_xhigh_po serpentine of 64 segments (11.1 MΩ), an NMOS pair under lvt cascodes and lvt PMOS strings under lvt
+cascodes, with a static start-up. It sources `iout`, 10 nA at 27 C into 0.46 V, and gives `vref` from the pair's
+one-unit emitter. `signoff run signoff/ptat.toml` runs five benches on the extracted cell at the six corners of the
+short form (`op`, `ptat`, `line`, `comp` and `startup` under `benches/ptat/`) and plants three faults. Every row is
+met in simulation, but the ptat row only because ngspice drops the temperature coefficient of the res_xhigh_po
+body. With the kit's own coefficient the ratio is 1.48 against the 1.31 limit, and that row stays in
+`signoff/pending`. `doc/ptat.rst` explains the loop, the start-up and the pins and gives the measured table, and
+`cargo test --release --test ptat` holds the description's refusals, the device counts, the pins and the area.
+
 ## Macro views
 
 Both blocks are meant to be placed as macros in a digital top level, so their LEFs keep a router out of them. Each
@@ -260,16 +273,16 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 
 | folder | holds |
 |---|---|
-| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice,xschem}`, `prim/*`, `cells/{hpf,floorplan,relax}`, `design`, `size`, `calibrate`, `ratio`, `compose`, `extracted`, `measure`, `datasheet`, `veriloga`, `clock`, `rules`, `place`, `bin/furl.rs` |
+| `src/` | the crate: `geom`, `tech/sky130`, `cell`, `write/{gds,lef,spice,xschem}`, `prim/*`, `cells/{hpf,floorplan,relax,ptat}`, `design`, `size`, `calibrate`, `ratio`, `compose`, `extracted`, `measure`, `datasheet`, `veriloga`, `clock`, `rules`, `place`, `bin/furl.rs` |
 | `designs/` | the descriptions that `furl build` reads |
 | `data/` | the data that `furl calibrate` and `furl compose` write, committed |
-| `benches/` | ngspice decks that the sign-off runs, the high-pass's under `benches/hpf/` and the oscillator's under `benches/relax/`; `benches/ptat/` holds the PTAT reference's, whose cell is not drawn yet |
+| `benches/` | ngspice decks that the sign-off runs, the high-pass's under `benches/hpf/` and the oscillator's under `benches/relax/`; `benches/ptat/` the PTAT reference's |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `tests/` | cargo tests; `tests/cases` holds their own inputs, `tests/misses` lists cases that fail and stay in, and `tests/faults` holds the planted faults |
 | `studies/` | decks run outside CI with `studies/run DECK.sp`, the margin study of the high-pass, and their notes |
 | `xschem/` | the high-pass's xschem symbol, its testbench schematic and an `xschemrc` that adds the folder to the kit's setup |
 | `veriloga/` | `furl_hpf.va`, the behavioural model of the high-pass for OpenVAF |
-| `doc/` | the design review table, the MiM array's capacitance check, the high-pass layout and its datasheet |
+| `doc/` | the design review table, the MiM array's capacitance check, the high-pass layout and its datasheet, and the PTAT reference |
 | `lef/` | the committed LEFs of the high-pass and the oscillator |
 
 The rule values that the generators draw to are in `src/tech/sky130.rs`, each under the kit's rule name. `Kit::open`
