@@ -480,7 +480,8 @@ commit f2a9980 unless the row says otherwise.
        At 1.98 V it trips between 80 and 90 C.
      - Every row holds over 1.62 to 1.98 V and 0 to 70 C, with 40 to 80 mV or 10 to 20 C to spare. No row runs
        mismatch where the margin is least.
-     - The reviewer's reruns (not kept); the crossings run at 1.98 V and 70 C.
+     - The reviewer's reruns (not kept); the crossings run, where idd at 1.98 V and 70 C carries 5 to 8 nA more
+       than the loop's branches.
      - open: the aim is missed by five to eight times. A stronger sink or a sense whose drive does not follow
        ``vdd - ng`` is the lever. The area has 296 µm² left for it.
    * - P-3
@@ -507,7 +508,10 @@ commit f2a9980 unless the row says otherwise.
      - The kit's models hold no edge or well-proximity terms, so only the random part shows, in the matching
        row at tt.
      - ``matching`` row (20 fixed-seed samples at tt); the crossings run at sf and fs.
-     - met in simulation: σ/mean 0.0169 against 0.02. The systematic part is not simulated.
+     - met in simulation, with little room: σ/mean 0.0169 at tt against 0.02, and 0.0199 at sf, 0 C and
+       1.62 V in the crossings run (the crossings study, "Matching at sf and fs"). Twenty samples know σ only to
+       about ±16 %, so another draw of seeds could read over the limit there. The systematic part is not
+       simulated.
    * - P-6
      - minor
      - Magic's rc extraction cut the pnp arrays' ``vss`` into about 44,000 resistors and left one pnp's

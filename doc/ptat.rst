@@ -108,8 +108,10 @@ area                           at most 12,000 µm²    11,704 µm²
 =============================  ====================  ==================  ==========================
 
 A start-up time of 0 means that ``iout`` was already within 1 % of its final value when the supply passed 1.62 V.
-The full grid of five process corners, both supplies and 0, 27 and 70 C, with matching at sf and fs, is in
-"Crossings of the PTAT reference" of the crossings study.
+The full grid of five process corners, both supplies and 0, 27 and 70 C, with matching at sf and fs, ran once on
+the extracted cell (``studies/crossings/ptat.run``, "Crossings of the PTAT reference" in the crossings study). No
+point misses a limit there. Line is largest at ss and 70 C (0.155 %), vref least at sf, 70 C and 1.62 V (0.439 V),
+and matching comes to 0.0199 at sf, 0 C and 1.62 V, with almost no room under 0.02.
 
 The ptat row passes in simulation only. The body of every res_xhigh_po segment is an equation in the kit's model,
 and ngspice drops the tc1 and tc2 that the model gives it, so the simulated serpentine stays at 11.10 MΩ from 0 to
