@@ -5,7 +5,13 @@ DESIGNS = designs/primitives.toml designs/sizes.toml designs/hpf.toml designs/re
 CONFIGS = primitives hpf relax ptat
 SIGNOFF_RUNS = $(CONFIGS:%=signoff-%)
 
-.PHONY: all views test datasheet clean $(SIGNOFF_RUNS)
+# Sign-off runs that may go beside cargo test. The others wait for it, because its extraction cases write their
+# cells into build/ while a run of the same configuration would read them. The tests are compiled first, so that
+# a fault's copy of the project never takes target/ in the middle of a build.
+BESIDE_TESTS = relax ptat
+AFTER_TESTS = $(filter-out $(BESIDE_TESTS),$(CONFIGS))
+
+.PHONY: all views test cargo-test datasheet clean $(SIGNOFF_RUNS)
 
 all: views
 	@$(MAKE) --no-print-directory -j$(words $(CONFIGS)) $(SIGNOFF_RUNS)
@@ -17,8 +23,14 @@ views:
 
 test: views
 	$(FURL) rules $(DESIGNS:%=--design %) build/gds/*.gds
+	cargo test --release --locked --no-run
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j$(words x $(BESIDE_TESTS)) cargo-test $(BESIDE_TESTS:%=signoff-%) || status=1; \
+	$(MAKE) --no-print-directory -k -j$(words $(AFTER_TESTS)) $(AFTER_TESTS:%=signoff-%) || status=1; \
+	exit $$status
+
+cargo-test:
 	cargo test --release --locked
-	@$(MAKE) --no-print-directory -j$(words $(CONFIGS)) $(SIGNOFF_RUNS)
 
 # signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR
 $(SIGNOFF_RUNS): signoff-%:

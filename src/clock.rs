@@ -1,10 +1,10 @@
-//! Figures of the oscillator's benches, taken from the table that the deck writes with `wrdata` (one time
-//! column, vector names on the first line). `furl clock osc FOLDER` and `furl clock startup FOLDER` print
-//! them as `name = value` lines after each run.
+//! Figures of the oscillator's osc bench, taken from the table that its deck writes with `wrdata` (one time
+//! column, vector names on the first line). One power-up run gives the frequency, the currents and the
+//! periods to the first edge of clk, and `furl clock osc FOLDER` prints them as `name = value` lines.
 
 use std::path::Path;
 
-/// The table each deck writes, and the counts of periods that the osc deck writes beside it.
+/// The table the deck writes, and the counts of periods that it writes beside it.
 pub const DATA: &str = "clock.data";
 pub const PERIODS: &str = "clock.periods";
 
@@ -209,19 +209,17 @@ fn read(folder: &Path, name: &str) -> Result<String, String> {
     std::fs::read_to_string(&path).map_err(|e| format!("can't read {}: {e}", path.display()))
 }
 
-/// `furl clock osc|startup FOLDER`: the figures of one run, as `name = value` lines.
+/// `furl clock osc FOLDER`: the figures of one run, as `name = value` lines.
 pub fn command(bench: &str, folder: &Path) -> Result<String, String> {
-    let table = Table::parse(&read(folder, DATA)?).map_err(|e| format!("{}: {e}", folder.join(DATA).display()))?;
-    match bench {
-        "osc" => {
-            let periods = Periods::parse(&read(folder, PERIODS)?).map_err(|e| format!("{}: {e}", folder.join(PERIODS).display()))?;
-            let f = osc(&table, periods)?;
-            Ok(format!(
-                "freq_khz = {:.6}\nitotal_na = {:.6}\nivdd_na = {:.6}\nibias_na = {:.6}\nqvdd_fc = {:.3}\niquiet_na = {:.6}\nqswitch_fc = {:.3}\n",
-                f.freq_khz, f.itotal_na, f.ivdd_na, f.ibias_na, f.qvdd_fc, f.iquiet_na, f.qswitch_fc
-            ))
-        }
-        "startup" => Ok(format!("toggle_periods = {:.6}\n", startup(&table)?)),
-        other => Err(format!("unknown bench '{other}' (osc, startup)")),
+    if bench != "osc" {
+        return Err(format!("unknown bench '{bench}' (osc)"));
     }
+    let table = Table::parse(&read(folder, DATA)?).map_err(|e| format!("{}: {e}", folder.join(DATA).display()))?;
+    let periods = Periods::parse(&read(folder, PERIODS)?).map_err(|e| format!("{}: {e}", folder.join(PERIODS).display()))?;
+    let f = osc(&table, periods)?;
+    let toggle = startup(&table)?;
+    Ok(format!(
+        "freq_khz = {:.6}\nitotal_na = {:.6}\nivdd_na = {:.6}\nibias_na = {:.6}\nqvdd_fc = {:.3}\niquiet_na = {:.6}\nqswitch_fc = {:.3}\ntoggle_periods = {:.6}\n",
+        f.freq_khz, f.itotal_na, f.ivdd_na, f.ibias_na, f.qvdd_fc, f.iquiet_na, f.qswitch_fc, toggle
+    ))
 }

@@ -37,6 +37,7 @@ const CASES: &[harness::Case] = &[
     ("relax_startup_settling_limit", relax_startup_settling_limit),
     ("relax_startup_needs_a_period", relax_startup_needs_a_period),
     ("relax_clock_command", relax_clock_command),
+    ("relax_clock_command_edges_limit", relax_clock_command_edges_limit),
     ("relax_clock_command_refuses_missing", relax_clock_command_refuses_missing),
     ("relax_osc_schematic_against_study", relax_osc_schematic_against_study),
     ("relax_row_gate_reach", relax_row_gate_reach),
@@ -420,20 +421,34 @@ fn relax_clock_command() -> Result<(), String> {
     let run = clock_command(&["osc", dir.to_str().ok_or("path")?]);
     let out = String::from_utf8_lossy(&run.stdout).to_string();
     ensure(run.status.success(), || format!("furl clock osc failed: {}", String::from_utf8_lossy(&run.stderr)))?;
-    for name in ["freq_khz", "itotal_na", "ivdd_na", "ibias_na", "qvdd_fc", "iquiet_na", "qswitch_fc"] {
+    for name in ["freq_khz", "itotal_na", "ivdd_na", "ibias_na", "qvdd_fc", "iquiet_na", "qswitch_fc", "toggle_periods"] {
         let line = out.lines().find(|l| l.starts_with(&format!("{name} = "))).ok_or_else(|| format!("no {name} in {out}"))?;
         line[name.len() + 3..].parse::<f64>().map_err(|_| format!("unreadable: {line}"))?;
     }
-    ensure(out.contains("freq_khz = 10.000000"), || out.clone())?;
-    let run = clock_command(&["startup", dir.to_str().ok_or("path")?]);
-    ensure(run.status.success() && String::from_utf8_lossy(&run.stdout).starts_with("toggle_periods = 0.305"), || {
-        format!("furl clock startup: {} {}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr))
-    })
+    ensure(out.contains("freq_khz = 10.000000") && out.contains("toggle_periods = 0.305000"), || out.clone())?;
+
+    // the osc deck gives the start-up figure too, so the startup bench is gone
+    harness::refused("furl clock startup", &clock_command(&["startup", dir.to_str().ok_or("path")?]), "startup")
+}
+
+fn relax_clock_command_edges_limit() -> Result<(), String> {
+    // the fifth rise, which closes the measured periods, crosses half the supply at 430.5 us
+    let run_to = |end: f64| -> Result<std::process::Output, String> {
+        let dir = scratch(&format!("relax-clock-edges-{}", (end * 1e6).round()));
+        std::fs::write(dir.join(clock::DATA), Drawn::regular(5, end).table()).map_err(|e| e.to_string())?;
+        std::fs::write(dir.join(clock::PERIODS), "start 2 count 2\n").map_err(|e| e.to_string())?;
+        Ok(clock_command(&["osc", dir.to_str().ok_or("path")?]))
+    };
+    let run = run_to(440e-6)?;
+    let out = String::from_utf8_lossy(&run.stdout).to_string();
+    ensure(run.status.success(), || format!("five rises refused: {}", String::from_utf8_lossy(&run.stderr)))?;
+    ensure(out.contains("freq_khz = 10.000000") && out.contains("toggle_periods = 0.305000"), || out.clone())?;
+    harness::refused("furl clock osc", &run_to(430e-6)?, "clk rises 4 times")
 }
 
 fn relax_clock_command_refuses_missing() -> Result<(), String> {
     let dir = scratch("relax-clock-missing");
-    harness::refused("furl clock startup", &clock_command(&["startup", dir.to_str().ok_or("path")?]), clock::DATA)?;
+    harness::refused("furl clock osc", &clock_command(&["osc", dir.to_str().ok_or("path")?]), clock::DATA)?;
     std::fs::write(dir.join(clock::DATA), Drawn::regular(6, 600e-6).table()).map_err(|e| e.to_string())?;
     harness::refused("furl clock osc", &clock_command(&["osc", dir.to_str().ok_or("path")?]), clock::PERIODS)?;
     std::fs::write(dir.join(clock::PERIODS), "start 2 count\n").map_err(|e| e.to_string())?;
@@ -453,9 +468,12 @@ fn relax_osc_schematic_against_study() -> Result<(), String> {
     let deck = format!("{title}\n{}\n.include furl_relax_osc.spice\n.temp 27\n{}", calibrate::models(&kit, "tt"), body.replace("{vdd}", "1.8"));
     let dir = scratch("relax-osc-tt");
     std::fs::write(dir.join("furl_relax_osc.spice"), committed()?.netlist()).map_err(|e| e.to_string())?;
-    let log = calibrate::run(&[Job { folder: dir.clone(), deck }], 1).remove(0).map_err(|e| e.to_string())?;
-    ensure(log.contains("No. of Data Rows"), || "the transient did not run".into())?;
+    calibrate::run(&[Job { folder: dir.clone(), deck }], 1).remove(0).map_err(|e| e.to_string())?;
     let table = Table::parse(&std::fs::read_to_string(dir.join(clock::DATA)).map_err(|e| e.to_string())?)?;
+
+    // the deck halts the run at the rising edge that closes the measured periods, long before its 1.2 ms
+    let end = table.rows.last().map_or(0.0, |r| r[0]);
+    ensure(end < 0.6e-3, || format!("the run went on to {:.0} us", end * 1e6))?;
     let periods = Periods::parse(&std::fs::read_to_string(dir.join(clock::PERIODS)).map_err(|e| e.to_string())?)?;
     let f = clock::osc(&table, periods)?;
     println!("        tt 1.8 V 27 C: {:.3} kHz, {:.2} nA, {:.0} fC switching a period", f.freq_khz, f.itotal_na, f.qswitch_fc);

@@ -70,11 +70,11 @@ enum Command {
         #[arg(value_name = "LIMITS.toml")]
         limits: String,
     },
-    /// Print the figures of one run of the oscillator's osc or startup bench
+    /// Print the frequency, current and start-up figures of one run of the oscillator's osc bench
     // The bench stays free text and furl::clock::command refuses an unknown one, so the refusal is one line
     // on stderr like any other error of a run.
     Clock {
-        /// Bench that made the run: osc or startup
+        /// Bench that made the run: osc
         #[arg(value_name = "BENCH")]
         bench: String,
         /// Folder that holds the table the deck wrote

@@ -1,20 +1,0 @@
-* furl_relax_osc startup: clock periods from power-up to the first edge of clk, supply up in 1 us, 10 nA bias
-.option abstol=1e-16 gmin=1e-16 reltol=1e-4 method=gear klu
-xdut ibias clk vdd 0 furl_relax_osc
-vvdd vdd 0 pwl(0 0 1u {vdd})
-ib 0 bias_in 10n
-vbias bias_in ibias 0
-cload clk 0 20f
-.control
-set num_threads=1
-* Every node starts at 0 V. The startup row allows three periods to the first edge, and furl clock startup
-* measures the period from the two rising edges after it, so the run lasts six periods of the slowest clock
-* that the freq row allows (5 kHz).
-let periods = 6
-let tstop = periods / 5e3
-tran 0.1u $&tstop 0 0.2u uic
-set wr_singlescale
-set wr_vecnames
-wrdata clock.data v(clk) v(vdd)
-.endc
-.end

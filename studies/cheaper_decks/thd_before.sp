@@ -1,0 +1,20 @@
+* furl_hpf thd deck as it was before the cheaper deck, kept for the comparison: sixty periods at 50 us
+.option abstol=1e-16 gmin=1e-16 reltol=1e-5
+xdut in out ref vcm ibias vdd 0 furl_hpf
+vdd vdd 0 {vdd}
+vcm vcm 0 0.9
+ibias 0 ibias 10n
+vin in 0 dc 0 ac 1 sin(0 5m 50)
+.control
+set num_threads=1
+ac dec 200 0.01 1k
+meas ac gain_db find vdb(out) at=100
+let edge = gain_db - 3
+meas ac fc_hz when vdb(out)=edge
+* Starting the sine at minus the high-pass's phase leaves no exponential to settle.
+let phase = -180 / pi * atan(fc_hz / 50)
+alter @vin[sin] = [ 0 5m 50 0 0 $&phase ]
+tran 50u 1.2 0 50u
+wrdata thd.txt v(in) v(out)
+.endc
+.end

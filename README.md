@@ -21,7 +21,7 @@ it off. The relaxation oscillator `furl_relax_osc` is drawn whole from `designs/
 |---|---|
 | `make views` | builds the `furl` binary and writes `build/gds`, `build/spice` and `build/lef` for every cell in `designs/`, and `build/xschem` for the high-pass |
 | `make` | `make views`, then `signoff run` on each configuration in `signoff/`, side by side |
-| `make test` | `make views`, `furl rules` on every cell in `build/gds`, `cargo test`, then the same sign-off runs; fails when the rule fails or any run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR` |
+| `make test` | `make views`, `furl rules` on every cell in `build/gds`, then `cargo test` with the oscillator's and the PTAT reference's sign-off runs beside it, then the primitives' and the high-pass's runs side by side (those two read cells that the tests' extraction cases rewrite in `build/`); fails when the rule fails, a test fails or any run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR` |
 | `furl size designs/hpf.toml` | sizes the high-pass and prints its predicted figures against the specification's limits and our own aims |
 | `furl calibrate designs/hpf.toml` | writes `data/calibration.toml` from ngspice runs on the kit |
 | `furl ratio designs/primitives.toml designs/sizes.toml` | prints, for each mirror, every branch's current over the reference's as the kit's models give it, at tt 27 C and at its least and greatest over the corners and 0 to 70 C |
@@ -29,7 +29,7 @@ it off. The relaxation oscillator `furl_relax_osc` is drawn whole from `designs/
 | `furl rules --design designs/hpf.toml build/gds/furl_hpf.gds` | furl's own guard-ring rule on written GDS, with the descriptions that name its cells |
 | `furl measure sine\|thd\|ecg WAVE [FC]` | the figure of a high-pass bench from the waveform its deck wrote |
 | `make datasheet` | writes `doc/datasheet.rst` from the values of the last `signoff run signoff/hpf.toml` |
-| `furl clock osc FOLDER` | the figures of one run of the oscillator's osc bench, from the table that the deck wrote in FOLDER (`furl clock startup FOLDER` for the start-up bench) |
+| `furl clock osc FOLDER` | the figures of one run of the oscillator's osc bench (frequency, current, charge a period and the periods to the first edge of `clk`), from the table that the deck wrote in FOLDER |
 
 `furl build DESCRIPTION.toml --out FOLDER` checks the whole description before it draws anything, so a bad
 description gives one error that names the field and writes nothing. For the high-pass it sizes the description
