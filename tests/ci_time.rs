@@ -12,6 +12,7 @@ const CASES: &[harness::Case] = &[
     ("ci_time_one_stage_against_process_time", one_stage),
     ("ci_time_short_first", || two_stages("short_first", [0.4, 0.9])),
     ("ci_time_long_first", || two_stages("long_first", [0.9, 0.4])),
+    ("ci_time_signoff_checks", signoff_checks),
     ("ci_time_command_fails", command_fails),
     ("ci_time_command_missing", command_missing),
     ("ci_time_usage", usage),
@@ -79,6 +80,33 @@ fn two_stages(name: &str, seconds: [f64; 2]) -> Result<(), String> {
     ensure(output.status.success(), || format!("failed: {}", String::from_utf8_lossy(&output.stderr)))?;
     near(&rows, "test first", seconds[0])?;
     near(&rows, "test second", seconds[1])
+}
+
+/// A stand-in for the sign-off, started as its launcher starts it (python -c CODE HOME ARGS), that runs one tool
+/// in a check's folder and one in a planted fault's copy.
+fn signoff_checks() -> Result<(), String> {
+    let dir = scratch("ci_time_signoff");
+    let copy = PathBuf::from("/var/tmp").join(format!("signoff-ci-time-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&copy);
+    for folder in [dir.join("build/signoff/demo/spec/tt"), copy.clone()] {
+        std::fs::create_dir_all(&folder).map_err(|e| e.to_string())?;
+    }
+    let spin = |seconds: f64| format!("import time\nwhile time.process_time() < {seconds}: pass");
+    let fault = format!("# signoff.cli\n{}", spin(0.3));
+    let out = dir.join("build/signoff/demo/faults/planted/run").display().to_string();
+    let code = format!(
+        "# signoff.cli\nimport subprocess, sys\n\
+         subprocess.run(['python3', '-c', {spec:?}], cwd='build/signoff/demo/spec/tt', check=True)\n\
+         subprocess.run([sys.executable, '-c', {fault:?}, 'home', 'run', 'x.toml', '--out', {out:?}], cwd={copy:?}, check=True)\n",
+        spec = spin(0.6),
+        copy = copy.display().to_string(),
+    );
+    let result = measure(&dir, &["python3", "-c", &code, "home", "run", "signoff/demo.toml"]);
+    let _ = std::fs::remove_dir_all(&copy);
+    let (output, rows) = result?;
+    ensure(output.status.success(), || format!("failed: {}", String::from_utf8_lossy(&output.stderr)))?;
+    near(&rows, "signoff demo spec", 0.6)?;
+    near(&rows, "fault planted", 0.3)
 }
 
 fn command_fails() -> Result<(), String> {

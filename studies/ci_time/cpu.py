@@ -39,6 +39,14 @@ def label(argv, cwd, outer):
     """The stage that a process starts, or None when it stays in its parent's. outer is the stage it is in."""
     if not argv or (outer or "").startswith(("test ", "fault ")) or "clean check" in (outer or ""):
         return None
+    # the sign-off's launcher runs python -c CODE HOME ARGS, and other scripts run as python SCRIPT ARGS
+    if os.path.basename(argv[0]).startswith("python"):
+        if "-c" in argv[:-1]:
+            code = argv.index("-c") + 1
+            argv = (["signoff"] + argv[code + 2:]) if "signoff.cli" in argv[code] else argv[code:]
+        else:
+            script = next((k for k, word in enumerate(argv) if k > 0 and not word.startswith("-")), None)
+            argv = argv[script:] if script is not None else argv
     tool = os.path.basename(argv[0])
     words = argv[1:]
     if tool == "signoff" and words[:1] == ["run"] and "--out" in words:
