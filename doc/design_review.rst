@@ -530,3 +530,59 @@ commit f2a9980 unless the row says otherwise.
        kit's resistors.
      - The study "PTAT current against its devices", section "Temperature ratio".
      - open, in ``signoff/pending`` with its best figure of 1.48 by hand.
+
+The CI budget
+-------------
+
+The second release's plan went through a review of its CI budget, B4-1 to B4-5, which counted each
+configuration's runs against CPU per run. The budget is 108 CPU-minutes of user plus sys time, of which the first
+release may take 40.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 24 16 16
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - B4-1
+     - serious
+     - The first release's sign-off simulations alone were about 66 CPU-minutes, and the build, ``cargo test``,
+       DRC, LVS, extraction and the fault rebuilds were untimed.
+     - Time every stage as user plus sys, then cut the largest. The thd deck runs 45 periods at a 200 µs step,
+       and the oscillator's osc and startup decks are one power-up deck that ends once its edges are in.
+     - The README's CI table; the study "Cheaper CI decks".
+     - met: the whole CI run took 33.2 CPU-minutes on commit 627c5e3 (the README's CI table), against 56.4
+       on commit b8d3b8b. The thd deck's four tt runs take 20 % of their earlier CPU and the oscillator's one deck 24 % of
+       the two. The oscillator's frequency misses the study's 0.2 % bound against the earlier deck at one point of
+       twenty (-0.26 % at ff, 70 C, 1.62 V), where that deck is itself 0.54 % off its reltol 1e-5 rerun.
+   * - B4-2
+     - serious
+     - The channel's trim search at six corners over all 32 codes is 192 sweeps, and with its other rows about
+       19 CPU-minutes against its share of 15.
+     - Bisection and the two neighbours at every corner but tt, a 0.2 to 5 Hz sweep plus 100 Hz, and the cheaper
+       thd deck.
+     - The channel's CPU figure.
+     - open: the channel is not built yet.
+   * - B4-3
+     - serious
+     - The ring's osc, supply and start-up rows at six corners are 24 transients, 15.4 CPU-minutes at the
+       oscillator's old cost against a share of 8.
+     - The ring's decks end once their edges are in, as the oscillator's one deck now does.
+     - The ring's CPU figure.
+     - open: the ring is not built yet.
+   * - B4-4
+     - serious
+     - 120 CPU-minutes is not 60 minutes on two cores: the measured run kept 1.80 cores busy.
+     - Budget 108 CPU-minutes, and start the sign-off runs that need only the views beside ``cargo test``.
+     - The README's CI table, use of the two cores.
+     - met: the same run used the two cores 90 % (1,989.6 CPU-seconds over 18 min 23 s of wall).
+   * - B4-5
+     - minor
+     - The README's CI table (35 min 42 s on two cores) could not describe the run it named.
+     - Replace it with a table of stages measured on a quiet machine.
+     - The README's CI table.
+     - met: the README's table gives every stage of that run.

@@ -82,23 +82,29 @@ fn two_stages(name: &str, seconds: [f64; 2]) -> Result<(), String> {
     near(&rows, "test second", seconds[1])
 }
 
-/// A stand-in for the sign-off, started as its launcher starts it (python -c CODE HOME ARGS), that runs one tool
-/// in a check's folder and one in a planted fault's copy.
+/// A stand-in for the sign-off, started as its launcher starts it (python -c CODE HOME ARGS). It runs one tool in
+/// a check's folder, one planted fault's check as a script that a shell execs after a pause, and a second fault's
+/// command in a copy with its output to that fault's log.
 fn signoff_checks() -> Result<(), String> {
     let dir = scratch("ci_time_signoff");
     let copy = PathBuf::from("/var/tmp").join(format!("signoff-ci-time-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&copy);
-    for folder in [dir.join("build/signoff/demo/spec/tt"), copy.clone()] {
+    for folder in [dir.join("build/signoff/demo/spec/tt"), dir.join("build/signoff/demo/faults/command"), copy.clone()] {
         std::fs::create_dir_all(&folder).map_err(|e| e.to_string())?;
     }
     let spin = |seconds: f64| format!("import time\nwhile time.process_time() < {seconds}: pass");
-    let fault = format!("# signoff.cli\n{}", spin(0.3));
+    let script = dir.join("signoff");
+    std::fs::write(&script, spin(0.4)).map_err(|e| e.to_string())?;
     let out = dir.join("build/signoff/demo/faults/planted/run").display().to_string();
+    let exec = format!("sleep 0.3; exec python3 {} run x.toml --out {out}", script.display());
+    let log = dir.join("build/signoff/demo/faults/command/command.log").display().to_string();
     let code = format!(
-        "# signoff.cli\nimport subprocess, sys\n\
+        "# signoff.cli\nimport subprocess\n\
          subprocess.run(['python3', '-c', {spec:?}], cwd='build/signoff/demo/spec/tt', check=True)\n\
-         subprocess.run([sys.executable, '-c', {fault:?}, 'home', 'run', 'x.toml', '--out', {out:?}], cwd={copy:?}, check=True)\n",
+         subprocess.run(['sh', '-c', {exec:?}], cwd={copy:?}, check=True)\n\
+         subprocess.run(['python3', '-c', {command:?}], cwd={copy:?}, stdout=open({log:?}, 'w'), check=True)\n",
         spec = spin(0.6),
+        command = spin(0.8),
         copy = copy.display().to_string(),
     );
     let result = measure(&dir, &["python3", "-c", &code, "home", "run", "signoff/demo.toml"]);
@@ -106,7 +112,8 @@ fn signoff_checks() -> Result<(), String> {
     let (output, rows) = result?;
     ensure(output.status.success(), || format!("failed: {}", String::from_utf8_lossy(&output.stderr)))?;
     near(&rows, "signoff demo spec", 0.6)?;
-    near(&rows, "fault planted", 0.3)
+    near(&rows, "fault planted", 0.4)?;
+    near(&rows, "fault command", 0.8)
 }
 
 fn command_fails() -> Result<(), String> {

@@ -21,7 +21,7 @@ let low = supply[3] / 4
 let high = supply[3] * 3 / 4
 
 * The maximum step stays at 0.2 us. In the study "Cheaper CI decks", 0.5 us at reltol 1e-4 moved the frequency
-* by up to 1.4 % at tt, and reltol 1e-5 took about 13 s of CPU a run at any step from 0.2 to 1 us against 8.5 s.
+* by up to 1.4 % at tt, and reltol 1e-5 cost 14 to 60 % more CPU at steps of 0.2 to 1 us.
 stop when v(clk) lt $&low when time gt 2u
 tran 0.1u $&tstop 0 0.2u uic
 

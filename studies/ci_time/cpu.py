@@ -24,19 +24,27 @@ TICK = os.sysconf("SC_CLK_TCK")
 def read_stat(pid):
     with open(f"/proc/{pid}/stat") as stream:
         text = stream.read()
+    comm = text[text.index("(") + 1:text.rindex(")")]
     fields = text[text.rindex(")") + 2:].split()
     # fields[0] is field 3 of proc(5)
-    return int(fields[1]), int(fields[19]), sum(int(value) for value in fields[11:15]) / TICK
+    return int(fields[1]), int(fields[19]), sum(int(value) for value in fields[11:15]) / TICK, comm
 
 
 def describe(pid):
+    """argv, the working folder, and where standard output goes (a tool's log names its fault)."""
     with open(f"/proc/{pid}/cmdline", "rb") as stream:
         argv = [word.decode(errors="replace") for word in stream.read().split(b"\0") if word]
-    return argv, os.readlink(f"/proc/{pid}/cwd")
+    try:
+        output = os.readlink(f"/proc/{pid}/fd/1")
+    except OSError:
+        output = ""
+    return argv, os.readlink(f"/proc/{pid}/cwd") + "\0" + output
 
 
 def label(argv, cwd, outer):
-    """The stage that a process starts, or None when it stays in its parent's. outer is the stage it is in."""
+    """The stage that a process starts, or None when it stays in its parent's. outer is the stage it is in, and cwd
+    carries the process's standard output after a NUL."""
+    cwd, _, output = cwd.partition("\0")
     if not argv or (outer or "").startswith(("test ", "fault ")) or "clean check" in (outer or ""):
         return None
     # the sign-off's launcher runs python -c CODE HOME ARGS, and other scripts run as python SCRIPT ARGS
@@ -55,7 +63,9 @@ def label(argv, cwd, outer):
             config, fault = inner.groups()
             return f"signoff {config} faults, clean check" if fault.startswith("clean") else "fault " + fault
     if cwd.startswith("/var/tmp/signoff-"):
-        return None
+        # a patch, a build or a command in a fault's copy writes to that fault's log
+        found = re.search(r"/build/signoff/[^/]+/faults/([^/]+)/[^/]+$", output)
+        return "fault " + found.group(1) if found and not (outer or "").startswith("fault ") else None
     if (outer or "").startswith("signoff "):
         found = re.search(r"/build/signoff/[^/]+/([^/]+)", cwd)
         return f"{outer.split()[0]} {outer.split()[1]} {found.group(1)}" if found else None
@@ -82,8 +92,9 @@ def stages(seen, whole):
         inside[key] = names[key] or outer
 
     # a fault's patch and build run in the copy that its check runs in
-    copies = {seen[key][2]: names[key] for key in seen if (names[key] or "").startswith("fault ")}
+    copies = {seen[key][2].partition("\0")[0]: names[key] for key in seen if (names[key] or "").startswith("fault ")}
     for key, (parent, argv, cwd, _) in seen.items():
+        cwd = cwd.partition("\0")[0]
         if names[key] is None and (inside.get(parent) or "").startswith("signoff ") and cwd in copies:
             names[key] = copies[cwd]
 
@@ -108,23 +119,27 @@ def main(argv):
     out, command = argv[1], argv[3:]
     start = time.monotonic()
     child = subprocess.Popen(command)
-    seen, latest = {}, {}
+    seen, latest, comms = {}, {}, {}
     while child.poll() is None:
         for name in os.listdir("/proc"):
             if not name.isdigit():
                 continue
             pid = int(name)
             try:
-                ppid, started, cpu = read_stat(pid)
+                ppid, started, cpu, comm = read_stat(pid)
                 key = (pid, started)
                 if key not in seen:
                     if pid != child.pid and ppid not in latest:
                         continue
                     words, cwd = describe(pid)
                     seen[key] = [latest.get(ppid), words, cwd, cpu]
-                    latest[pid] = key
+                    latest[pid], comms[key] = key, comm
                 else:
                     seen[key][3] = cpu
+                    # a shell script that execs its tool keeps its pid and start
+                    if comms[key] != comm:
+                        seen[key][1], seen[key][2] = describe(pid)
+                        comms[key] = comm
             except (FileNotFoundError, ProcessLookupError, PermissionError):
                 continue
         time.sleep(POLL)

@@ -290,19 +290,35 @@ reads the kit's two KLayout decks and its Magic technology file and refuses to d
 
 ## CI time
 
-Wall time of `.ci/run` on a clean clone with an empty HOME (so cargo fetches every crate), with our own processes
-held to two cores by `taskset -c 0,1` on this 8-core machine.
+CPU time (user plus sys) of each stage of `.ci/run`, from one run on a clean clone of commit 627c5e3 with an empty
+HOME, our processes held to two cores by `taskset -c 0,1` and nothing else running on the 8-core machine. The meter
+`studies/ci_time/cpu.py` ran on an eighth core beside it (`taskset -c 7 python3 studies/ci_time/cpu.py OUT --
+taskset -c 0,1 .ci/run`). It reads each process's time from `/proc` every 0.1 s and gives a stage the time of the
+processes it started, and the whole from the kernel's count of reaped children.
 
-| run | 2 cores |
+| stage | CPU s |
 |---|---|
-| `.ci/run`, whole | 35 min 42 s |
-| `signoff run signoff/primitives.toml`, its slowest check (pex, 33 cells) | 98 s |
-| `signoff run signoff/hpf.toml`, its spec check (about 360 ngspice runs) and its nine faults | 1,275 s and 320 s |
-| `signoff run signoff/relax.toml`, its spec check (40 transient runs) | 1,105 s |
+| `cargo build` (fetch and compile) | 77.8 |
+| `furl build`, every view | 2.6 |
+| `furl rules` | 1.3 |
+| `cargo test`, compiling the test binaries | 48.7 |
+| tests `size`, `benches`, `furl`, `rules`, `veriloga`, `xschem` | 199.5, 61.1, 60.1, 45.1, 29.1, 12.9 |
+| tests `ci_time`, `ptat`, `place`, `relax` | 5.3, 4.0, 3.5, 1.0 |
+| sign-off of the high-pass: spec, extraction and LVS, DRC | 368.8, 6.3, 7.5 |
+| its faults `tap_moved`, `mim_quarter_fc`, `metal_spacing`, `follower_short`, `mim_quarter_lvs`, `noise_nan`, `noise_missing` | 68.2, 68.1, 48.8, 43.6, 41.1, 28.5, 28.8 |
+| the run itself, with the faults `ring_deleted` and `nwell_ring_deleted` | 124.0 |
+| sign-off of the oscillator: spec, extraction and LVS, DRC, the run itself | 193.5, 1.9, 5.3, 3.7 |
+| sign-off of the PTAT reference: spec, extraction and LVS, DRC | 119.9, 0.8, 6.8 |
+| its faults `ptat_startup_cut`, `ptat_r_half` | 77.3, 54.0 |
+| the run itself, with the fault `ptat_ratio_one` | 62.4 |
+| sign-off of the primitives: extraction and LVS, DRC, spec, the run itself | 23.2, 18.0, 3.6, 12.3 |
+| processes too short for the meter, and `.ci/run` and `make` themselves | 21.6 |
+| whole | 1,989.6 (33.2 CPU-min) |
+| wall | 18 min 23 s |
+| use of the two cores (CPU over twice the wall) | 90 % |
 
-These are from the clean-clone run of `.ci/run` on commit 876f939, made while helpers' simulations ran on four of
-the other cores. The relaxation oscillator's planted fault `osc_freq_nan` runs only with `--release` (about 11
-minutes on two cores) and is not in these figures. The rest is the build and `cargo test`, whose sizing and bench
-cases run about 70 ngspice decks and three extractions (`bench_noise_variant_extracted` builds the variant high-pass
-and runs `signoff sim` twice on it). The three sign-off runs go side by side on the two cores, so each takes longer
-than it would alone and the whole is less than their sum.
+`make test` compiles the tests, then runs `cargo test` with the oscillator's and the PTAT reference's sign-off runs
+beside it, and then the primitives' and the high-pass's side by side, so both cores stay busy. In this run the
+meter did not yet follow a process that a shell script turns into another by `exec`, or a fault that is a command,
+so `ptat_ratio_one`, `ring_deleted` and `nwell_ring_deleted` are counted in their run's own row. The relaxation
+oscillator's planted fault `osc_freq_nan` runs only with `--release` and is not in these figures.
