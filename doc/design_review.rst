@@ -556,9 +556,10 @@ release may take 40.
        and the oscillator's osc and startup decks are one power-up deck that ends once its edges are in.
      - The README's CI table; the study "Cheaper CI decks".
      - met: the whole CI run took 33.2 CPU-minutes on commit 627c5e3 (the README's CI table), against 56.4
-       on commit b8d3b8b. The thd deck's four tt runs take 20 % of their earlier CPU and the oscillator's one deck 24 % of
-       the two. The oscillator's frequency misses the study's 0.2 % bound against the earlier deck at one point of
-       twenty (-0.26 % at ff, 70 C, 1.62 V), where that deck is itself 0.54 % off its reltol 1e-5 rerun.
+       on commit b8d3b8b. The thd deck's four tt runs take 20 % of their earlier CPU and the oscillator's one
+       deck 24 % of the two. The oscillator's frequency misses the study's 0.2 % bound against the earlier deck
+       at one point of twenty (-0.26 % at ff, 70 C, 1.62 V), where that deck is itself 0.54 % off its reltol
+       1e-5 rerun.
    * - B4-2
      - serious
      - The channel's trim search at six corners over all 32 codes is 192 sweeps, and with its other rows about
