@@ -135,3 +135,7 @@ ramp gives compliance within 1 % of its value from a dc sweep whose every point 
 against 0.0650 % at ff, 1.98 V, 70 C, the largest difference), and line over 0.123 to 0.146 %, where an op of its
 own at each supply gave 0.124 to 0.146 % (``signoff sim signoff/ptat.toml comp`` and ``line``, run with each
 version of the decks).
+
+In CI the cell's sign-off run and its three faults took 321 CPU-seconds (5.4 minutes) against its share of 6, in
+the run of ``.ci/run`` on commit 627c5e3 that the README's CI table gives: 120 s of spec, 77 and 54 s for
+``ptat_startup_cut`` and ``ptat_r_half``, and 70 s for the rest of the run with ``ptat_ratio_one``.
