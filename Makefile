@@ -1,14 +1,14 @@
 # Views from the descriptions, then one sign-off run a configuration, side by side
 
 FURL = target/release/furl
-DESIGNS = designs/primitives.toml designs/sizes.toml designs/hpf.toml designs/relax.toml designs/ptat.toml
-CONFIGS = primitives hpf relax ptat
+DESIGNS = designs/primitives.toml designs/sizes.toml designs/hpf.toml designs/relax.toml designs/ptat.toml designs/cmamp.toml
+CONFIGS = primitives hpf relax ptat cmamp
 SIGNOFF_RUNS = $(CONFIGS:%=signoff-%)
 
 # Sign-off runs that may go beside cargo test. The others wait for it, because its extraction cases write their
 # cells into build/ while a run of the same configuration would read them. The tests are compiled first, so that
 # a fault's copy of the project never takes target/ in the middle of a build.
-BESIDE_TESTS = relax ptat
+BESIDE_TESTS = relax ptat cmamp
 AFTER_TESTS = $(filter-out $(BESIDE_TESTS),$(CONFIGS))
 
 .PHONY: all views test cargo-test datasheet clean $(SIGNOFF_RUNS)

@@ -132,6 +132,12 @@ fn build(files: &[PathBuf], out: &Path) -> Result<(), String> {
             cells.push(ptat.layout());
             continue;
         }
+        if is_cmamp(file) {
+            let amp = furl::cells::cmamp::load(file).map_err(|e| e.to_string())?;
+            claim(&amp.name)?;
+            cells.push(amp.layout());
+            continue;
+        }
         if is_relax(file) {
             let relax = furl::cells::relax::load(file).map_err(|e| e.to_string())?;
             claim(&relax.name)?;
@@ -158,6 +164,10 @@ fn is_hpf(file: &Path) -> bool {
 
 fn is_ptat(file: &Path) -> bool {
     std::fs::read_to_string(file).map(|t| furl::cells::ptat::is_ptat(&t)).unwrap_or(false)
+}
+
+fn is_cmamp(file: &Path) -> bool {
+    std::fs::read_to_string(file).map(|t| furl::cells::cmamp::is_cmamp(&t)).unwrap_or(false)
 }
 
 fn is_relax(file: &Path) -> bool {

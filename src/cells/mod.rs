@@ -1,3 +1,4 @@
+pub mod cmamp;
 pub mod floorplan;
 pub mod hpf;
 pub mod ptat;
@@ -26,6 +27,10 @@ pub fn described(path: &Path) -> Result<Vec<Described>> {
     if ptat::is_ptat(&text) {
         let ptat = ptat::parse(&file, &text)?;
         return Ok(vec![Described { name: ptat.name, core_ring: false }]);
+    }
+    if cmamp::is_cmamp(&text) {
+        let amp = cmamp::parse(&file, &text)?;
+        return Ok(vec![Described { name: amp.name, core_ring: false }]);
     }
     if relax::is_relax(&text) {
         let relax = relax::parse(&file, &text)?;

@@ -60,7 +60,7 @@ pub fn judge(results: &[(&str, Result<(), String>)], misses: &BTreeMap<String, S
 
 /// Test binaries whose cases all start with one of these prefixes own the misses that start with it;
 /// every other miss belongs to the binary whose cases have no such prefix.
-pub const PREFIXES: &[&str] = &["size_", "rules_", "bench_", "xschem_", "va_", "relax_", "place_", "ptat_", "ci_time_"];
+pub const PREFIXES: &[&str] = &["size_", "rules_", "bench_", "xschem_", "va_", "relax_", "place_", "ptat_", "ci_time_", "cmamp_"];
 
 /// The misses that the binary running `cases` judges.
 pub fn owned(misses: BTreeMap<String, String>, cases: &[&str]) -> BTreeMap<String, String> {

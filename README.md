@@ -160,6 +160,17 @@ body. With the kit's own coefficient the ratio is 1.48 against the 1.31 limit, a
 `signoff/pending`. `doc/ptat.rst` explains the loop, the start-up and the pins and gives the measured table, and
 `cargo test --release --test ptat` holds the description's refusals, the device counts, the pins and the area.
 
+## The common-mode op-amp
+
+`furl_cm_opamp` holds the replica follower's source at `vref` by driving `vcm`, the followers' gate line. It is a
+telescopic OTA in weak inversion from a 12.5 nA tail: an lvt nfet pair, lvt nfet cascodes, lvt pfet strings under
+lvt pfet cascodes, and a 2.5 pF MiM on `vcm` in series with two triode bias units. `designs/cmamp.toml` describes
+it, and `signoff run signoff/cmamp.toml` runs four benches under `benches/cmamp/` on the extracted cell around a
+replica follower, at the six corners of the short form, and plants the fault `opamp_comp_cut`. Every row is met but
+the area, 10,957 µm² against 8,000, which stays in `signoff/pending`. `doc/cm_opamp.rst` gives the pins and the
+measured table, and `cargo test --release --test cmamp` holds the description's refusals, the device counts and the
+pins.
+
 ## Macro views
 
 Both blocks are meant to be placed as macros in a digital top level, so their LEFs keep a router out of them. Each
@@ -282,7 +293,7 @@ semicolon that LEF does not have and that its own reader refuses, so furl writes
 | `studies/` | decks run outside CI with `studies/run DECK.sp`, the margin study of the high-pass, and their notes |
 | `xschem/` | the high-pass's xschem symbol, its testbench schematic and an `xschemrc` that adds the folder to the kit's setup |
 | `veriloga/` | `furl_hpf.va`, the behavioural model of the high-pass for OpenVAF |
-| `doc/` | the design review table, the MiM array's capacitance check, the high-pass layout and its datasheet, and the PTAT reference |
+| `doc/` | the design review table, the MiM array's capacitance check, the high-pass layout and its datasheet, the PTAT reference and the common-mode op-amp |
 | `lef/` | the committed LEFs of the high-pass and the oscillator |
 
 The rule values that the generators draw to are in `src/tech/sky130.rs`, each under the kit's rule name. `Kit::open`
