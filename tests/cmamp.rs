@@ -7,8 +7,7 @@ use harness::{ensure, scratch};
 use furl::cell::{Cell, PinUse};
 use furl::cells::cmamp::{self, CmAmp, PORTS};
 use furl::tech::Layer;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::PathBuf;
 
 /// The specification's area row, um²
 const AREA_LIMIT_UM2: i64 = 8000;
@@ -120,13 +119,10 @@ fn area() -> Result<(), String> {
     ensure(edge.area() <= AREA_LIMIT_UM2 * 1_000_000, || format!("{w} x {h} um is {} um², over {AREA_LIMIT_UM2} um²", edge.area() / 1_000_000))
 }
 
-fn run_build(description: &Path, out: &Path) -> std::process::Output {
-    Command::new(env!("CARGO_BIN_EXE_furl")).arg("build").arg(description).arg("--out").arg(out).output().expect("furl runs")
-}
 
 fn build_writes_views() -> Result<(), String> {
     let out = scratch("cmamp-views");
-    let run = run_build(&root().join("designs/cmamp.toml"), &out);
+    let run = harness::run_build(&root().join("designs/cmamp.toml"), &out);
     ensure(run.status.success(), || format!("furl build failed: {}", String::from_utf8_lossy(&run.stderr)))?;
     for view in ["gds/furl_cm_opamp.gds", "spice/furl_cm_opamp.spice", "lef/furl_cm_opamp.lef"] {
         ensure(out.join(view).is_file(), || format!("{view} not written"))?;
@@ -136,15 +132,7 @@ fn build_writes_views() -> Result<(), String> {
 }
 
 fn bad(name: &str, from: &str, to: &str, field: &str) -> Result<(), String> {
-    let text = description();
-    ensure(text.contains(from), || format!("designs/cmamp.toml holds no '{from}'"))?;
-    let dir = scratch(&format!("cmamp-bad-{name}"));
-    let file = dir.join("bad.toml");
-    std::fs::write(&file, text.replacen(from, to, 1)).map_err(|e| e.to_string())?;
-    let out = dir.join("out");
-    std::fs::create_dir_all(&out).map_err(|e| e.to_string())?;
-    harness::refused("furl build", &run_build(&file, &out), field)?;
-    harness::left_empty(&out)
+    harness::bad_description("designs/cmamp.toml", &format!("cmamp-bad-{name}"), from, to, field)
 }
 
 /// With the kit's nominal 2 fF/um² and 0.15 um of dw, four MiM units of 24.8 um come to 4.98 pF and of 24.9 um

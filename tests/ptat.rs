@@ -5,8 +5,7 @@ use furl::cells::ptat::{self, Ptat, PORTS};
 use furl::tech::Layer;
 use harness::{ensure, scratch};
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::PathBuf;
 
 const CASES: &[harness::Case] = &[
     ("ptat_loads", ptat_loads),
@@ -70,9 +69,6 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-fn description() -> String {
-    std::fs::read_to_string(root().join("designs/ptat.toml")).expect("designs/ptat.toml")
-}
 
 fn committed() -> Result<Ptat, String> {
     ptat::load(&root().join("designs/ptat.toml")).map_err(|e| e.to_string())
@@ -198,13 +194,10 @@ fn ptat_area() -> Result<(), String> {
     ensure(edge.area() <= AREA_AIM_UM2 * 1_000_000, || format!("{w} x {h} um is {area} um², over {AREA_AIM_UM2} um²"))
 }
 
-fn run_build(description: &Path, out: &Path) -> std::process::Output {
-    Command::new(env!("CARGO_BIN_EXE_furl")).arg("build").arg(description).arg("--out").arg(out).output().expect("furl runs")
-}
 
 fn ptat_build_writes_views() -> Result<(), String> {
     let out = scratch("ptat-views");
-    let run = run_build(&root().join("designs/ptat.toml"), &out);
+    let run = harness::run_build(&root().join("designs/ptat.toml"), &out);
     ensure(run.status.success(), || format!("furl build failed: {}", String::from_utf8_lossy(&run.stderr)))?;
     for view in ["gds/furl_ptat.gds", "spice/furl_ptat.spice", "lef/furl_ptat.lef"] {
         ensure(out.join(view).is_file(), || format!("{view} not written"))?;
@@ -214,13 +207,5 @@ fn ptat_build_writes_views() -> Result<(), String> {
 }
 
 fn bad(name: &str, from: &str, to: &str, field: &str) -> Result<(), String> {
-    let text = description();
-    ensure(text.contains(from), || format!("designs/ptat.toml holds no '{from}'"))?;
-    let dir = scratch(&format!("ptat-bad-{name}"));
-    let file = dir.join("bad.toml");
-    std::fs::write(&file, text.replacen(from, to, 1)).map_err(|e| e.to_string())?;
-    let out = dir.join("out");
-    std::fs::create_dir_all(&out).map_err(|e| e.to_string())?;
-    harness::refused("furl build", &run_build(&file, &out), field)?;
-    harness::left_empty(&out)
+    harness::bad_description("designs/ptat.toml", &format!("ptat-bad-{name}"), from, to, field)
 }

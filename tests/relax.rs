@@ -7,7 +7,7 @@ use furl::clock::{self, Periods, Table};
 use furl::tech::Layer;
 use harness::{ensure, scratch};
 use std::collections::BTreeSet;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::Command;
 
 const CASES: &[harness::Case] = &[
@@ -51,9 +51,6 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-fn description() -> String {
-    std::fs::read_to_string(root().join("designs/relax.toml")).expect("designs/relax.toml")
-}
 
 fn committed() -> Result<Relax, String> {
     relax::load(&root().join("designs/relax.toml")).map_err(|e| e.to_string())
@@ -160,13 +157,10 @@ fn relax_columns_apart() -> Result<(), String> {
     ensure(xs[xs.len() - 3].0 > x_right, || "ramp is not right of the rows".into())
 }
 
-fn run_build(description: &Path, out: &Path) -> std::process::Output {
-    Command::new(env!("CARGO_BIN_EXE_furl")).arg("build").arg(description).arg("--out").arg(out).output().expect("furl runs")
-}
 
 fn relax_build_writes_views() -> Result<(), String> {
     let out = scratch("relax-views");
-    let run = run_build(&root().join("designs/relax.toml"), &out);
+    let run = harness::run_build(&root().join("designs/relax.toml"), &out);
     ensure(run.status.success(), || format!("furl build failed: {}", String::from_utf8_lossy(&run.stderr)))?;
     for view in ["gds/furl_relax_osc.gds", "spice/furl_relax_osc.spice", "lef/furl_relax_osc.lef"] {
         ensure(out.join(view).is_file(), || format!("{view} not written"))?;
@@ -176,15 +170,7 @@ fn relax_build_writes_views() -> Result<(), String> {
 }
 
 fn bad(name: &str, from: &str, to: &str, field: &str) -> Result<(), String> {
-    let text = description();
-    ensure(text.contains(from), || format!("designs/relax.toml holds no '{from}'"))?;
-    let dir = scratch(&format!("relax-bad-{name}"));
-    let file = dir.join("bad.toml");
-    std::fs::write(&file, text.replacen(from, to, 1)).map_err(|e| e.to_string())?;
-    let out = dir.join("out");
-    std::fs::create_dir_all(&out).map_err(|e| e.to_string())?;
-    harness::refused("furl build", &run_build(&file, &out), field)?;
-    harness::left_empty(&out)
+    harness::bad_description("designs/relax.toml", &format!("relax-bad-{name}"), from, to, field)
 }
 
 // the bench's figures on drawn waveforms

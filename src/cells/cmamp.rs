@@ -7,7 +7,7 @@
 //! is within the latch-up distance of a tap, the MiM to their right, and the PMOS rows in n-well rings above.
 //! Nets between the blocks run on met3 columns right of the rows.
 
-use crate::cell::{Cell, PinUse};
+use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geom::Rect;
 use crate::prim::mim::{self, Mim};
@@ -166,7 +166,7 @@ impl CmAmp {
 
     /// Right end of the widest row of both blocks, in the rows' own frame.
     fn rows_right(&self) -> i64 {
-        self.nmos_rows().iter().chain(self.pmos_rows().iter()).map(|r| row_length(r)).max().expect("rows")
+        self.nmos_rows().iter().chain(self.pmos_rows().iter()).map(|r| row::length(r)).max().expect("rows")
     }
 
     /// The x of every zone column, in the frame that both blocks' rows start from.
@@ -274,29 +274,9 @@ impl CmAmp {
         landings.entry("vcm").or_default().push(y_bot);
 
         // columns; a pin column runs on to a via3 just clear of its pin's stub
-        let edge = cell.bbox().expect("cell has shapes");
-        let mut pins = BTreeMap::new();
-        for (net, ys) in &landings {
-            let x = columns[net];
-            let (mut low, mut high) = (ys.iter().min().expect("landed") - half3, ys.iter().max().expect("landed") + half3);
-            if PORTS.contains(net) {
-                let y = if BOTTOM_PINS.contains(net) { edge.y0 + route::PIN_CLEAR } else { edge.y1 - route::PIN_CLEAR };
-                (low, high) = (low.min(y - half3), high.max(y + half3));
-                pins.insert(net.to_string(), route::met4_edge_pin(&mut cell, &edge, x, y));
-            }
-            cell.add(Layer::Met3, Rect::at(x - half3, low, x + half3, high));
-        }
+        let pins = super::columns_and_pins(&mut cell, &columns, &landings, &PORTS, &BOTTOM_PINS);
 
-        for net in PORTS {
-            let use_ = match net {
-                "vdd" => PinUse::Power,
-                "vss" => PinUse::Ground,
-                _ => PinUse::Signal,
-            };
-            cell.pin(net, Layer::Met4, pins[net], use_);
-        }
-        cell.set_directions(&super::directions(&PINS)).expect("the pin table directs every signal port");
-        cell.normalise();
+        super::finish_pins(&mut cell, &PORTS, &pins, &PINS);
         cell
     }
 
@@ -306,10 +286,6 @@ impl CmAmp {
     }
 }
 
-/// Right end of the last item of a row, in the row's own frame.
-fn row_length(items: &[Item]) -> i64 {
-    items.iter().map(|i| i.width() + row::unit_gap()).sum::<i64>() - row::unit_gap()
-}
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]

@@ -4,8 +4,12 @@ pub mod hpf;
 pub mod ptat;
 pub mod relax;
 
-use crate::cell::Direction;
+use crate::cell::{Cell, Direction, PinUse};
 use crate::error::{Error, Result};
+use crate::geom::Rect;
+use crate::prim::route;
+use crate::tech::Layer;
+use std::collections::BTreeMap;
 use std::path::Path;
 
 /// A cell that a description builds, and whether furl's rule asks for every device of it in one n-well ring.
@@ -50,4 +54,44 @@ pub fn directions(table: &[(&'static str, &str, &str)]) -> Vec<(&'static str, Di
             _ => None,
         })
         .collect()
+}
+
+/// Draws each landed net's met3 column from its lowest landing to its highest. A port's column runs on to a via3
+/// just clear of its met4 pin's stub, on the bottom edge for the nets in `bottom` and on the top edge for the
+/// others. Returns the pins by net.
+pub fn columns_and_pins(
+    cell: &mut Cell,
+    columns: &BTreeMap<&str, i64>,
+    landings: &BTreeMap<&str, Vec<i64>>,
+    ports: &[&str],
+    bottom: &[&str],
+) -> BTreeMap<String, Rect> {
+    let half3 = route::via2_pads().1 .0 / 2;
+    let edge = cell.bbox().expect("cell has shapes");
+    let mut pins = BTreeMap::new();
+    for (net, ys) in landings {
+        let x = columns[net];
+        let (mut low, mut high) = (ys.iter().min().expect("landed") - half3, ys.iter().max().expect("landed") + half3);
+        if ports.contains(net) {
+            let y = if bottom.contains(net) { edge.y0 + route::PIN_CLEAR } else { edge.y1 - route::PIN_CLEAR };
+            (low, high) = (low.min(y - half3), high.max(y + half3));
+            pins.insert(net.to_string(), route::met4_edge_pin(cell, &edge, x, y));
+        }
+        cell.add(Layer::Met3, Rect::at(x - half3, low, x + half3, high));
+    }
+    pins
+}
+
+/// Puts every port's met4 pin on the cell, with its use and the pin table's direction, and normalises the cell.
+pub fn finish_pins(cell: &mut Cell, ports: &[&str], pins: &BTreeMap<String, Rect>, table: &[(&'static str, &str, &str)]) {
+    for net in ports {
+        let use_ = match *net {
+            "vdd" => PinUse::Power,
+            "vss" => PinUse::Ground,
+            _ => PinUse::Signal,
+        };
+        cell.pin(net, Layer::Met4, pins[*net], use_);
+    }
+    cell.set_directions(&directions(table)).expect("the pin table directs every signal port");
+    cell.normalise();
 }

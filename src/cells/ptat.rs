@@ -7,7 +7,7 @@
 //! and the PMOS rows in one n-well ring above. Nets between the blocks run on met3 columns in a zone right of the
 //! NMOS rows; the serpentine's top and the sense pnp reach their columns on met4.
 
-use crate::cell::{Cell, PinUse};
+use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geom::Rect;
 use crate::prim::mos::{MosUnit, Polarity, Vt};
@@ -127,7 +127,7 @@ impl Ptat {
 
     /// Right end of the widest NMOS row, in the rows' own frame.
     fn nmos_right(&self) -> i64 {
-        self.nmos_rows().iter().map(|r| row_length(r)).max().expect("two rows")
+        self.nmos_rows().iter().map(|r| row::length(r)).max().expect("two rows")
     }
 
     /// The x of every zone column, in the frame that both blocks' rows start from.
@@ -257,17 +257,7 @@ impl Ptat {
 
         // columns; a pin column runs on to a via3 just clear of its pin's stub
         let edge = cell.bbox().expect("cell has shapes");
-        let mut pins = BTreeMap::new();
-        for (net, ys) in &landings {
-            let x = columns[net];
-            let (mut low, mut high) = (ys.iter().min().expect("landed") - half3, ys.iter().max().expect("landed") + half3);
-            if PORTS.contains(net) {
-                let y = if ["vref", "vss"].contains(net) { edge.y0 + route::PIN_CLEAR } else { edge.y1 - route::PIN_CLEAR };
-                (low, high) = (low.min(y - half3), high.max(y + half3));
-                pins.insert(net.to_string(), route::met4_edge_pin(&mut cell, &edge, x, y));
-            }
-            cell.add(Layer::Met3, Rect::at(x - half3, low, x + half3, high));
-        }
+        let mut pins = super::columns_and_pins(&mut cell, &columns, &landings, &PORTS, &["vref", "vss"]);
 
         // vdd from the pmos ring's top side, through met3 to a pin on the top edge
         let top = p_rows.ring.top.translate(0, p_dy);
@@ -279,16 +269,7 @@ impl Ptat {
         cell.add(Layer::Met3, Rect::at(x_vdd - half3, y_pin - half3, x_vdd + half3, y_ring + half3));
         pins.insert("vdd".into(), route::met4_edge_pin(&mut cell, &edge, x_vdd, y_pin));
 
-        for net in PORTS {
-            let use_ = match net {
-                "vdd" => PinUse::Power,
-                "vss" => PinUse::Ground,
-                _ => PinUse::Signal,
-            };
-            cell.pin(net, Layer::Met4, pins[net], use_);
-        }
-        cell.set_directions(&super::directions(&PINS)).expect("the pin table directs every signal port");
-        cell.normalise();
+        super::finish_pins(&mut cell, &PORTS, &pins, &PINS);
         cell
     }
 
@@ -298,10 +279,6 @@ impl Ptat {
     }
 }
 
-/// Right end of the last item of a row, in the row's own frame.
-fn row_length(items: &[Item]) -> i64 {
-    items.iter().map(|i| i.width() + row::unit_gap()).sum::<i64>() - row::unit_gap()
-}
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]

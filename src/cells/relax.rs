@@ -4,7 +4,7 @@
 //! with stand at the right ends of the mirror rows, under the switch rows, so that the starved nodes carry
 //! little wiring. The timing MiM sits right of the rows, and the pins leave through the bottom and top edges.
 
-use crate::cell::{Cell, PinUse};
+use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geom::{snap_down, Rect};
 use crate::prim::mim::{self, Mim};
@@ -257,29 +257,9 @@ impl Relax {
         landings.get_mut("vss").expect("vss lands").push(y_bot);
 
         // columns; a pin column runs on to a via3 just clear of its pin's stub, where its met4 run to the edge leaves
-        let edge = cell.bbox().expect("cell has shapes");
-        let mut pins = BTreeMap::new();
-        for (net, ys) in &landings {
-            let x = columns[net];
-            let (mut low, mut high) = (ys.iter().min().expect("landed") - half3, ys.iter().max().expect("landed") + half3);
-            if PORTS.contains(net) {
-                let y = if BOTTOM_PINS.contains(net) { edge.y0 + route::PIN_CLEAR } else { edge.y1 - route::PIN_CLEAR };
-                (low, high) = (low.min(y - half3), high.max(y + half3));
-                pins.insert(*net, route::met4_edge_pin(&mut cell, &edge, x, y));
-            }
-            cell.add(Layer::Met3, Rect::at(x - half3, low, x + half3, high));
-        }
+        let pins = super::columns_and_pins(&mut cell, &columns, &landings, &PORTS, &BOTTOM_PINS);
 
-        for net in PORTS {
-            let use_ = match net {
-                "vdd" => PinUse::Power,
-                "vss" => PinUse::Ground,
-                _ => PinUse::Signal,
-            };
-            cell.pin(net, Layer::Met4, pins[net], use_);
-        }
-        cell.set_directions(&super::directions(&PINS)).expect("the pin table directs every signal port");
-        cell.normalise();
+        super::finish_pins(&mut cell, &PORTS, &pins, &PINS);
         cell
     }
 

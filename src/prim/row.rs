@@ -54,6 +54,11 @@ impl Item {
     }
 }
 
+/// Right end of the last item of a row, in the row's own frame.
+pub fn length(items: &[Item]) -> i64 {
+    items.iter().map(|i| i.width() + unit_gap()).sum::<i64>() - unit_gap()
+}
+
 /// Space between neighbouring units' diffusions.
 pub fn unit_gap() -> i64 {
     DIFF_SPACE.value + 26 * GRID

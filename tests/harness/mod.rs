@@ -195,3 +195,23 @@ pub fn edge_pins(cell: &furl::cell::Cell) -> Result<(), String> {
     }
     Ok(())
 }
+
+/// Runs `furl build DESCRIPTION --out OUT`.
+pub fn run_build(description: &std::path::Path, out: &std::path::Path) -> std::process::Output {
+    std::process::Command::new(env!("CARGO_BIN_EXE_furl")).arg("build").arg(description).arg("--out").arg(out).output().expect("furl runs")
+}
+
+/// The committed description `design` with its first `from` replaced by `to` must be refused with one line that
+/// names `field`, and nothing written.
+pub fn bad_description(design: &str, name: &str, from: &str, to: &str, field: &str) -> Result<(), String> {
+    let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(design);
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{design}: {e}"))?;
+    ensure(text.contains(from), || format!("{design} holds no '{from}'"))?;
+    let dir = scratch(name);
+    let file = dir.join("bad.toml");
+    std::fs::write(&file, text.replacen(from, to, 1)).map_err(|e| e.to_string())?;
+    let out = dir.join("out");
+    std::fs::create_dir_all(&out).map_err(|e| e.to_string())?;
+    refused("furl build", &run_build(&file, &out), field)?;
+    left_empty(&out)
+}
