@@ -10,6 +10,7 @@ use std::path::PathBuf;
 const CASES: &[harness::Case] = &[
     ("ptat_loads", ptat_loads),
     ("ptat_device_count", ptat_device_count),
+    ("ptat_sinks_over_diode", ptat_sinks_over_diode),
     ("ptat_pnp_emitters", ptat_pnp_emitters),
     ("ptat_resistor_chain", ptat_resistor_chain),
     ("ptat_dummies_on_rails", ptat_dummies_on_rails),
@@ -22,6 +23,7 @@ const CASES: &[harness::Case] = &[
     ("ptat_bad_unknown_field", || bad("field", "segments = 64 }\n", "segments = 64 }\ntrim = 2\n", "`trim`")),
     ("ptat_bad_unknown_device_field", || bad("inner", "units = 4 }", "units = 4, nf = 2 }", "`nf`")),
     ("ptat_bad_missing_field", || bad("missing", "sense = { w = 0.42, l = 20.0, gates = 8 }\n", "", "`sense`")),
+    ("ptat_bad_missing_sink_diode", || bad("no-diode", "sink_diode = { w = 4.0, l = 2.0 }\n", "", "`sink_diode`")),
     ("ptat_bad_missing_units", || bad("count", "sink = { w = 4.0, l = 2.0, units = 4 }", "sink = { w = 4.0, l = 2.0 }", "ptat.sink.units")),
     ("ptat_bad_missing_segments", || bad("serpentine", "l = 23.55, segments = 64 }", "l = 23.55 }", "`segments`")),
     ("ptat_bad_pair_width_grid", || bad("w4003", "pair = { w = 4.0,", "pair = { w = 4.003,", "ptat.pair.w")),
@@ -46,6 +48,8 @@ const CASES: &[harness::Case] = &[
     ("ptat_bad_mirror_gates_under", || bad("g1", "gates = 9 }", "gates = 1 }", "ptat.mirror.gates")),
     ("ptat_bad_sense_gates_over", || bad("sense-g17", "gates = 8 }", "gates = 17 }", "ptat.sense.gates")),
     ("ptat_bad_sink_width", || bad("w45", "sink = { w = 4.0,", "sink = { w = 4.5,", "ptat.sink.w")),
+    ("ptat_bad_sink_diode_width", || bad("diode-w45", "sink_diode = { w = 4.0,", "sink_diode = { w = 4.5,", "ptat.sink_diode.w")),
+    ("ptat_bad_units_on_sink_diode", || bad("diode-u2", "sink_diode = { w = 4.0, l = 2.0 }", "sink_diode = { w = 4.0, l = 2.0, units = 2 }", "ptat.sink_diode.units")),
     ("ptat_bad_switch_width", || bad("w35", "switch = { w = 4.0,", "switch = { w = 3.5,", "ptat.switch.w")),
     ("ptat_bad_mirror_cascode_width", || bad("w125", "mirror_cascode = { w = 1.2,", "mirror_cascode = { w = 1.25,", "ptat.mirror_cascode.w")),
     ("ptat_bad_pnp_size", || bad("unlisted", "pnp = \"W3p40L3p40\"", "pnp = \"W1p00L1p00\"", "ptat.pnp.size")),
@@ -57,8 +61,8 @@ const CASES: &[harness::Case] = &[
     ("ptat_bad_segments_over", || bad("s65", "segments = 64 }", "segments = 65 }", "ptat.resistor.segments")),
     ("ptat_bad_segments_under", || bad("s0", "segments = 64 }", "segments = 0 }", "ptat.resistor.segments")),
     ("ptat_bad_garbled_width", || bad("string", "pair = { w = 4.0,", "pair = { w = \"4.0\",", "bad.toml:6")),
-    ("ptat_bad_garbled_segments", || bad("segments-string", "segments = 64 }", "segments = \"sixty-four\" }", "bad.toml:14")),
-    ("ptat_bad_garbled_pnp", || bad("number", "pnp = \"W3p40L3p40\"", "pnp = 3.4", "bad.toml:13")),
+    ("ptat_bad_garbled_segments", || bad("segments-string", "segments = 64 }", "segments = \"sixty-four\" }", "bad.toml:15")),
+    ("ptat_bad_garbled_pnp", || bad("number", "pnp = \"W3p40L3p40\"", "pnp = 3.4", "bad.toml:14")),
 ];
 
 fn main() {
@@ -106,16 +110,17 @@ fn ptat_device_count() -> Result<(), String> {
         count("pfet_01v8_lvt", "w=1.2 l=1.2 "),
         count("pfet_01v8", "w=0.42 l=20 "),
     ];
-    // pair, cascodes, sinks and switch, mirror strings of nine gates, two-finger mirror cascodes, sense string
-    let expected = [2 * 4, 2 * 2, 4 + 1, 4 * 9, 4 * 2, 8];
+    // pair, cascodes, sinks with their diode and the switch, mirror strings of nine gates, two-finger mirror
+    // cascodes, sense string
+    let expected = [2 * 4, 2 * 2, 4 + 1 + 1, 4 * 9, 4 * 2, 8];
     ensure(counts == expected, || format!("units of each kind {counts:?}, the description gives {expected:?}"))?;
     let pnps = lines.iter().filter(|d| d.contains("pnp_05v5_W3p40L3p40")).count();
-    ensure(pnps == 1 + 8 + 1, || format!("{pnps} pnp units, the pair's 1 + 8 and the sense pnp"))?;
+    ensure(pnps == 1 + 8, || format!("{pnps} pnp units, the pair's 1 + 8"))?;
     let segments = lines.iter().filter(|d| d.contains("res_xhigh_po_0p35 l=23.55")).count();
     ensure(segments == 64, || format!("{segments} resistor segments"))?;
     let dummies = lines.iter().filter(|d| is_dummy(d)).count();
     ensure(dummies == 2 + 2 + 1, || format!("{dummies} dummies, one at each end of both NMOS rows and one by the switch"))?;
-    ensure(lines.len() == 8 + 4 + 5 + 36 + 8 + 8 + 10 + 64 + 5, || format!("{} device lines", lines.len()))?;
+    ensure(lines.len() == 8 + 4 + 6 + 36 + 8 + 8 + 9 + 64 + 5, || format!("{} device lines", lines.len()))?;
     ensure(netlist.lines().nth(1) == Some(".subckt furl_ptat iout vref vdd vss"), || format!("ports: {:?}", netlist.lines().nth(1)))
 }
 
@@ -127,7 +132,7 @@ fn ptat_pnp_emitters() -> Result<(), String> {
         ensure(words[1] == "vss" && words[2] == "vss", || format!("collector or base off vss: {line}"))?;
         *emitters.entry(words[3].to_string()).or_default() += 1;
     }
-    let expected: BTreeMap<String, usize> = [("vref".to_string(), 1), ("e8".to_string(), 8), ("qs".to_string(), 1)].into_iter().collect();
+    let expected: BTreeMap<String, usize> = [("vref".to_string(), 1), ("e8".to_string(), 8)].into_iter().collect();
     ensure(emitters == expected, || format!("units on each emitter {emitters:?}"))
 }
 
@@ -145,6 +150,21 @@ fn ptat_resistor_chain() -> Result<(), String> {
     let branches: Vec<&String> = ends.iter().filter(|(n, k)| !["e8", "rt"].contains(&n.as_str()) && **k != 2).map(|(n, _)| n).collect();
     ensure(branches.is_empty(), || format!("inner nodes not on exactly two segments: {branches:?}"))?;
     ensure(ends.len() == 64 + 1, || format!("{} nodes on 64 segments in series", ends.len()))
+}
+
+/// The start-up's sinks stand on a diode-connected nfet: each sink's source is the diode's drain and gate, and the
+/// sinks pull on `s`, the switch's gate.
+fn ptat_sinks_over_diode() -> Result<(), String> {
+    let lines = device_lines(&committed()?.netlist());
+    let nets = |name: &str| -> Result<Vec<String>, String> {
+        let line = lines.iter().find(|d| d.starts_with(&format!("X{name} "))).ok_or(format!("no device {name}"))?;
+        Ok(line.split_whitespace().skip(1).take(4).map(str::to_string).collect())
+    };
+    ensure(nets("sink_diode")? == ["qs", "qs", "vss", "vss"], || format!("diode drain, gate, source, body: {:?}", nets("sink_diode")))?;
+    for k in 0..4 {
+        ensure(nets(&format!("sink_{k}"))? == ["s", "ng", "qs", "vss"], || format!("sink {k}: {:?}", nets(&format!("sink_{k}"))))?;
+    }
+    ensure(nets("switch")? == ["pg", "s", "vref", "vss"], || format!("switch: {:?}", nets("switch")))
 }
 
 fn ptat_dummies_on_rails() -> Result<(), String> {

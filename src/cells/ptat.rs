@@ -1,11 +1,12 @@
 //! The PTAT current reference `furl_ptat`, drawn whole. A 1:8 pnp pair and a res_xhigh_po serpentine set
 //! ΔVbe/R; an NMOS pair with self-biased cascodes holds the two emitters equal, and lvt PMOS strings of gates in
-//! series mirror the current into both branches and into `iout`. The start-up compares a long pfet sense against a
-//! copy of the core current and pulls the PMOS gate line down until the copy wins.
+//! series mirror the current into both branches and into `iout`. The start-up compares a long pfet sense against
+//! nfet sinks gated by the core's gate line over a diode-connected nfet, and pulls the PMOS gate line down until
+//! the sinks win.
 //!
-//! The NMOS rows stand in one substrate ring at the bottom left, the pnp arrays and the serpentine to their right,
+//! The NMOS rows stand in one substrate ring at the bottom left, the pnp pair and the serpentine to their right,
 //! and the PMOS rows in one n-well ring above. Nets between the blocks run on met3 columns in a zone right of the
-//! NMOS rows; the serpentine's top and the sense pnp reach their columns on met4.
+//! NMOS rows; the serpentine's top reaches its column on met4.
 
 use crate::cell::Cell;
 use crate::error::{Error, Result};
@@ -43,7 +44,7 @@ pub const COLUMN_MARGIN: i64 = 1500;
 /// Between the drawn extents of neighbouring blocks. Two n-well rings need 1.27 um.
 pub const BLOCK_GAP: i64 = 1500;
 
-/// Width of the met4 runs from the serpentine and the sense pnp to their columns.
+/// Width of the met4 run from the serpentine to its column.
 pub const MET4_RUN: i64 = 400;
 
 /// A checked description.
@@ -66,8 +67,10 @@ pub struct Ptat {
     pub sense_gates: u32,
     pub sink: MosUnit,
     pub sink_units: u32,
+    /// the diode-connected nfet under the sinks' sources
+    pub sink_diode: MosUnit,
     pub switch: MosUnit,
-    /// index into PNP_05V5 of the pair's and the sense pnp's size
+    /// index into PNP_05V5 of the pair's size
     pub pnp: usize,
     pub resistor: Serpentine,
 }
@@ -77,8 +80,8 @@ fn slot(name: &str, drain: &str, gate: &str, source: &str) -> Slot {
 }
 
 impl Ptat {
-    /// The NMOS rows from the bottom: the pair in A B B A order between dummies, then the start-up's copies and
-    /// its switch; above it, the cascodes in the same order.
+    /// The NMOS rows from the bottom: the pair in A B B A order between dummies, then the start-up's sinks, their
+    /// diode and the switch; above it, the cascodes in the same order.
     pub fn nmos_rows(&self) -> Vec<Vec<Item>> {
         let pair = |name: &str, drain: &str, source: &str| Item::new(slot(name, drain, "ng", source), self.pair, 1);
         let mut bottom = vec![Item::new(Slot::dummy("pair_dummy_left", "vss"), self.pair, 1)];
@@ -91,6 +94,7 @@ impl Ptat {
         for k in 0..self.sink_units {
             bottom.push(Item::new(slot(&format!("sink_{k}"), "s", "ng", "qs"), self.sink, 1));
         }
+        bottom.push(Item::new(slot("sink_diode", "qs", "qs", "vss"), self.sink_diode, 1));
         bottom.push(Item::new(slot("switch", "pg", "s", "vref"), self.switch, 1));
         bottom.push(Item::new(Slot::dummy("switch_dummy", "vss"), self.switch, 1));
 
@@ -121,10 +125,6 @@ impl Ptat {
         PnpArray { size: self.pnp, groups: vec![1, 8], rows: 3, columns: 3, order: Order::Centroid, dummies: false }
     }
 
-    pub fn sense_pnp(&self) -> PnpArray {
-        PnpArray { size: self.pnp, groups: vec![1], rows: 1, columns: 1, order: Order::Row, dummies: false }
-    }
-
     /// Right end of the widest NMOS row, in the rows' own frame.
     fn nmos_right(&self) -> i64 {
         self.nmos_rows().iter().map(|r| row::length(r)).max().expect("two rows")
@@ -150,9 +150,8 @@ impl Ptat {
         let n_box = nmos.bbox().expect("nmos rows");
         cell.place(&nmos, 0, 0, "", |n| n.to_string());
 
-        // the pnp pair, the serpentine and the sense pnp, bottoms level with the nmos block's
+        // the pnp pair and the serpentine, bottoms level with the nmos block's
         let pair = self.pair_pnp().build("pair");
-        let sense_pnp = self.sense_pnp().build("sense_pnp");
         let serpentine = self.resistor.build("resistor");
         let mut x = n_box.x1 + BLOCK_GAP;
         let mut side = |part: &Cell, nets: &dyn Fn(&str) -> String, prefix: &str, cell: &mut Cell| -> (i64, i64) {
@@ -175,8 +174,6 @@ impl Ptat {
             inner => format!("r_{inner}"),
         };
         let resistor_at = side(&serpentine, &resistor_nets, "", &mut cell);
-        let sense_nets = |n: &str| if n == "e" { "qs".to_string() } else { "vss".to_string() };
-        let sense_at = side(&sense_pnp, &sense_nets, "qs", &mut cell);
 
         let lower = cell.bbox().expect("lower blocks");
         let p_box = pmos.bbox().expect("pmos rows");
@@ -221,39 +218,29 @@ impl Ptat {
         cell.add(Layer::Met3, Rect::at(eb.centre().x - half3, y_eb - half3, x_foot + half3, y_eb + half3));
         cell.add(Layer::Met3, Rect::at(x_foot - half3, y_foot.min(y_eb) - half3, x_foot + half3, y_foot.max(y_eb) + half3));
 
-        // serpentine head and sense emitter to their columns on met4, above the lower blocks' metal
+        // serpentine head to its column on met4, above the lower blocks' metal
         let head = serpentine.pin_rect(rxhigh::B, Layer::Met1).expect("serpentine b").translate(resistor_at.0, resistor_at.1);
-        let emitter = sense_pnp.pin_rect("e", Layer::Met2).expect("sense emitter").translate(sense_at.0, sense_at.1);
-        let runs = [("rt", head, true), ("qs", emitter, false)];
-        for (k, (net, pin, on_met1)) in runs.into_iter().enumerate() {
-            let (px, py) = (pin.centre().x, pin.centre().y);
-            if on_met1 {
-                route::via1(&mut cell, px, py);
-            }
-            route::via2(&mut cell, px, py);
-            let y_run = lower.y1 - (2 + k as i64) * 2 * MET4_RUN;
-            for xx in [px, columns[net]] {
-                route::via3(&mut cell, xx, y_run);
-            }
-            cell.add(Layer::Met3, Rect::at(px - half3, py.min(y_run) - half3, px + half3, py.max(y_run) + half3));
-            let half4 = MET4_RUN / 2;
-            cell.add(Layer::Met4, Rect::at(columns[net] - half4, y_run - half4, px + half4, y_run + half4));
-            landings.get_mut(net).expect("the net lands in the nmos rows").push(y_run);
+        let (px, py) = (head.centre().x, head.centre().y);
+        route::via1(&mut cell, px, py);
+        route::via2(&mut cell, px, py);
+        let y_run = lower.y1 - 4 * MET4_RUN;
+        for xx in [px, columns["rt"]] {
+            route::via3(&mut cell, xx, y_run);
         }
+        cell.add(Layer::Met3, Rect::at(px - half3, py.min(y_run) - half3, px + half3, py.max(y_run) + half3));
+        let half4 = MET4_RUN / 2;
+        cell.add(Layer::Met4, Rect::at(columns["rt"] - half4, y_run - half4, px + half4, y_run + half4));
+        landings.get_mut("rt").expect("rt lands in the nmos rows").push(y_run);
 
         // substrate: the lower blocks' rings bridged on met1 along their bottoms, and the pnp bases tied down
         let bridge = |cell: &mut Cell, x0: i64, x1: i64| cell.add(Layer::Met1, Rect::at(x0, lower.y0, x1, lower.y0 + row::RING_CLEARANCE));
         let ring_right = n_rows.ring.right.x1;
         bridge(&mut cell, ring_right - 10, pair_at.0 + pair.bbox().expect("pair").x0 + 2 * row::RING_CLEARANCE);
-        for (part, at) in [(&pair, pair_at), (&serpentine, resistor_at)] {
-            let b = part.bbox().expect("part").translate(at.0, at.1);
-            bridge(&mut cell, b.x1 - 2 * row::RING_CLEARANCE, b.x1 + BLOCK_GAP + 2 * row::RING_CLEARANCE);
-        }
-        for (part, at) in [(&pair, pair_at), (&sense_pnp, sense_at)] {
-            let base = part.pin_rect(pnp::BASE, Layer::Met1).expect("base").translate(at.0, at.1);
-            let collector = part.pin_rect(pnp::COLLECTOR, Layer::Met1).expect("collector").translate(at.0, at.1);
-            cell.add(Layer::Met1, Rect::at(base.x0, collector.y0, base.x0 + pnp::BASE_RING_WIDTH, base.y1));
-        }
+        let b = pair.bbox().expect("pair").translate(pair_at.0, pair_at.1);
+        bridge(&mut cell, b.x1 - 2 * row::RING_CLEARANCE, b.x1 + BLOCK_GAP + 2 * row::RING_CLEARANCE);
+        let base = pair.pin_rect(pnp::BASE, Layer::Met1).expect("base").translate(pair_at.0, pair_at.1);
+        let collector = pair.pin_rect(pnp::COLLECTOR, Layer::Met1).expect("collector").translate(pair_at.0, pair_at.1);
+        cell.add(Layer::Met1, Rect::at(base.x0, collector.y0, base.x0 + pnp::BASE_RING_WIDTH, base.y1));
 
         // columns; a pin column runs on to a via3 just clear of its pin's stub
         let edge = cell.bbox().expect("cell has shapes");
@@ -297,6 +284,7 @@ struct PtatEntry {
     mirror_cascode: DeviceEntry,
     sense: DeviceEntry,
     sink: DeviceEntry,
+    sink_diode: DeviceEntry,
     switch: DeviceEntry,
     pnp: String,
     resistor: ResistorEntry,
@@ -372,6 +360,8 @@ pub fn parse(file: &str, text: &str) -> Result<Ptat> {
     only("sense", &p.sense, false, true)?;
     let sink = device("sink", Polarity::N, Vt::Standard, &p.sink)?;
     only("sink", &p.sink, true, false)?;
+    let sink_diode = device("sink_diode", Polarity::N, Vt::Standard, &p.sink_diode)?;
+    only("sink_diode", &p.sink_diode, false, false)?;
     let switch = device("switch", Polarity::N, Vt::Standard, &p.switch)?;
     only("switch", &p.switch, false, false)?;
 
@@ -386,7 +376,7 @@ pub fn parse(file: &str, text: &str) -> Result<Ptat> {
     let mirror_gates = count("mirror", "gates", p.mirror.gates, MAX_GATES, 2)?;
     let sense_gates = count("sense", "gates", p.sense.gates, MAX_GATES, 2)?;
     let sink_units = count("sink", "units", p.sink.units, MAX_UNITS, 1)?;
-    for (key, unit, row) in [("sink", sink, pair), ("switch", switch, pair), ("mirror_cascode", mirror_cascode, mirror)] {
+    for (key, unit, row) in [("sink", sink, pair), ("sink_diode", sink_diode, pair), ("switch", switch, pair), ("mirror_cascode", mirror_cascode, mirror)] {
         if unit.w != row.w {
             return Err(Error::new(
                 format!("{file}: ptat.{key}.w"),
@@ -411,6 +401,7 @@ pub fn parse(file: &str, text: &str) -> Result<Ptat> {
         sense_gates,
         sink,
         sink_units,
+        sink_diode,
         switch,
         pnp,
         resistor,
