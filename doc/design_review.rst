@@ -426,10 +426,11 @@ The PTAT reference
 ------------------
 
 The second release's plan fixed two cases of the PTAT reference in its review, RV2-3 and RV2-4, and the cell as
-drawn turned up seven more (P-1 to P-7). One reviewer read the plan, the generator, the benches and the studies,
-and ran the committed benches with extra prints on a copy of the extracted netlist at the six corners of the short
-form. Those reruns are not kept. The figures in the status column are from ``signoff run signoff/ptat.toml`` on
-commit f2a9980 unless the row says otherwise.
+drawn turned up seven more (P-1 to P-7), and a crossing of the passives against the transistors an eighth (P-8).
+The plan, the generator, the benches and the studies were read, and the committed benches ran with extra
+prints on a copy of the extracted netlist at the six corners of the short form. Those reruns are not kept. The
+figures in the status column are from ``signoff run signoff/ptat.toml`` on commit f2a9980 unless the row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -448,8 +449,8 @@ commit f2a9980 unless the row says otherwise.
      - The core runs at 5 nA a branch and ``iout`` is a copy of two branch units. ``vref`` is Q1's emitter, so
        it needs no branch of its own (P-1), and no resistor is added.
      - ``idd`` row of ``signoff run signoff/ptat.toml``.
-     - met: 15.9 nA at ss, 1.62 V, 0 C to 34.6 nA at ff with R low, 1.98 V and 70 C, of which about 7.8 nA is
-       the start-up's sense string in the reviewer's reruns (P-2).
+     - met: 15.9 nA at ss, 1.62 V, 0 C to 34.6 nA at ff with R low, 1.98 V and 70 C, of which 9.3 nA is the
+       start-up's sense string on the schematic (P-2).
    * - RV2-4
      - serious
      - The plain loop gives line +7 to +11 % from 1.62 to 1.98 V, compliance -8.7 % and a 0 to 70 C ratio of
@@ -474,16 +475,15 @@ commit f2a9980 unless the row says otherwise.
        op-amp's own load on it is still to be checked with the op-amp.
    * - P-2
      - serious
-     - The start-up's sense string draws 5.1 to 7.8 nA at 1.98 V and 70 C against our aim of under 1 nA,
-       because its drive ``vdd - ng`` grows with supply and temperature. At ff with R low and 70 C the sense
-       overcomes the sinks between 2.02 and 2.06 V, and ``iout`` then rises 7.9 % at 2.06 V and 21 % at 2.10 V.
-       At 1.98 V it trips between 80 and 90 C.
-     - Every row holds over 1.62 to 1.98 V and 0 to 70 C, with 40 to 80 mV or 10 to 20 C to spare. No row runs
-       mismatch where the margin is least.
-     - The reviewer's reruns (not kept); the crossings run, where idd at 1.98 V and 70 C carries 5 to 8 nA more
-       than the loop's branches.
-     - open: the aim is missed by five to eight times. A stronger sink or a sense whose drive does not follow
-       ``vdd - ng`` is the lever. The area has 296 µm² left for it.
+     - The start-up's sense string draws 5.7 to 9.9 nA at 1.98 V and 70 C against our aim of under 1 nA,
+       because its drive ``vdd - ng`` grows with supply and temperature.
+     - The sinks stand on a diode-connected nfet, so with the core running they take far more than the sense
+       gives. At 1.98 V ``s`` lies 70 to 340 mV under ``vref`` at every process and passive corner from 0 to
+       70 C, and ``iout`` moves by 1 % first at 2.27 V, at fs and 70 C.
+     - The study "Start-up margin of the PTAT reference" (schematic, commit 6692920); the corner
+       ``ff_hot_rhigh`` of ``signoff/ptat.toml`` and the crossings study on the extracted cell.
+     - open: the aim is missed by six to ten times. Every row holds at every point of the crossings, with 290 mV
+       of supply to spare at fs and 70 C.
    * - P-3
      - minor
      - The pair is pnp_05v5_W3p40L3p40 and not W0p68L0p68, for 54 to 67 mV less Veb, which the stack at sf,
@@ -530,6 +530,12 @@ commit f2a9980 unless the row says otherwise.
        kit's resistors.
      - The study "PTAT current against its devices", section "Temperature ratio".
      - open, in ``signoff/pending`` with its best figure of 1.48 by hand.
+   * - P-8
+     - serious
+     - At ff with res high and 70 C the sense overcame the sinks below 1.98 V: line 4.03 %.
+     - The sinks stand on a diode-connected nfet.
+     - The corner ``ff_hot_rhigh`` of ``signoff/ptat.toml``.
+     - met: line 0.109 % there on commit 6692920.
 
 The CI budget
 -------------

@@ -41,18 +41,23 @@ The start-up
 
 The loop also balances with no current at all, so it needs a start-up that works for a supply ramp of any rate.
 It is static. A long pfet sense string (eight 0.42/20 gates) from ``vdd``, gated by ``ng``, is compared on node
-``s`` against four nfet 4/2 sinks that copy the core current from ``ng`` into their own pnp. While the core is off,
-``ng`` is low, the sense wins, ``s`` rises and the switch (nfet 4/2 from ``pg`` to ``vref``) pulls the PMOS gate
-line down, so current flows. Once the core runs, ``ng`` rises, which starves the sense and strengthens the sinks,
-so ``s`` falls and the switch lets go. The planted fault ``ptat_startup_cut`` removes the pull-down, and the cell
-then stays off on the 100 ms ramp, so the sign-off's fault check sees the ``startup_slow`` row fail.
+``s`` against four nfet 4/2 sinks, also gated by ``ng``, whose sources stand on ``qs``, the drain and gate of a
+diode-connected nfet 4/2 on ``vss``. While the core is off, ``ng`` is low, the sense wins, ``s`` rises and the
+switch (nfet 4/2 from ``pg`` to ``vref``) pulls the PMOS gate line down, so current flows. Once the core runs,
+``ng`` stands at the pair's gate-source voltage over Q1's Veb, 0.9 to 1.1 V, far above what the sinks and their
+diode need to take all that the sense gives, so ``s`` falls to ``qs`` and the switch lets go. The planted fault
+``ptat_startup_cut`` removes the pull-down, and the cell then stays off on the 100 ms ramp, so the sign-off's fault
+check sees the ``startup_slow`` row fail.
 
-The sense string draws more than we aimed for. At 1.62 V it is at most 0.23 nA, but its drive ``vdd - ng`` grows
-with supply and temperature, and at 1.98 V and 70 C it draws 5.1 nA (ss) to 7.8 nA (ff), against our aim of under
-1 nA. At ff with R low and 70 C the sense overcomes the sinks between 2.02 and 2.06 V, just outside the supply
-range, and ``iout`` then rises by 8 %. Every row holds inside the range, but the margin there is 40 to 80 mV of
-supply or 10 to 20 C. These figures come from reruns of the benches with extra prints, made during the layout's
-review and not kept.
+The sense string draws more than we aimed for. Its drive ``vdd - ng`` grows with supply and temperature, and at
+1.98 V and 70 C it draws 5.7 to 9.9 nA against our aim of under 1 nA. The sinks take it with room to spare: at
+every process and passive corner from 0 to 70 C, ``s`` lies 70 to 340 mV under ``vref`` at 1.98 V, so the
+switch's gate is below its source, and the switch carries at most 1.6e-6 of ``iout``. Above the range, ``iout``
+leaves its value at 1.62 V by 1 % first at 2.27 V, at fs and 70 C, and at 0 and 27 C nowhere below 2.40 V. These
+figures come from the study "Start-up margin of the PTAT reference", run on the schematic because it reads the
+devices' currents. On the extracted cell, the sign-off's own corner of ff with res and cap high at 70 C and
+1.98 V, where the sense is strongest against the least core current, holds every row, and so does the full grid
+of the crossings study with both crossed res corners at 0, 27 and 70 C.
 
 Pins
 ----
@@ -72,9 +77,8 @@ pin        use        what it carries
 Layout
 ------
 
-The cell is 193.3 x 60.5 µm (11,704 µm² against the 12,000 µm² row). The NMOS rows stand in one substrate ring at
-the bottom left, with the pnp pair, the serpentine and the start-up's pnp to their right, and the PMOS rows in one
-n-well ring above. Nets between the blocks run on met3 columns right of the NMOS rows. The NMOS rows end in
+The cell is 189.4 x 60.5 µm (11,465 µm² against the 12,000 µm² row). The NMOS rows stand in one substrate ring at
+the bottom left, with the pnp pair and the serpentine to their right, and the PMOS rows in one n-well ring above. Nets between the blocks run on met3 columns right of the NMOS rows. The NMOS rows end in
 dummies. The PMOS strings, the sense string and the serpentine have none, and the pnp pair has no ring of dummy
 units, so its eight Q8 units stand at the array's edge around Q1.
 
@@ -87,31 +91,35 @@ have not yet checked that every pnp collector reaches ``vss`` in metal, not only
 Measured
 --------
 
-From ``signoff run signoff/ptat.toml`` on commit f2a9980, on the extracted cell at the six corners of the short
-form. These are tt at 1.8 V and 27 C, ss, sf and fs at 1.62 V and 0 C, and ff at 70 C with 1.98 V and with 1.62 V.
-The iout row runs at 27 C at each of the six, and matching takes 20 fixed-seed samples at tt.
+From ``signoff run signoff/ptat.toml`` on commit 6692920, on the extracted cell at the six corners of the short
+form and one of our own. These are tt at 1.8 V and 27 C, ss, sf and fs at 1.62 V and 0 C, ff with res and cap low
+at 70 C with 1.98 V and with 1.62 V, and ff with res and cap high at 70 C and 1.98 V. The iout row runs at 27 C at
+each of the seven, and matching takes 20 fixed-seed samples at tt.
 
 =============================  ====================  ==================  ==========================
 row                            limit                 measured            worst at
 =============================  ====================  ==================  ==========================
 iout at 27 C                   8 to 12.5 nA          8.722 to 11.732 nA  ss, 1.62 V
-iout(70 C) / iout(0 C)         1.20 to 1.31          1.2465 to 1.2502    ss, 1.62 V
-line, 1.62 to 1.98 V           at most 2 %           0.123 to 0.146 %    ss, 0 C
+iout(70 C) / iout(0 C)         1.20 to 1.31          1.2465 to 1.2501    ss, 1.62 V
+line, 1.62 to 1.98 V           at most 2 %           0.109 to 0.146 %    ss, 0 C
 compliance, 0.3 V to vdd-0.45  at most 1 %           0.042 to 0.064 %    ff, 1.98 V, 70 C
 vref                           0.4 to 0.7 V          0.440 to 0.603 V    ff, 1.62 V, 70 C
 idd                            at most 50 nA         15.9 to 34.6 nA     ff, 1.98 V, 70 C
-start-up, 1 µs ramp            at most 2 ms          0.685 to 0.877 ms   fs, 0 C
-start-up, 1 ms ramp            at most 2 ms          0.571 to 0.697 ms   fs, 0 C
+start-up, 1 µs ramp            at most 2 ms          0.651 to 0.964 ms   ff, res high, 1.98 V, 70 C
+start-up, 1 ms ramp            at most 2 ms          0.481 to 0.828 ms   ff, res high, 1.98 V, 70 C
 start-up, 100 ms ramp          at most 2 ms          0 ms                every corner
-matching, σ/mean               at most 0.02          0.0169              tt
-area                           at most 12,000 µm²    11,704 µm²
+matching, σ/mean               at most 0.02          0.0113              tt
+area                           at most 12,000 µm²    11,465 µm²
 =============================  ====================  ==================  ==========================
 
 A start-up time of 0 means that ``iout`` was already within 1 % of its final value when the supply passed 1.62 V.
-The full grid of five process corners, both supplies and 0, 27 and 70 C, with matching at sf and fs, ran once on
-the extracted cell (``studies/crossings/ptat.run``, "Crossings of the PTAT reference" in the crossings study). No
-point misses a limit there. Line is largest at ss and 70 C (0.155 %), vref least at sf, 70 C and 1.62 V (0.439 V),
-and matching comes to 0.0199 at sf, 0 C and 1.62 V, with almost no room under 0.02.
+The full grid of five process corners, both supplies and 0, 27 and 70 C, with both crossed res corners and with
+matching at sf and fs, ran once on the extracted cell of commit 6692920 (``studies/crossings/ptat.run``,
+"Crossings of the PTAT reference" in the crossings study). No point misses a limit there. Line is largest at ss
+with res low and 0 C (0.154 %), vref least at sf, 70 C and 1.62 V (0.439 V), start-up slowest at ff with res high
+(0.981 ms), and matching comes to 0.0137 at sf and 0 C. The matching figures moved from 0.0169 at tt and 0.0199
+at sf when the start-up was mended, because the fixed draws fall on the devices in the netlist's order and one
+device was swapped for another; the crossings study shows that the draws alone move this figure by a factor of 2.
 
 The ptat row passes in simulation only. The body of every res_xhigh_po segment is an equation in the kit's model,
 and ngspice drops the tc1 and tc2 that the model gives it, so the simulated serpentine stays at 11.10 MΩ from 0 to
@@ -136,6 +144,8 @@ against 0.0650 % at ff, 1.98 V, 70 C, the largest difference), and line over 0.1
 own at each supply gave 0.124 to 0.146 % (``signoff sim signoff/ptat.toml comp`` and ``line``, run with each
 version of the decks).
 
-In CI the cell's sign-off run and its three faults took 321 CPU-seconds (5.4 minutes) against its share of 6, in
-the run of ``.ci/run`` on commit 627c5e3 that the README's CI table gives: 120 s of spec, 77 and 54 s for
-``ptat_startup_cut`` and ``ptat_r_half``, and 70 s for the rest of the run with ``ptat_ratio_one``.
+The cell's sign-off run and its three faults took 379 CPU-seconds (6.3 minutes) against its share of 6, on two
+cores with nothing else running, metered by ``studies/ci_time/cpu.py`` on commit 6692920: 131 s of spec, 112, 58
+and 57 s for the faults ``ptat_startup_cut``, ``ptat_r_half`` and ``ptat_ratio_one``, and 21 s for the rest. The
+seventh corner costs the spec and every fault that runs it; ``ptat_startup_cut`` runs its start-up bench to the end
+at each corner, since the cut cell never starts.

@@ -152,10 +152,12 @@ every point, the crossings and the reason for the charge.
 
 `furl_ptat` is a ΔVbe/R loop: a 1:8 pair of pnp_05v5 W3p40L3p40 units in a 3 x 3 common centroid, a
 res_xhigh_po serpentine of 64 segments (11.1 MΩ), an NMOS pair under lvt cascodes and lvt PMOS strings under lvt
-cascodes, with a static start-up. It sources `iout`, 10 nA at 27 C into 0.46 V, and gives `vref` from the pair's
-one-unit emitter. `signoff run signoff/ptat.toml` runs five benches on the extracted cell at the six corners of the
-short form (`op`, `ptat`, `line`, `comp` and `startup` under `benches/ptat/`) and plants three faults. Every row is
-met in simulation, but the ptat row only because ngspice drops the temperature coefficient of the res_xhigh_po
+cascodes, with a static start-up whose sinks stand on a diode-connected nfet. It sources `iout`, 10 nA at 27 C
+into 0.46 V, and gives `vref` from the pair's one-unit emitter. `signoff run signoff/ptat.toml` runs five benches
+on the extracted cell at the six corners of the short form and at ff with res and cap high, 70 C and 1.98 V, where
+the start-up's sense meets the least core current (`op`, `ptat`, `line`, `comp` and `startup` under
+`benches/ptat/`), and plants three faults. Every row is met in simulation there and over the full grid of the
+crossings study, but the ptat row only because ngspice drops the temperature coefficient of the res_xhigh_po
 body. With the kit's own coefficient the ratio is 1.48 against the 1.31 limit, and that row stays in
 `signoff/pending`. `doc/ptat.rst` explains the loop, the start-up and the pins and gives the measured table, and
 `cargo test --release --test ptat` holds the description's refusals, the device counts, the pins and the area.
