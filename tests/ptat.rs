@@ -155,13 +155,14 @@ fn ptat_resistor_chain() -> Result<(), String> {
 /// The start-up's sinks stand on a diode-connected nfet: each sink's source is the diode's drain and gate, and the
 /// sinks pull on `s`, the switch's gate.
 fn ptat_sinks_over_diode() -> Result<(), String> {
-    let lines = device_lines(&committed()?.netlist());
+    let p = committed()?;
+    let lines = device_lines(&p.netlist());
     let nets = |name: &str| -> Result<Vec<String>, String> {
         let line = lines.iter().find(|d| d.starts_with(&format!("X{name} "))).ok_or(format!("no device {name}"))?;
         Ok(line.split_whitespace().skip(1).take(4).map(str::to_string).collect())
     };
     ensure(nets("sink_diode")? == ["qs", "qs", "vss", "vss"], || format!("diode drain, gate, source, body: {:?}", nets("sink_diode")))?;
-    for k in 0..4 {
+    for k in 0..p.sink_units {
         ensure(nets(&format!("sink_{k}"))? == ["s", "ng", "qs", "vss"], || format!("sink {k}: {:?}", nets(&format!("sink_{k}"))))?;
     }
     ensure(nets("switch")? == ["pg", "s", "vref", "vss"], || format!("switch: {:?}", nets("switch")))
