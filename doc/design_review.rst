@@ -516,8 +516,10 @@ otherwise.
      - minor
      - Magic's rc extraction cut the pnp arrays' ``vss`` into about 44,000 resistors and left one pnp's
        collector on a piece of its own, so the sign-off counted 4 pnp devices against 3.
-     - The cell is extracted with parasitics ``c``, the one cell with MOS devices that is. Wire resistance does
-       not matter at these currents, but a collector tied to ``vss`` only through the substrate would pass.
+     - The cell is extracted with parasitics ``c``, the one cell with MOS devices that is. Without the sense pnp
+       (P-8) rc passed on the cell once, but failed on the copy with the fault ``ptat_startup_cut`` and in
+       crossings runs. Wire resistance does not matter at these currents, but a collector tied to ``vss`` only
+       through the substrate would pass.
      - ``signoff run signoff/ptat.toml`` (lvs, pex).
      - open: the metal path from every pnp collector to ``vss`` is not checked yet.
    * - P-7
@@ -529,7 +531,8 @@ otherwise.
        resistor of positive coefficient that cancels it would need several times the cell's area with the
        kit's resistors.
      - The study "PTAT current against its devices", section "Temperature ratio".
-     - open, in ``signoff/pending`` with its best figure of 1.48 by hand.
+     - open, with its best figure of 1.48 by hand. It has no row in ``signoff/pending``, where a row needs a
+       failing check under it and the simulated row passes.
    * - P-8
      - serious
      - At ff with res high and 70 C the sense overcame the sinks below 1.98 V: line 4.03 %.

@@ -83,10 +83,12 @@ dummies. The PMOS strings, the sense string and the serpentine have none, and th
 units, so its eight Q8 units stand at the array's edge around Q1.
 
 The cell is extracted with parasitics ``c`` and not ``rc``. Magic's resistance extraction of this cell cuts the
-``vss`` of the pnp arrays into about 44,000 resistors and leaves one pnp's collector on a piece of its own, and the
-sign-off then refuses the netlist ("Magic changed the circuit: pnp_05v5_w3p40l3p40: 4 in the layout, 3 in the
-schematic"). Wire resistance does not matter at these currents, and the serpentine is a device either way. We
-have not yet checked that every pnp collector reaches ``vss`` in metal, not only through the substrate.
+``vss`` of the pnp array into thousands of resistors and can leave a pnp's collector on a piece of its own, and the
+sign-off then refuses the netlist ("Magic changed the circuit: pnp_05v5_w3p40l3p40: 3 in the layout, 2 in the
+schematic"). With ``rc`` the sign-off of commit 6692920 passed, but the same extraction failed on the copy with
+the fault ``ptat_startup_cut`` and in runs of the crossings study, so the configuration keeps ``c``. Wire
+resistance does not matter at these currents, and the serpentine is a device either way. We have not yet checked
+that every pnp collector reaches ``vss`` in metal, not only through the substrate.
 
 Measured
 --------
@@ -124,8 +126,10 @@ device was swapped for another; the crossings study shows that the draws alone m
 The ptat row passes in simulation only. The body of every res_xhigh_po segment is an equation in the kit's model,
 and ngspice drops the tc1 and tc2 that the model gives it, so the simulated serpentine stays at 11.10 MΩ from 0 to
 70 C. With the model's own coefficients (tc1 = -2.47e-3 /K, tc2 = 2.7e-6 /K²) it falls from 11.80 to 9.93 MΩ and
-the ratio becomes 1.48 by hand, over the 1.31 limit. This stays open in ``signoff/pending`` until the design
-answers it (study "PTAT current against its devices", section "Temperature ratio").
+the ratio becomes 1.48 by hand, over the 1.31 limit (study "PTAT current against its devices", section
+"Temperature ratio"). The miss stays open here and in the design review (P-7) until the design answers it. It
+has no row in ``signoff/pending``: the sign-off's simulation meets the row, and a pending row under which nothing
+fails is refused.
 
 How the benches solve
 ---------------------

@@ -158,8 +158,9 @@ on the extracted cell at the six corners of the short form and at ff with res an
 the start-up's sense meets the least core current (`op`, `ptat`, `line`, `comp` and `startup` under
 `benches/ptat/`), and plants three faults. Every row is met in simulation there and over the full grid of the
 crossings study, but the ptat row only because ngspice drops the temperature coefficient of the res_xhigh_po
-body. With the kit's own coefficient the ratio is 1.48 against the 1.31 limit, and that row stays in
-`signoff/pending`. `doc/ptat.rst` explains the loop, the start-up and the pins and gives the measured table, and
+body. With the kit's own coefficient the ratio is 1.48 against the 1.31 limit, a miss that `doc/ptat.rst` and the
+design review's P-7 keep; `signoff/pending` cannot hold it, because the sign-off's simulation meets the row.
+`doc/ptat.rst` explains the loop, the start-up and the pins and gives the measured table, and
 `cargo test --release --test ptat` holds the description's refusals, the device counts, the pins and the area.
 
 ## The common-mode op-amp
