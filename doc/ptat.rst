@@ -78,9 +78,10 @@ Layout
 ------
 
 The cell is 189.4 x 60.5 µm (11,465 µm² against the 12,000 µm² row). The NMOS rows stand in one substrate ring at
-the bottom left, with the pnp pair and the serpentine to their right, and the PMOS rows in one n-well ring above. Nets between the blocks run on met3 columns right of the NMOS rows. The NMOS rows end in
-dummies. The PMOS strings, the sense string and the serpentine have none, and the pnp pair has no ring of dummy
-units, so its eight Q8 units stand at the array's edge around Q1.
+the bottom left, with the pnp pair and the serpentine to their right, and the PMOS rows in one n-well ring above.
+Nets between the blocks run on met3 columns right of the NMOS rows. The NMOS rows end in dummies. The PMOS strings,
+the sense string and the serpentine have none, and the pnp pair has no ring of dummy units, so its eight Q8 units
+stand at the array's edge around Q1.
 
 The cell is extracted with parasitics ``c`` and not ``rc``. Magic's resistance extraction of this cell cuts the
 ``vss`` of the pnp array into thousands of resistors and can leave a pnp's collector on a piece of its own, and the
