@@ -1,7 +1,9 @@
-//! furl's own guard-ring rule, read from written GDS.
+//! furl's own rules, read from written GDS: the guard rings, and the npc around every poly contact, which
+//! the kit's sign-off deck leaves out.
 
 use crate::error::{Error, Result};
 use crate::geom::{um_text, Rect};
+use crate::tech::sky130::NPC_ENCLOSE_POLY_LICON;
 use crate::tech::Layer;
 use gds21::{GdsElement, GdsError, GdsLibrary};
 use std::collections::{BTreeMap, BTreeSet};
@@ -15,6 +17,12 @@ pub const TAP_DISTANCE: i64 = 15_000;
 /// leaves 0.17 um along its sides and about 0.5 um at a corner of a 0.5 um ring, so this passes rings up
 /// to about 1.3 um wide and fails one that has lost three neighbouring contacts.
 pub const CONTACT_GAP: i64 = 1_000;
+
+/// Least npc around a poly contact, nm: the kit's licon.15, stated in its full KLayout deck.
+pub const NPC_ENCLOSURE: i64 = NPC_ENCLOSE_POLY_LICON.value;
+
+/// Farthest an npc enclosure is measured, nm; a wider one is reported as this.
+const NPC_REACH: i64 = 2_000;
 
 const LABEL_DATATYPES: [i16; 2] = [5, 16];
 const PIN_DATATYPE: i16 = 16;
@@ -655,11 +663,12 @@ pub struct Report {
     /// the ring that holds the core, where the cell asks for one, with its device count
     core: Option<(Rect, usize)>,
     failures: Vec<Failure>,
+    npc: Npc,
 }
 
 impl Report {
     pub fn passed(&self) -> bool {
-        self.failures.is_empty()
+        self.failures.is_empty() && self.npc.short.is_empty()
     }
 
     /// One line: the cell, pass or FAIL, and what was found.
@@ -682,6 +691,10 @@ impl Report {
                     }
                 })
                 .collect();
+            let mut parts = parts;
+            if let Some(part) = self.npc.failed() {
+                parts.push(part);
+            }
             return format!("{}  FAIL  {}", self.cell, parts.join("; "));
         }
         let mut parts: Vec<String> = self
@@ -706,7 +719,80 @@ impl Report {
         if parts.is_empty() {
             parts.push("no MOS gates".into());
         }
+        parts.push(self.npc.passed());
         format!("{}  pass  {}", self.cell, parts.join("; "))
+    }
+}
+
+/// The npc around each poly contact: how many were judged, the least enclosure with its contact, and every
+/// contact under the limit. An enclosure of -1 stands for a contact not wholly in npc.
+#[derive(Debug, Clone, PartialEq, Default)]
+struct Npc {
+    contacts: usize,
+    least: Option<(i64, Rect)>,
+    short: Vec<(i64, Rect)>,
+}
+
+impl Npc {
+    fn measure(layout: &Layout) -> Npc {
+        let (poly, npc) = (layout.on(Layer::Poly), layout.on(Layer::Npc));
+        let mut found = Npc::default();
+        for licon in layout.on(Layer::Licon) {
+            let on_poly = intersect(&[*licon], poly);
+            if on_poly.is_empty() {
+                continue;
+            }
+            let reach = grown(licon, NPC_REACH);
+            let near: Vec<Rect> = npc.iter().filter(|r| overlap(r, &reach).is_some()).copied().collect();
+            let covered = |d: i64| subtract(&on_poly.iter().map(|r| grown(r, d)).collect::<Vec<_>>(), &near).is_empty();
+            let enclosure = if !covered(0) {
+                -1
+            } else if covered(NPC_REACH) {
+                NPC_REACH
+            } else {
+                let (mut low, mut high) = (0, NPC_REACH);
+                while high - low > 1 {
+                    let mid = (low + high) / 2;
+                    if covered(mid) {
+                        low = mid;
+                    } else {
+                        high = mid;
+                    }
+                }
+                low
+            };
+            found.contacts += 1;
+            if found.least.is_none_or(|(d, _)| enclosure < d) {
+                found.least = Some((enclosure, *licon));
+            }
+            if enclosure < NPC_ENCLOSURE {
+                found.short.push((enclosure, *licon));
+            }
+        }
+        found
+    }
+
+    fn passed(&self) -> String {
+        match self.least {
+            None => "no poly contacts".into(),
+            Some((d, licon)) => format!(
+                "{} poly contacts in npc, the least enclosed by {} um at {} (licon.15, at least {} um)",
+                self.contacts,
+                um_text(d),
+                box_text(&licon),
+                um_text(NPC_ENCLOSURE)
+            ),
+        }
+    }
+
+    fn failed(&self) -> Option<String> {
+        let (d, licon) = self.least?;
+        if self.short.is_empty() {
+            return None;
+        }
+        let count = if self.short.len() == 1 { "1 poly contact".to_string() } else { format!("{} poly contacts", self.short.len()) };
+        let least = if d < 0 { format!("{} is not wholly in npc", box_text(&licon)) } else { format!("the least, {}, by {} um", box_text(&licon), um_text(d)) };
+        Some(format!("licon.15: {count} of {} enclosed by npc under {} um; {least}", self.contacts, um_text(NPC_ENCLOSURE)))
     }
 }
 
@@ -855,12 +941,13 @@ impl<'a> Judge<'a> {
 }
 
 /// Judges one cell: every NMOS gate in a substrate ring tied to vss and every PMOS gate in an n-well ring
-/// tied to vdd, each within `TAP_DISTANCE` of it, and with `core`, every device in one n-well ring tied
-/// to vdd.
+/// tied to vdd, each within `TAP_DISTANCE` of it, with `core` every device in one n-well ring tied to vdd,
+/// and every poly contact in npc by `NPC_ENCLOSURE` or more.
 pub fn check(layout: &Layout, core: bool) -> Report {
     let judge = Judge::new(layout);
     let devices = judge.devices();
-    let mut report = Report { cell: layout.name.clone(), worst: BTreeMap::new(), core: None, failures: Vec::new() };
+    let npc = Npc::measure(layout);
+    let mut report = Report { cell: layout.name.clone(), worst: BTreeMap::new(), core: None, failures: Vec::new(), npc };
 
     for device in devices.iter().filter(|d| !d.capacitor) {
         let Some(kind) = device.kind else {

@@ -10,7 +10,7 @@ use furl::geom::{um_text, Rect};
 use furl::prim::mim::Mim;
 use furl::prim::mos::{self, MosUnit, Nets, Polarity, Vt};
 use furl::prim::ring::{Ring, RingKind, RingSides, RING_WIDTH};
-use furl::rules::{box_text, CONTACT_GAP, TAP_DISTANCE};
+use furl::rules::{box_text, CONTACT_GAP, NPC_ENCLOSURE, TAP_DISTANCE};
 use furl::tech::sky130::{IMPLANT_ENCLOSE_N, IMPLANT_ENCLOSE_P, NFET_01V8, NFET_01V8_LVT, NWELL_ENCLOSE_NTAP, PFET_01V8, PFET_01V8_LVT};
 use furl::tech::Layer;
 use std::path::{Path, PathBuf};
@@ -57,6 +57,13 @@ const CASES: &[harness::Case] = &[
     ("rules_core_not_asked_of_a_primitive", || core_ring_absent(NFET)),
     ("rules_core_substrate_ring_deleted", core_substrate_ring_deleted),
     ("rules_core_ring_open_nsdm", core_ring_open_nsdm),
+    ("rules_npc_at_limit", npc_at_limit),
+    ("rules_npc_past_limit", npc_past_limit),
+    ("rules_npc_deleted", npc_deleted),
+    ("rules_npc_two_contacts_wider_first", || npc_two_contacts("wider_first", [150, 120])),
+    ("rules_npc_two_contacts_narrower_first", || npc_two_contacts("narrower_first", [120, 150])),
+    ("rules_npc_two_short_wider_first", || npc_two_contacts("short_wider_first", [95, 90])),
+    ("rules_npc_two_short_narrower_first", || npc_two_contacts("short_narrower_first", [90, 95])),
     ("rules_cell_not_described", cell_not_described),
     ("rules_core_named_twice_primitive_first", || core_named_twice(true)),
     ("rules_core_named_twice_high_pass_first", || core_named_twice(false)),
@@ -236,7 +243,7 @@ fn built_cells_pass() -> Result<(), String> {
             ensure(n == 0 || line.contains(&format!("  {n} {kind}")), || format!("{} has {n} {kind}s: {line}", cell.name))?;
         }
         if count(nmos) + count(pmos) == 0 {
-            ensure(line.ends_with("no MOS gates"), || line.to_string())?;
+            ensure(line.contains("  pass  no MOS gates; "), || line.to_string())?;
         }
     }
     ensure(ok, || "furl rules failed on the built cells".into())
@@ -346,6 +353,79 @@ fn two_devices(case: &str, places: [(i64, i64); 2]) -> Result<(), String> {
     let line = passes(case, &cell, &[])?;
     let expected = format!("the farthest {} um from it at {}", um_text(distances[far]), box_text(&gate_at(places[far].0, places[far].1)));
     ensure(line.contains("2 NMOS gates") && line.contains(&expected), || format!("expected '{expected}': {line}"))
+}
+
+// npc around poly contacts
+
+/// The unit's gate contacts and the one npc around them.
+fn gate_contacts(cell: &Cell) -> Result<(Vec<Rect>, Rect), String> {
+    let on = |layer: Layer| cell.shapes.iter().filter(move |s| s.layer == layer).map(|s| s.rect);
+    let poly: Vec<Rect> = on(Layer::Poly).collect();
+    let mut licons: Vec<Rect> = on(Layer::Licon).filter(|l| poly.iter().any(|p| p.overlaps(l))).collect();
+    licons.sort_by_key(|l| (l.x0, l.y0));
+    let npc: Vec<Rect> = on(Layer::Npc).collect();
+    ensure(npc.len() == 1 && licons.len() >= 2, || format!("{} npc and {} gate contacts", npc.len(), licons.len()))?;
+    Ok((licons, npc[0]))
+}
+
+/// By hand: the npc is the contacts' row grown by the limit, so every contact is enclosed by exactly that.
+fn npc_at_limit() -> Result<(), String> {
+    let cell = built(NFET)?;
+    let (licons, npc) = gate_contacts(&cell)?;
+    let row = Rect::at(licons[0].x0, licons[0].y0, licons[licons.len() - 1].x1, licons[0].y1);
+    ensure(npc == row.grow(NPC_ENCLOSURE), || format!("npc {} around the row {}", box_text(&npc), box_text(&row)))?;
+    let line = passes("npc-at-limit", &cell, &[])?;
+    let expected = format!("{} poly contacts in npc, the least enclosed by {} um at {}", licons.len(), um_text(NPC_ENCLOSURE), box_text(&licons[0]));
+    ensure(line.contains(&expected), || format!("expected '{expected}': {line}"))
+}
+
+/// The npc's right edge 5 nm in: only the last contact falls short, by 5 nm.
+fn npc_past_limit() -> Result<(), String> {
+    let mut cell = built(NFET)?;
+    let (licons, npc) = gate_contacts(&cell)?;
+    carve(&mut cell, Layer::Npc, Rect::at(npc.x1 - 5, npc.y0 - 100, npc.x1 + 100, npc.y1 + 100));
+    let last = licons[licons.len() - 1];
+    let says = format!("licon.15: 1 poly contact of {} enclosed by npc under {} um; the least, {}, by {} um", licons.len(), um_text(NPC_ENCLOSURE), box_text(&last), um_text(NPC_ENCLOSURE - 5));
+    fails("npc-past-limit", &cell, &[], &[&says])?;
+    Ok(())
+}
+
+fn npc_deleted() -> Result<(), String> {
+    let mut cell = built(NFET)?;
+    let (licons, _) = gate_contacts(&cell)?;
+    cell.shapes.retain(|s| s.layer != Layer::Npc);
+    let n = licons.len();
+    fails("npc-deleted", &cell, &[], &[&format!("licon.15: {n} poly contacts of {n} enclosed by npc under"), "is not wholly in npc"])?;
+    Ok(())
+}
+
+/// Two poly contacts, each in its own npc grown by the given enclosure (nm), in the order given: the least is
+/// reported whichever comes first, and a cell with one under the limit fails.
+fn npc_two_contacts(case: &str, enclosures: [i64; 2]) -> Result<(), String> {
+    ensure(enclosures[0] != enclosures[1], || "equal enclosures".into())?;
+    let mut cell = Cell::new("furl_nfet_unit");
+    let mut licons = Vec::new();
+    for (i, &by) in enclosures.iter().enumerate() {
+        let licon = Rect::at(0, 0, 170, 170).translate(i as i64 * 3000, 0);
+        cell.add(Layer::Poly, licon.grow(80));
+        cell.add(Layer::Licon, licon);
+        cell.add(Layer::Li, licon.grow(80));
+        cell.add(Layer::Npc, licon.grow(by));
+        licons.push(licon);
+    }
+    let least = if enclosures[0] < enclosures[1] { 0 } else { 1 };
+    let by = enclosures[least];
+    let at = box_text(&licons[least]);
+    let case = format!("npc-two-{case}");
+    if by >= NPC_ENCLOSURE {
+        let line = passes(&case, &cell, &[])?;
+        let expected = format!("2 poly contacts in npc, the least enclosed by {} um at {at}", um_text(by));
+        ensure(line.contains(&expected), || format!("expected '{expected}': {line}"))
+    } else {
+        let short = enclosures.iter().filter(|&&e| e < NPC_ENCLOSURE).count();
+        fails(&case, &cell, &[], &[&format!("licon.15: {short} poly contact"), &format!("the least, {at}, by {} um", um_text(by))])?;
+        Ok(())
+    }
 }
 
 // ties

@@ -344,8 +344,7 @@ impl MosUnit {
 /// Diffusion between two gates of a stack: the poly spacing, since no contact sits there.
 pub const STACK_GAP: i64 = POLY_SPACE.value;
 
-/// NPC around the poly contacts. The kit's decks set no enclosure outside the SRAM core; this keeps
-/// the npc over its minimum width.
+/// NPC around the poly contacts, also wide enough for its own width rule.
 fn npc_margin() -> i64 {
-    (NPC_WIDTH.value - LICON.value) / 2 + 5 * GRID
+    NPC_ENCLOSE_POLY_LICON.value.max((NPC_WIDTH.value - LICON.value) / 2)
 }

@@ -213,7 +213,8 @@ pub enum Deck {
     /// The drc section of `libs.tech/magic/sky130A.tech`, values in nm or nm².
     Magic,
     /// `libs.tech/klayout/drc/sky130A.lydrc`, values in um or um². The sign-off deck leaves out the lvtn
-    /// enclosure of a gate and the lvtn area, and this deck of the kit states them.
+    /// enclosure of a gate, the lvtn area and the npc enclosure of a poly contact, and this deck of the
+    /// kit states them.
     KlayoutFull,
 }
 
@@ -261,6 +262,7 @@ pub const POLY_DIFF_SPACE: Rule = magic("poly.4", 75);
 pub const DIFF_PAST_GATE: Rule = magic("poly.7", 250);
 pub const POLY_ENDCAP: Rule = magic("poly.8", 130);
 pub const NPC_WIDTH: Rule = klayout("npc.1", 270);
+pub const NPC_ENCLOSE_POLY_LICON: Rule = klayout_full("licon.15", 100);
 
 // local interconnect contact
 pub const LICON: Rule = klayout("licon.3", 170);
@@ -380,6 +382,7 @@ pub const RULES: &[Rule] = &[
     DIFF_PAST_GATE,
     POLY_ENDCAP,
     NPC_WIDTH,
+    NPC_ENCLOSE_POLY_LICON,
     LICON,
     LICON_SPACE,
     LICON_DIFF_NPC_SPACE,
