@@ -79,8 +79,8 @@ the extracted netlist.
    * - fc
      - -3 dB corner with 10 nA on the bias pin
      - 0.4 to 2 Hz
-     - 0.7527 Hz, ss_caphigh temp=70 vdd=1.98
-     - 1.008 Hz, ff_caplow temp=0 vdd=1.62
+     - 0.7526 Hz, ss_caphigh temp=70 vdd=1.98
+     - 1.007 Hz, ff_caplow temp=0 vdd=1.62
      - met
    * - passband
      - gain at 100 Hz, which the shield and wiring on out must not load
@@ -91,8 +91,8 @@ the extracted netlist.
    * - sine_at_fc
      - output over input of a transient sine at the fc that .ac measured, 0.707 within 2 %
      - 0.693 to 0.721
-     - 0.7079, tt
-     - 0.7079, tt
+     - 0.7076, tt
+     - 0.7076, tt
      - met
    * - fc_ratio
      - fc at 20 nA over fc at 10 nA
@@ -103,14 +103,14 @@ the extracted netlist.
    * - thd
      - 10 mVpp sine at 50 Hz
      - at most 1 %
-     - 0.0281 %, ss_caphigh temp=70 vdd=1.98
-     - 0.0465 %, ff_caplow temp=0 vdd=1.62
+     - 0.0291 %, ss_caphigh temp=70 vdd=1.98
+     - 0.0469 %, ff_caplow temp=0 vdd=1.62
      - met
    * - offset
      - out minus ref at DC, mean plus and minus three sigma
      - -6 to 6 mV
-     - -4.284 mV, ff_caplow temp=0 vdd=1.98, 3sigma of 20 samples
-     - 3.416 mV, ss_caphigh temp=0 vdd=1.98, 3sigma of 20 samples
+     - -3.824 mV, ss_caphigh temp=70 vdd=1.98, 3sigma of 20 samples
+     - 3.248 mV, ss_caphigh temp=0 vdd=1.98, 3sigma of 20 samples
      - met
    * - idd
      - VDD pin current, bias pin excluded
@@ -133,12 +133,12 @@ the extracted netlist.
    * - noise
      - output noise integrated from 0.5 to 150 Hz
      - at most 20 uV
-     - 11.990 uV, ss_caphigh
-     - 13.462 uV, ff_caplow
+     - 11.992 uV, ss_caphigh
+     - 13.463 uV, ff_caplow
      - met (stretch)
    * - ecg
      - CENELEC triangle, 0.4 and 6.4 mV, 2 ms rise, 13 ms fall
      - at most 5 %
-     - 0.5319 %, ss_caphigh
-     - 0.6753 %, ff_caplow
+     - 0.5301 %, ss_caphigh
+     - 0.6800 %, ff_caplow
      - met (stretch)

@@ -225,7 +225,7 @@ calibration data, and ran ``furl size`` on copies of the description. The sizing
      - status
    * - RV-1
      - serious
-     - The revised floorplan put the ten-stage ladder (303.5 x 7.55 µm) along the long side of a nine-column
+     - The revised floorplan put the ten-stage ladder (303.5 x 7.57 µm) along the long side of a nine-column
        array (281.9 µm with its fence), a box of about 82,400 µm², while ``furl size`` still estimated
        79,624 µm² from another floorplan.
      - ``furl size`` computes the box from the floorplan that draws the cell (``src/cells/floorplan.rs``): the

@@ -77,7 +77,7 @@ pin        use        what it carries
 Layout
 ------
 
-The cell is 189.4 x 60.5 µm (11,465 µm² against the 12,000 µm² row). The NMOS rows stand in one substrate ring at
+The cell is 189.4 x 60.66 µm (11,489 µm² against the 12,000 µm² row). The NMOS rows stand in one substrate ring at
 the bottom left, with the pnp pair and the serpentine to their right, and the PMOS rows in one n-well ring above.
 Nets between the blocks run on met3 columns right of the NMOS rows. The NMOS rows end in dummies. The PMOS strings,
 the sense string and the serpentine have none, and the pnp pair has no ring of dummy units, so its eight Q8 units
@@ -94,7 +94,7 @@ that every pnp collector reaches ``vss`` in metal, not only through the substrat
 Measured
 --------
 
-From ``signoff run signoff/ptat.toml`` on commit 6692920, on the extracted cell at the six corners of the short
+From ``signoff run signoff/ptat.toml`` on commit e62f90d, on the extracted cell at the six corners of the short
 form and one of our own. These are tt at 1.8 V and 27 C, ss, sf and fs at 1.62 V and 0 C, ff with res and cap low
 at 70 C with 1.98 V and with 1.62 V, and ff with res and cap high at 70 C and 1.98 V. The iout row runs at 27 C at
 each of the seven, and matching takes 20 fixed-seed samples at tt.
@@ -111,8 +111,8 @@ idd                            at most 50 nA         15.9 to 34.6 nA     ff, 1.9
 start-up, 1 µs ramp            at most 2 ms          0.651 to 0.964 ms   ff, res high, 1.98 V, 70 C
 start-up, 1 ms ramp            at most 2 ms          0.481 to 0.828 ms   ff, res high, 1.98 V, 70 C
 start-up, 100 ms ramp          at most 2 ms          0 ms                every corner
-matching, σ/mean               at most 0.02          0.0113              tt
-area                           at most 12,000 µm²    11,465 µm²
+matching, σ/mean               at most 0.02          0.0150              tt
+area                           at most 12,000 µm²    11,489 µm²
 =============================  ====================  ==================  ==========================
 
 A start-up time of 0 means that ``iout`` was already within 1 % of its final value when the supply passed 1.62 V.
@@ -120,9 +120,9 @@ The full grid of five process corners, both supplies and 0, 27 and 70 C, with bo
 matching at sf and fs, ran once on the extracted cell of commit 6692920 (``studies/crossings/ptat.run``,
 "Crossings of the PTAT reference" in the crossings study). No point misses a limit there. Line is largest at ss
 with res low and 0 C (0.154 %), vref least at sf, 70 C and 1.62 V (0.439 V), start-up slowest at ff with res high
-(0.981 ms), and matching comes to 0.0137 at sf and 0 C. The matching figures moved from 0.0169 at tt and 0.0199
-at sf when the start-up was mended, because the fixed draws fall on the devices in the netlist's order and one
-device was swapped for another; the crossings study shows that the draws alone move this figure by a factor of 2.
+(0.981 ms), and matching comes to 0.0137 at sf and 0 C. The fixed draws fall on the devices in the extracted
+netlist's order, so a layout change that reorders the devices moves the matching figure, and the crossings study
+shows that the draws alone move it by a factor of 2.
 
 The ptat row passes in simulation only. The body of every res_xhigh_po segment is an equation in the kit's model,
 and ngspice drops the tc1 and tc2 that the model gives it, so the simulated serpentine stays at 11.10 MΩ from 0 to

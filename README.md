@@ -26,7 +26,7 @@ it off. The relaxation oscillator `furl_relax_osc` is drawn whole from `designs/
 | `furl calibrate designs/hpf.toml` | writes `data/calibration.toml` from ngspice runs on the kit |
 | `furl ratio designs/primitives.toml designs/sizes.toml` | prints, for each mirror, every branch's current over the reference's as the kit's models give it, at tt 27 C and at its least and greatest over the corners and 0 to 70 C |
 | `furl compose designs/primitives.toml designs/sizes.toml` | writes `data/composition.toml`, the series composition that `furl ratio` reads |
-| `furl rules --design designs/hpf.toml build/gds/furl_hpf.gds` | furl's own guard-ring rule on written GDS, with the descriptions that name its cells |
+| `furl rules --design designs/hpf.toml build/gds/furl_hpf.gds` | furl's own layout rules (guard rings, npc around poly contacts) on written GDS, with the descriptions that name its cells |
 | `furl measure sine\|thd\|ecg WAVE [FC]` | the figure of a high-pass bench from the waveform its deck wrote |
 | `make datasheet` | writes `doc/datasheet.rst` from the values of the last `signoff run signoff/hpf.toml` |
 | `furl clock osc FOLDER` | the figures of one run of the oscillator's osc bench (frequency, current, charge a period and the periods to the first edge of `clk`), from the table that the deck wrote in FOLDER |
@@ -78,16 +78,16 @@ The committed design has ten stages of W/L 1.4/11.4 ladder units folded into thr
 a side, `Cc` of 5 x 9 units of 30 x 30 µm (81.8 pF) and `ref` of 2 x 9 units cut to 25.0 pF. `studies/hpf_margin.rst`
 gives the trials that led to it, and `doc/hpf_layout.rst` describes the floorplan and holds the extracted
 junctions against the schematic's. `signoff run signoff/hpf.toml` measures every row of the specification on the
-extracted netlist and catches the nine planted faults:
+extracted netlist and catches the nine planted faults (figures from its run on commit e62f90d):
 
 | row | figure on the extracted cell | limit |
 |---|---|---|
-| fc | 0.753 to 1.008 Hz | 0.4 to 2 Hz |
+| fc | 0.753 to 1.007 Hz | 0.4 to 2 Hz |
 | passband | -0.012 dB at worst | at least -0.1 dB |
-| sine_at_fc | 0.7079 at tt (fc 0.8386 Hz) | 0.693 to 0.721 |
+| sine_at_fc | 0.7076 at tt (fc 0.8386 Hz) | 0.693 to 0.721 |
 | fc_ratio | 1.882 to 1.979 | 1.8 to 2.2 |
-| thd | 0.028 to 0.046 % | at most 1 % |
-| offset | -4.28 to 3.42 mV (mean ± 3σ, 20 samples) | within ±6 mV |
+| thd | 0.029 to 0.047 % | at most 1 % |
+| offset | -3.82 to 3.25 mV (mean ± 3σ, 20 samples) | within ±6 mV |
 | idd | 0.030 nA at most | at most 30 nA |
 | area | 68,805 µm² | at most 80,000 µm² |
 | fc_hot (stretch) | 1.545 to 1.976 Hz | 0.4 to 2 Hz |
@@ -142,9 +142,9 @@ in dummies, which LVS drops. `lef/furl_relax_osc.lef` is its committed abstract,
 `signoff run signoff/relax.toml` signs it off on its extracted netlist. The osc bench starts from 0 V with 10 nA
 into `ibias`, waits two periods of `clk` and measures two, and the start-up bench steps the supply up in 1 µs and
 counts the periods to the first edge of `clk`. `furl clock` takes their figures from the table that each deck
-writes. Over the five corners, 1.62 to 1.98 V and 0 to 70 C, the clock runs at 7.61 to 11.15 kHz and the cell
-draws 37.2 to 44.7 nA, against the stretch rows of 5 to 20 kHz and 100 nA, and `clk` makes its first edge within
-1.24 of its periods, against the three of our own `startup` row. The switching charge is 0.93 to 1.25 pC a period,
+writes. Over the five corners, 1.62 to 1.98 V and 0 to 70 C, the clock runs at 7.62 to 11.15 kHz and the cell
+draws 37.1 to 44.5 nA (run on commit e62f90d), against the stretch rows of 5 to 20 kHz and 100 nA, and `clk`
+makes its first edge within 1.24 of its periods, against the three of our own `startup` row. The switching charge is 0.93 to 1.25 pC a period,
 more than the 1 pC that finding DR-3 of the design review allows. `studies/relax_osc.rst` gives the figures at
 every point, the crossings and the reason for the charge.
 
@@ -170,9 +170,9 @@ telescopic OTA in weak inversion from a 12.5 nA tail: an lvt nfet pair, lvt nfet
 lvt pfet cascodes, and a 2.5 pF MiM on `vcm` in series with two triode bias units. `designs/cmamp.toml` describes
 it, and `signoff run signoff/cmamp.toml` runs four benches under `benches/cmamp/` on the extracted cell around a
 replica follower, at the six corners of the short form, and plants the fault `opamp_comp_cut`. Every row is met but
-the area, 10,957 µm² against 8,000, which stays in `signoff/pending`. `doc/cm_opamp.rst` gives the pins and the
-measured table, and `cargo test --release --test cmamp` holds the description's refusals, the device counts and the
-pins.
+the area, 10,986 µm² against 8,000 (run on commit e62f90d), which stays in `signoff/pending`. `doc/cm_opamp.rst`
+gives the pins and the measured table, and `cargo test --release --test cmamp` holds the description's refusals,
+the device counts and the pins.
 
 ## Macro views
 
@@ -216,8 +216,9 @@ macros for a digital flow.
 
 ## Guard-ring rule
 
-`furl rules --design DESCRIPTION.toml... GDS...` is our own layout rule for guard rings. Extraction carries no substrate, so a deleted or broken
-ring passes DRC, LVS and every extracted figure, and this rule is what fails it. It reads each GDS file on its own
+`furl rules --design DESCRIPTION.toml... GDS...` holds our own layout rules, for guard rings and for the npc around
+poly contacts (the next section). Extraction carries no substrate, so a deleted or broken ring passes DRC, LVS and
+every extracted figure, and this rule is what fails it. It reads each GDS file on its own
 and prints one line per cell, and it exits non-zero when any cell fails or any file can't be read. It asks for the
 following.
 
@@ -239,11 +240,43 @@ line names the ring and the first device it fails, with their boxes in µm, and 
 ring is open. With the psdm of the top side deleted from `furl_bult10` (the case `rules_bult10_psdm_side_deleted`
 of `cargo test --release --test rules`) it prints
 
-    furl_bult10  FAIL  substrate ring (0.125, 0.125)-(303.335, 7.425) um is open in psdm at (0.125, 6.925)-(303.335, 7.425) um (33 devices): the first is NMOS gate (1.81, 3.655)-(9.81, 5.655) um
+    furl_bult10  FAIL  substrate ring (0.125, 0.125)-(303.335, 7.445) um is open in psdm at (0.125, 6.945)-(303.335, 7.445) um (33 devices): the first is NMOS gate (1.81, 3.655)-(9.81, 5.655) um
 
 On the built primitives the farthest gate is 9 µm from its ring, in `furl_bult16_folded` (`make views`, then
 `furl rules` on `build/gds/*.gds` with the four descriptions, as `make test` runs it). The rule reads one flat
 structure of rectangles and rectilinear polygons, as furl writes it, and refuses instances, paths and diagonal edges.
+
+## NPC rule
+
+The kit asks for nitride poly cut (npc) at least 0.1 µm around every poly contact (licon.15). Its sign-off KLayout
+deck, the one `signoff` runs, leaves this rule out, and so does Magic's, because Magic grows the npc itself when it
+writes a layout it drew. furl writes its GDS directly, so the npc is only what furl draws, and `furl rules` checks
+it on the same line as the guard rings. The kit's full KLayout deck (`sky130A.lydrc`) states the rule among its
+front-end checks, which it ships switched off.
+
+The MOS unit draws one npc around its row of gate contacts, grown by exactly 0.1 µm, so every gate contact sits at
+the limit. The precision resistor's npc covers its whole poly by 0.095 µm (rpm.5), which leaves 0.175 µm around its
+contacts. The rule takes every licon that overlaps poly and finds the largest margin by which it grown stays inside
+npc, measured as the decks grow shapes. A passing line gives the count of poly contacts and the least enclosed one.
+With the npc of `furl_nfet_unit` cut back 5 nm on its right side (the case `rules_npc_past_limit`) it prints
+
+    furl_nfet_unit  FAIL  licon.15: 1 poly contact of 23 enclosed by npc under 0.1 um; the least, (9.465, 5.035)-(9.635, 5.205) um, by 0.095 um
+
+A contact with no npc over part of it is reported as not wholly in npc. On the cells of `make views` the rule finds
+no contact under the limit. The kit's full deck, run by `klayout -b` from a copy outside the project with its
+front-end checks switched on, found no licon.15 marker on any of the 37 cells built by commit e62f90d. Its other
+markers there are listed under known issues.
+
+## Known issues
+
+The kit's full KLayout deck, run as in the NPC rule above, reports two other kinds of marker on those 37 cells. A
+script placed every licon marker on a resistor contact, and the three m3.3ab markers were read against the shapes
+under them. Neither kind is a miss of ours, and the sign-off deck and Magic's rules pass both.
+
+| item | markers | what lies under them |
+|---|---|---|
+| `primitives:drc:furl_rxhigh/licon.1`, `licon.7`, the same for `furl_rxhigh_long` and `furl_rxhigh_wide`, and `ptat:drc:furl_ptat/licon.1`, `licon.7` | one licon.7 and four licon.1 on every precision-resistor contact (128 in the PTAT) | contacts of 0.19 x 2.0 µm, the size the kit's xhigh resistor asks for (licon.1b and licon.1c in Magic's deck); the full deck exempts such contacts only on poly marked rpm, and ours lie under urpm |
+| `cmamp:drc:furl_cm_opamp/m3.3ab`, `hpf:drc:furl_hpf/m3.3ab`, `relax:drc:furl_relax_osc/m3.3ab` | one each, an edge pair 0 µm apart | a met3 pin stub that runs into a met3 plate wider than 3 µm; the deck splits the merged shape into its wide part and the rest and measures one against the other where they touch |
 
 ## Macros in a top level
 
