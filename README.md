@@ -78,7 +78,7 @@ The committed design has ten stages of W/L 1.4/11.4 ladder units folded into thr
 a side, `Cc` of 5 x 9 units of 30 x 30 µm (81.8 pF) and `ref` of 2 x 9 units cut to 25.0 pF. `studies/hpf_margin.rst`
 gives the trials that led to it, and `doc/hpf_layout.rst` describes the floorplan and holds the extracted
 junctions against the schematic's. `signoff run signoff/hpf.toml` measures every row of the specification on the
-extracted netlist and catches the nine planted faults (figures from its run on commit e62f90d):
+extracted netlist and catches the ten planted faults (figures from its run on commit e62f90d):
 
 | row | figure on the extracted cell | limit |
 |---|---|---|
@@ -262,8 +262,9 @@ With the npc of `furl_nfet_unit` cut back 5 nm on its right side (the case `rule
 
     furl_nfet_unit  FAIL  licon.15: 1 poly contact of 23 enclosed by npc under 0.1 um; the least, (9.465, 5.035)-(9.635, 5.205) um, by 0.095 um
 
-A contact with no npc over part of it is reported as not wholly in npc. On the cells of `make views` the rule finds
-no contact under the limit. The kit's full deck, run by `klayout -b` from a copy outside the project with its
+A contact with no npc over part of it is reported as not wholly in npc. The planted fault `npc_short` of the
+high-pass's configuration grows the unit's npc by 75 nm, and the rule then fails all 1395 poly contacts of
+`furl_hpf`. On the cells of `make views` the rule finds no contact under the limit. The kit's full deck, run by `klayout -b` from a copy outside the project with its
 front-end checks switched on, found no licon.15 marker on any of the 37 cells built by commit e62f90d. Its other
 markers there are listed under known issues.
 
