@@ -681,7 +681,7 @@ impl Report {
                     None => groups.push((&f.reason, vec![f])),
                 }
             }
-            let parts: Vec<String> = groups
+            let mut parts: Vec<String> = groups
                 .iter()
                 .map(|(reason, members)| {
                     let count = if members.len() == 1 { "1 device".to_string() } else { format!("{} devices", members.len()) };
@@ -691,10 +691,7 @@ impl Report {
                     }
                 })
                 .collect();
-            let mut parts = parts;
-            if let Some(part) = self.npc.failed() {
-                parts.push(part);
-            }
+            parts.extend(self.npc.failed());
             return format!("{}  FAIL  {}", self.cell, parts.join("; "));
         }
         let mut parts: Vec<String> = self
